@@ -1,0 +1,101 @@
+bias block with its mirror load
+
+.include netlist/bias.spice
+
+* supply and enable
+VSUP SUP 0 {vdd}
+RSUP SUP VIN 1
+VENABLE ENSRC 0 pulse(0 {vdd} 2u 10n 10n 6u 40u)
+RENABLE ENSRC EN 1k
+
+* block under test
+XBIAS VIN 0 EN ENB NBIAS bias
+
+* output-stage pull-down gate on ENB
+XENBLOAD 0 ENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* tail mirror, four units
+XTAIL1 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTAIL2 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTAIL3 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTAIL4 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VTAIL TAIL 0 0.4
+
+* bleed mirror, five units
+XBLEED1 BLEED NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XBLEED2 BLEED NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XBLEED3 BLEED NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XBLEED4 BLEED NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XBLEED5 BLEED NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VBLEED BLEED 0 1.2
+CNBIAS NBIAS 0 50f
+
+* second copy on a supply ramp, EN tied to VIN
+VRAMP RAMPSUP 0 pwl(0 0 10u {vdd})
+RRAMP RAMPSUP RVIN 1
+XRAMP RVIN 0 RVIN RENB RNBIAS bias
+XRENBLOAD 0 RENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRTAIL1 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRTAIL2 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRTAIL3 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRTAIL4 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VRTAIL RTAIL 0 0.4
+XRBLEED1 RBLEED RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRBLEED2 RBLEED RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRBLEED3 RBLEED RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRBLEED4 RBLEED RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRBLEED5 RBLEED RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VRBLEED RBLEED 0 1.2
+CRNBIAS RNBIAS 0 50f
+
+.control
+save v(sup) v(en) i(vsup) i(vtail) i(vbleed) i(vrtail) @n.xbias.xmpweak.nsg13_hv_pmos[ids] @n.xbias.xmstart.nsg13_hv_nmos[ids]
+tran 2n 14u 0 10n
+
+* derive currents
+let tail = -i(vtail)
+let bleed = -i(vbleed)
+let supply = -i(vsup)
+let leg = abs(@n.xbias.xmpweak.nsg13_hv_pmos[ids])
+let kick = abs(@n.xbias.xmstart.nsg13_hv_nmos[ids])
+let ramp_tail = -i(vrtail)
+let half = v(sup)[0]/2
+
+* measure the enabled period
+meas tran t_enable when v(en)=$&half rise=1
+meas tran tail_end find tail at=7.99u
+meas tran bleed_end find bleed at=7.99u
+let tail_90 = 0.9*tail_end
+meas tran t_tail when tail=$&tail_90 rise=1 td=2u
+meas tran leg_on avg leg from=7u to=7.99u
+meas tran kick_on avg kick from=7u to=7.99u
+meas tran supply_on avg supply from=7u to=7.99u
+
+* measure after the disable
+meas tran supply_off avg supply from=13u to=14u
+
+* measure the supply ramp
+meas tran ramp_end find ramp_tail at=14u
+let ramp_90 = 0.9*ramp_end
+meas tran t_ramp when ramp_tail=$&ramp_90 rise=1
+
+* check that both copies started
+let bias_started = tail_end gt 5e-6
+let ramp_started = ramp_end gt 5e-6
+print bias_started ramp_started
+
+* report in uA and us
+let t_bias_us = (t_tail - t_enable)*1e6
+let i_bias_ua = tail_end/4*1e6
+let i_tail_ua = tail_end*1e6
+let i_bleed_ua = bleed_end*1e6
+let i_startup_ua = leg_on*1e6
+let i_kick_ua = kick_on*1e6
+let i_on_ua = supply_on*1e6
+let i_off_ua = supply_off*1e6
+let t_ramp_us = t_ramp*1e6
+let i_ramp_ua = ramp_end/4*1e6
+print t_bias_us i_bias_ua i_tail_ua i_bleed_ua i_startup_ua i_kick_ua i_on_ua i_off_ua t_ramp_us i_ramp_ua
+.endc
+
+.end

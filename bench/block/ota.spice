@@ -1,0 +1,119 @@
+error amplifier block bench
+
+.include netlist/ota.spice
+
+* hold GATE at a target below VIN
+* The servo sets FB at DC only, because the 1 F filter opens the loop above a few uHz.
+.subckt servo gate vin fb target=1.0
+bset set 0 v = 1.2 - 0.5*tanh(2000*(v(gate) - v(vin) + target))
+rfilter set fb 1meg
+cfilter fb 0 1
+.ends
+
+* supply and bias diode
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+ibias vin nbias 5u
+xbias nbias nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* reference through 10 kOhm
+vreference reference 0 1.2
+
+* measure gm1 with GATE held
+vfb_gm fb_gm 0 dc 1.2 ac 0.5
+vref_gm ref_source_gm 0 dc 1.2 ac 0.5 180
+rref_gm ref_source_gm vref_gm 10k
+vgate_gm vin gate_gm 1.0
+cload_gm gate_gm 0 1p
+xgm vin 0 fb_gm vref_gm nbias gate_gm ota
+
+* measure gain at VIN - 1.0 V
+rref_gain reference vref_gain 10k
+xservo_gain gate_gain vin fb_dc_gain servo target=1.0
+vfb_gain fb_gain fb_dc_gain dc 0 ac 1
+cload_gain gate_gain 0 1p
+xgain vin 0 fb_gain vref_gain nbias gate_gain ota
+
+* measure offset at VIN - 0.9 V
+rref_high reference vref_high 10k
+xservo_high gate_high vin fb_high servo target=0.9
+cload_high gate_high 0 1p
+xhigh vin 0 fb_high vref_high nbias gate_high ota
+
+* measure offset at VIN - 2.0 V
+rref_low reference vref_low 10k
+xservo_low gate_low vin fb_low servo target=2.0
+cload_low gate_low 0 1p
+xlow vin 0 fb_low vref_low nbias gate_low ota
+
+* switch fully, wake-up direction
+vfb_sink fb_sink 0 0
+rref_sink reference vref_sink 10k
+vgate_sink vin gate_sink 0.5
+cload_sink gate_sink 0 1p
+xsink vin 0 fb_sink vref_sink nbias gate_sink ota
+
+* switch fully, opposite direction
+vfb_source fb_source 0 1.2
+vref_source ref_source_source 0 0
+rref_source ref_source_source vref_source 10k
+vgate_source vin gate_source 0.5
+cload_source gate_source 0 1p
+xsource vin 0 fb_source vref_source nbias gate_source ota
+
+* switch fully at the lowest output
+vfb_head fb_head 0 0
+vref_head ref_source_head 0 1.16
+rref_head ref_source_head vref_head 10k
+vgate_head vin gate_head 0.5
+cload_head gate_head 0 1p
+xhead vin 0 fb_head vref_head nbias gate_head ota
+
+* balance at the lowest output
+vcommon common 0 1.16
+rref_balanced common vref_balanced 10k
+xservo_balanced gate_balanced vin fb_dc_balanced servo target=1.0
+bfb_balanced fb_balanced 0 v = v(fb_dc_balanced) - 0.04
+cload_balanced gate_balanced 0 1p
+xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced ota
+
+.control
+echo "running operating point"
+op
+let vdsat_head = @n.xhead.xtail1.nsg13_hv_nmos[vdss]
+let vdsat_balanced = @n.xbalanced.xtail1.nsg13_hv_nmos[vdss]
+let offset_high = 1000*(v(fb_high) - v(vref_high))
+let offset_low = 1000*(v(fb_low) - v(vref_low))
+let vsg_mirror = 1000*(v(vin) - v(xgain.mirror))
+echo "offset_gate_0v9_mv = $&offset_high"
+echo "offset_gate_2v0_mv = $&offset_low"
+echo "vsg_mirror_mv = $&vsg_mirror"
+
+echo "running ac"
+ac dec 10 1 100meg
+let gm1 = 1e6*mag(i(vgate_gm)[10])
+let gain = db(v(gate_gain)[10])
+echo "gm1_us = $&gm1"
+echo "gain_db = $&gain"
+
+* Take currents and tail levels from the transient, since a failed operating point would go unnoticed.
+echo "running transient"
+tran 5n 1u
+let last = length(time) - 1
+let i_sink = 1e6*i(vgate_sink)[last]
+let i_source = -1e6*i(vgate_source)[last]
+let overdrive = 1000*i_sink/ac1.gm1
+let margin_head = 1000*(v(xhead.tail)[last] - op1.vdsat_head)
+let margin_balanced = 1000*(v(xbalanced.tail)[last] - op1.vdsat_balanced)
+let vdsat_mv = 1000*op1.vdsat_head
+let nbias_mv = 1000*v(nbias)[last]
+echo "i_sink_ua = $&i_sink"
+echo "i_source_ua = $&i_source"
+echo "vov_mv = $&overdrive"
+echo "v_tail_min_mv = $&margin_head"
+echo "v_tail_balanced_mv = $&margin_balanced"
+echo "vdsat_tail_mv = $&vdsat_mv"
+echo "v_nbias_mv = $&nbias_mv"
+.endc
+
+.end

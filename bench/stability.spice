@@ -1,0 +1,57 @@
+rapldo loop gain at 0.1, 0.3, 1 and 2 mA
+.include bench/fixture.spice
+
+vsupply supply 0 {vdd}
+venable enable 0 {vdd}
+iload vout 0 0.1m
+
+* Tian probe between the load and FB
+vinject fb vout dc 0 ac 1
+iinject 0 vout dc 0 ac 0
+
+* operating-point hints for the enabled state, without which slow_cold
+* falls back to ngspice's transient operating point
+.nodeset v(vout)=1.2 v(xdut.xcore.nbias)=0.7 v(xdut.xcore.gate)={vdd-1.0} v(xdut.xcore.xout.vout_tap)={vdd-1.0}
+.nodeset v(xdut.xcore.xbias.pgate)={vdd-1.3} v(xdut.xcore.xota.mirror)={vdd-1.4} v(xdut.xcore.xota.tail)=0.35
+
+.control
+foreach load 0.1m 0.3m 1m 2m
+  alter iload dc = $load
+
+  * stop if the operating point lost the bias
+  op
+  let nbias = v(xdut.xcore.nbias)
+  if nbias < 0.3
+    echo "Error: bias not running in the operating point at $load"
+    quit 1
+  end
+
+  * voltage injection
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 40 100 1g
+  let voltage_ratio = -v(vout) / v(fb)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 100 1g
+  let current_ratio = (1 + i(vinject)) / (-i(vinject))
+
+  * combine into the loop gain
+  let tv = {$voltage_plot}.voltage_ratio
+  let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac f_cross when loop_db=0 fall=1
+  meas ac phase_cross find loop_phase at=f_cross
+  let pm_deg = 180 + phase_cross
+  let fu_mhz = f_cross / 1e6
+  let dc_gain_db = loop_db[0]
+  echo "pm_deg = $&pm_deg"
+  echo "fu_mhz = $&fu_mhz"
+  echo "loop_dc_db = $&dc_gain_db"
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+* bias generator
+
+.subckt bias VIN VSS EN ENB NBIAS
+
+* enable inverter
+XMPINV ENB EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives switch gates only
+XMNINV ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small, drives switch gates only
+
+* NMOS pair, 1 to 4
+XMN1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ unit diode of every mirror
+XMN2A PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ four units, same as the diode
+XMN2B PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN2C PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN2D PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRB SRC VSS VSS rppd w=1u l=49u b=0   $ sets 5 uA at typical
+
+* PMOS mirror
+XMP1 PGATE PGATE VIN VIN sg13_hv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ long L for matching and output resistance
+XMP2 NBIAS PGATE VIN VIN sg13_hv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ long L for matching and output resistance
+CPGATE PGATE VIN 10f   $ estimated wire load
+
+* start-up leg
+XMPSW STARTSUP ENB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ cuts the leg when disabled
+XMPDROP DROP DROP STARTSUP VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ one threshold off the weak device
+XMPWEAK KICK NBIAS DROP VIN sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak pull-up, sets the leg current
+XMNSENSE KICK NBIAS VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ outruns the pull-up once the bias runs
+XMSTART PGATE KICK NBIAS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ kick from the mirror gate into NBIAS
+
+* shutdown switches
+XMNOFF NBIAS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds every mirror off
+XMPOFF PGATE EN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds the PMOS mirror off
+XMNKOFF KICK ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds the kick device off
+
+.ends bias

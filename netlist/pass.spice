@@ -1,0 +1,30 @@
+* output stage
+.subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS
+
+* pass device
+Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=40 $ 2 mA at Vsg 1.1 V slow_cold, moderate inversion at 0.1 mA
++ as=79p ad=76p ps=435.8u pd=415.2u $ 40 fingers of 10 um, source strips outside
+
+* Miller capacitor and nulling resistor
+* The bottom plate (MINUS) is placed on VOUT so that its substrate capacitance lands on the 200 pF output
+* instead of the gate. The resistor sits on the gate side and adds only a few fF there.
+Xcc VOUT_TAP VOUT cap_cmim w=61.6u l=61.6u $ 5.7 pF, crossover near 2.8 MHz for 100 uS
+Xrz VOUT_TAP GATE VSS rppd w=1u l=35u b=0 $ 9 kOhm, LHP zero below crossover, w matches Rb
+
+* gate wiring
+Cwire_gate GATE VSS 30f $ estimated wire load, gate route along the pass array
+
+* gate pull-up while disabled
+Xpullup GATE EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate to VIN in under 0.1 us, few fF on the gate
+
+* output bleed
+Xbleed1 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
+Xbleed2 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
+Xbleed3 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
+Xbleed4 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
+Xbleed5 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
+
+* output pull-down while disabled
+Xpulldown VOUT ENB VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tens of kOhm, holds VOUT at 0 V against pass leakage
+
+.ends output_stage
