@@ -28,6 +28,11 @@ meas tran vout_lowest min v(vout)
 let vout_min_mv = vout_lowest * 1000
 echo "vout_min_mv = $&vout_min_mv"
 
+* highest output of the run, power-up included
+meas tran vout_highest max v(vout)
+let vout_max_mv = vout_highest * 1000
+echo "vout_max_mv = $&vout_max_mv"
+
 * trace for the waveform plot
 set wr_singlescale
 set wr_vecnames

@@ -35,7 +35,10 @@ the run or test that covers it in this project.
        105 C with rppd at bcs, where the tail keeps little saturation voltage in the fully switched state.
      - minor
      - Wide tail unit (10/1 um per 5 uA) for a saturation voltage near 0.1 V at typical.
-     - OTA block bench at the slow_hot crossing (figure v_tail_min_mv), run outside CI
+     - OTA block bench (row ota_block_headroom at every corner of CI). The slow_hot crossing itself was run
+       outside CI on the OTA alone. It gave 100 mV of margin with a 5 uA bias, and 41 mV with 7.5 uA, near what
+       the constant-gm bias gives there. The whole regulator has not been run at that crossing, which stays on
+       the pending list (key crossings).
    * - 4
      - The overdrive floor at slow_cold is 0.12 V rather than 0.13 V.
      - minor
