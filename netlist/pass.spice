@@ -9,7 +9,7 @@ Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=40 $ 2 mA at Vsg 1.1 V slo
 * The bottom plate (MINUS) is placed on VOUT so that its substrate capacitance lands on the 200 pF output
 * instead of the gate. The resistor sits on the gate side and adds only a few fF there.
 Xcc VOUT_TAP VOUT cap_cmim w=61.6u l=61.6u $ 5.7 pF, crossover near 2.8 MHz for 100 uS
-Xrz VOUT_TAP GATE VSS rppd w=1u l=35u b=0 $ 9 kOhm, LHP zero below crossover, w matches Rb
+Xrz VOUT_TAP GATE VSS rppd w=1u l=35u b=0 $ 9 kOhm nulling resistor, w matches Rb
 
 * gate wiring
 Cwire_gate GATE VSS 30f $ estimated wire load, gate route along the pass array

@@ -95,7 +95,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run signoff/rapldo.toml` whole |
 
-`make test` is the command that CI (.ci/run) calls. A whole sign-off run took about 1 minute on 8 cores.
+`make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took 47 s on 8 cores (2026-12-25), of which the sign-off run took about 40 s.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
 
 ## Layout of the repository
