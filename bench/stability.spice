@@ -9,10 +9,7 @@ iload vout 0 0.1m
 vinject fb vout dc 0 ac 1
 iinject 0 vout dc 0 ac 0
 
-* operating-point hints for the enabled state, without which slow_cold
-* falls back to ngspice's transient operating point
-.nodeset v(vout)=1.2 v(xdut.xcore.nbias)=0.7 v(xdut.xcore.gate)={vdd-1.0} v(xdut.xcore.xout.vout_tap)={vdd-1.0}
-.nodeset v(xdut.xcore.xbias.pgate)={vdd-1.3} v(xdut.xcore.xota.mirror)={vdd-1.4} v(xdut.xcore.xota.tail)=0.35
+.include bench/enabled_hints.spice
 
 .control
 foreach load 0.1m 0.3m 1m 2m
