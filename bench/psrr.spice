@@ -9,11 +9,16 @@ iload vout 0 1m
 .include bench/enabled_hints.spice
 
 .control
-* stop if the operating point lost the bias
+* stop if the operating point lost the bias or the output
 op
 let nbias = v(xdut.xcore.nbias)
 if nbias < 0.3
   echo "Error: bias not running in the operating point"
+  quit 1
+end
+let vout_offset = abs(v(vout) - 1.2)
+if vout_offset gt 0.05
+  echo "Error: output more than 50 mV from 1.2 V in the operating point"
   quit 1
 end
 

@@ -15,11 +15,16 @@ iinject 0 vout dc 0 ac 0
 foreach load 0.1m 0.3m 1m 2m
   alter iload dc = $load
 
-  * stop if the operating point lost the bias
+  * stop if the operating point lost the bias or the output
   op
   let nbias = v(xdut.xcore.nbias)
   if nbias < 0.3
     echo "Error: bias not running in the operating point at $load"
+    quit 1
+  end
+  let vout_offset = abs(v(vout) - 1.2)
+  if vout_offset gt 0.05
+    echo "Error: output more than 50 mV from 1.2 V in the operating point at $load"
     quit 1
   end
 

@@ -1,6 +1,6 @@
 output stage testbench
 
-.include netlist/pass.spice
+.include netlist/output_stage.spice
 
 * supply and enable
 Vsup SUP 0 {vdd}

@@ -47,7 +47,7 @@ down to that load, and below about 10 uA of total output current the loop loses 
 |---|---|---|
 | bias | netlist/bias.spice | NMOS 1:4 beta multiplier with an rppd resistor, PMOS mirror, start-up leg, EN inverter, shutdown switches |
 | OTA | netlist/ota.spice | NMOS pair in an ABBA quad (16/2 um per side), PMOS mirror load, tail of four bias units |
-| output stage | netlist/pass.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with 9 kOhm rppd, gate pull-up, output bleed, VOUT pull-down |
+| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with 9 kOhm rppd, gate pull-up, output bleed, VOUT pull-down |
 | core | netlist/rapldo_core.spice | bias, OTA and output stage, the block that will be drawn |
 | top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor |
 
