@@ -57,6 +57,18 @@ In ngspice's control language `let x = a > b` is read as output redirection, so 
 an earlier plot is reached as `{$name}.vector` with the plot's name in a variable, and a parameter named `ln`
 clashes with the function of that name.
 
+Space between two wide lines
+----------------------------
+
+The layout rule script first measured the space beside wide lines as the kit's deck does for M1.e, Mn.e, Mn.f and
+TM2.bR: a shielded separation check of each metal against its own wide part, which is what is left after shrinking
+and regrowing by half the class width. It found a 0.21 um gap between a 2 um Metal1 line and a 0.5 um one, but
+nothing between two 2 um lines. A wide neighbour's edges lie on both inputs of the check and shield the pair. The
+kit's deck has the same gap. Run on its Metal1 table, it gave no M1.e marker for two 2 um lines 0.2 um apart over
+20 um, while a 0.2 um line at the same space beside a 2 um line was flagged. The script now measures with
+shielding off, and a test with two wide lines facing each other guards it. Take the wide-line margins from the
+script, because a clean run of the kit's deck does not show that two wide lines are far enough apart.
+
 Open points
 -----------
 
