@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand
-from the PDK's process specification and model files, with no simulation. A second reading of the plan added two
-cases later (items 9 and 10). Each row gives the failing case, its severity, the fix or the reason for none, and
-the run or test that covers it in this project.
+from the PDK's process specification and model files, with no simulation. Items 1 to 8 come from that review.
+Items 9 and 10 come from the review of the changed plan (power-up hold, layout and sign-off configurations).
+Items 11 to 14 were found in the project's own runs of the first cut. Each row gives the failing case, its
+severity, the fix or the reason for none, and the run or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +67,47 @@ the run or test that covers it in this project.
      - Cc near 5.7 pF, and the crossover is not lowered to buy phase margin.
      - psrr bench at every corner (row psrr_100k)
    * - 9
-     - No configuration judges the extracted core, so rows that the specification holds on the extracted layout
-       would pass on schematics, and a layout edit that breaks LVS would not fail CI.
+     - LU.b measured per N+ region instead of at every point. A 28 um row of 10/1 um units tied at one end has
+       its far end 8 um over the 20 um limit, yet a per-region distance reads 0 um and the PDK's deck finds
+       nothing.
      - serious
-     - Not built yet. When the core is drawn, a configuration of kind analog (rapldo_core) runs DRC, LVS and the
-       same benches on the extracted core, and the models configuration simulates the core with parasitics.
-     - listed in the pending list under the key layout until the core is drawn
+     - Every NMOS row of the drawn core has a substrate tie strip along its full length, so no point of N+
+       active is more than about 13 um from a tie. The project's own rule script measures the largest distance
+       from any point of N+ active outside an n-well to the nearest tie.
+     - rule script known-answer tests (a 30 um strip tied at one end reads -10 um, tied at both ends +5 um) and
+       its run on the drawn core (row lu_b_margin of the rapldo_core configuration); the planted layout fault
+       missing_units_tie removes one strip and must fail that row
    * - 10
+     - The plan gave two input-pair geometries (4/1.5 um in the offset budget, four 8/2 um devices in the
+       layout), so LVS or the derived Vov, gm1 and Rz could follow the wrong one.
+     - minor
+     - One geometry, 16/2 um a side as two 8/2 um devices, in the schematic and in the drawn ABBA quad.
+     - LVS of the drawn core (rapldo_core configuration)
+   * - 11
+     - No configuration judged the extracted core, so rows that the specification holds on the extracted layout
+       passed on schematics, and a layout edit that breaks LVS would not have failed CI.
+     - serious
+     - The core is drawn. The rapldo_core configuration (kind analog) runs DRC, LVS and a wake-up row on the
+       extracted core, and the rapldo configuration simulates the core from its extraction (capacitance only).
+     - both configurations in CI
+   * - 12
      - A single mismatch figure read as mean plus three sigma misjudges an offset. An absolute error with a
        centred 15 mV sigma reads 39 mV against a true 45 mV, and a signed one hides a negative offset.
      - serious
      - The regulation bench also prints the signed figures error_high_mv and error_low_mv, and each is held to
        40 mV as mean plus three sigma at every corner.
      - regulation bench, 30 fixed-seed samples (rows output_error_high and output_error_low)
+   * - 13
+     - Power-up peak. While VIN ramps with EN high, nothing holds the pass gate until the bias runs, so VOUT
+       followed VIN to 1.53 V at typical, 1.73 V at slow_cold and about 1.87 V at ff, 2.7 V, 105 C with passives
+       at bcs. A 1.2 V load can't take that.
+     - serious
+     - POWER_UP_FIX
+     - function bench at every corner (row power_up_peak, vout_max_mv at most 1320 mV) and the range crossings
+   * - 14
+     - The AC benches checked only that NBIAS exceeded 0.3 V in their operating point. At slow_cold that point
+       comes from ngspice's transient fallback, which could leave the loop anywhere.
+     - minor
+     - The stability and supply-rejection benches also stop when VOUT lies more than 50 mV from 1.2 V in their
+       operating point, so a figure is never taken around a wrong state.
+     - stability and psrr benches at every corner (rows phase_margin, psrr_100k)

@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# rapldo_core layout
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[0:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+}
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METAL = {"Metal2": "m2", "Metal3": "m3", "Metal4": "m4", "Metal5": "m5"}
+PIN_PURPOSE = 2
+LABEL_PURPOSE = 25
+
+# track pitch of the Metal2 channels and Metal3 spines
+PITCH = 0.6
+TRACK = 0.3
+# gap between device actives in a row
+GAP = 0.6
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.cells = {}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(
+            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, name, params, x, y):
+        cell = self.pcell(name, params)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        return cell
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        # Stack cuts from bottom to top, centred on (x, y)
+        self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                                 "vt1_columns": max(1, columns // 4), "vt1_rows": max(1, rows // 4)}, x, y)
+
+        # widen the inner landings of a single stack to the layers' minimum area
+        stack = STACK[STACK.index(bottom) + 1:STACK.index(top)]
+        if columns * rows <= 2:
+            for layer in stack:
+                if layer in METAL:
+                    self.rect(METAL[layer], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, layer, net, x1, y1, x2, y2):
+        number = LAYERS[layer][0]
+        self.rect(layer, x1, y1, x2, y2)
+        pin = self.layout.layer(number, PIN_PURPOSE)
+        self.top.shapes(pin).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+        text = self.layout.layer(number, LABEL_PURPOSE)
+        self.top.shapes(text).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+
+
+class Device:
+    """One MOS PCell: strips are (x, net) from left to right, gates are (x1, x2, net)."""
+
+    def __init__(self, name, kind, w, l, strips, gate, ng=1):
+        self.name, self.kind, self.w, self.l, self.ng = name, kind, w, l, ng
+        self.nets = strips
+        self.gate = gate
+        self.width = 0.68 + ng * l + (ng - 1) * 0.38
+        self.height = w / ng
+
+    def draw(self, drawing, x, y):
+        cell = "nmosHV" if self.kind == "n" else "pmosHV"
+        drawing.place(cell, {"w": f"{self.w}u", "l": f"{self.l}u", "ng": str(self.ng)}, x, y)
+        pitch = self.l + 0.38
+        self.x, self.y = x, y
+        self.strips = [(x + 0.15 + index * pitch, net) for index, net in enumerate(self.nets)]
+        self.fingers = [(x + 0.34 + index * pitch, x + 0.34 + index * pitch + self.l) for index in range(self.ng)]
+
+
+def unit(name, drain, source="VSS", gate="NBIAS"):
+    return Device(name, "n", 10, 1, [source, drain], gate)
+
+
+def dummy(kind, w, l, rail):
+    return Device("dummy", kind, w, l, [rail, rail], rail)
+
+
+class Row:
+    """Devices side by side; drains and sources drop to Metal2 tracks below, gates rise to tracks above."""
+
+    def __init__(self, drawing, devices, x, y, channel, gates, tie):
+        self.drawing, self.devices = drawing, devices
+        self.channel, self.gates = channel, gates
+        self.tracks = {}
+        self.bottom = y
+        self.track_y = {net: y + 1.0 + index * PITCH for index, net in enumerate(channel)}
+        self.base = y + 1.0 + len(channel) * PITCH + 0.8
+        self.tall = max(device.height for device in devices)
+        top_of_devices = self.base + self.tall
+        self.gate_y = {net: top_of_devices + 1.3 + index * PITCH for index, net in enumerate(gates)}
+        self.tie_y = top_of_devices + 1.3 + len(gates) * PITCH + 0.4
+        self.top = self.tie_y + 1.0
+        self.left = x
+        cursor = x
+        for device in devices:
+            device.draw(drawing, cursor, self.base)
+            cursor += device.width + GAP
+        self.right = cursor - GAP
+        self.tie = tie
+        self.wire()
+
+    def add(self, net, y, x):
+        self.tracks.setdefault((net, y), []).append(x)
+
+    def wire(self):
+        drawing = self.drawing
+        for device in self.devices:
+            # drop each strip to its track
+            for x, net in device.strips:
+                y = self.track_y[net]
+                drawing.rect("m1", x - 0.08, y, x + 0.08, self.base + 0.3)
+                drawing.via("Metal1", "Metal2", x, y)
+                self.add(net, y, x)
+
+            # contact each finger above the active and rise to its track
+            top = self.base + device.height
+            for x1, x2 in device.fingers:
+                centre = (x1 + x2) / 2
+                drawing.rect("poly", x1, top, x2, top + 0.6)
+                drawing.via("GatPoly", "Metal1", centre, top + 0.45)
+                y = self.gate_y[device.gate]
+                drawing.rect("m1", centre - 0.08, top + 0.37, centre + 0.08, y)
+                drawing.via("Metal1", "Metal2", centre, y)
+                self.add(device.gate, y, centre)
+
+        # cover the row with one implant, oxide and well shape
+        low, high = self.base - 0.7, self.base + self.tall + 0.7
+        drawing.rect("tgo", self.left - 0.7, low, self.right + 0.7, high)
+        if self.devices[0].kind == "p":
+            drawing.rect("psd", self.left - 0.3, self.base - 0.4, self.right + 0.3, self.base + self.tall + 0.4)
+
+        # tie strip above the gate tracks
+        tap = "ptap1" if self.tie == "VSS" else "ntap1"
+        drawing.place(tap, {"w": f"{self.right - self.left:.2f}u", "l": "1u"}, self.left, self.tie_y)
+        self.add(self.tie, self.tie_y + 0.5, self.left + 0.4)
+        drawing.via("Metal1", "Metal2", self.left + 0.4, self.tie_y + 0.5)
+
+
+class Wiring:
+    """Metal2 tracks joined across rows by Metal3 spines at the core's left edge."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.tracks = {}
+        self.spines = {}
+
+    def collect(self, tracks):
+        for key, xs in tracks.items():
+            self.tracks.setdefault(key, []).extend(xs)
+
+    def spine_order(self, first):
+        rows = {}
+        for net, y in self.tracks:
+            rows.setdefault(net, set()).add(y)
+        nets = [net for net in first] + sorted(net for net in rows if len(rows[net]) > 1 and net not in first)
+        self.spines = {net: 0.6 + index * PITCH for index, net in enumerate(nets)}
+        return 0.6 + len(nets) * PITCH
+
+    def draw(self, top):
+        drawing = self.drawing
+        reach = {}
+        for (net, y), xs in self.tracks.items():
+            low, high = min(xs), max(xs)
+            if net in self.spines:
+                low = min(low, self.spines[net])
+                drawing.via("Metal2", "Metal3", self.spines[net], y)
+                span = reach.setdefault(net, [y, y])
+                span[0], span[1] = min(span[0], y), max(span[1], y)
+            drawing.rect("m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
+        for net, (low, high) in reach.items():
+            x = self.spines[net]
+            if net in PORT_SPINES:
+                high = top
+            drawing.rect("m3", x - 0.15, low - 0.15, x + 0.15, high)
+        for net in PORT_SPINES:
+            x = self.spines[net]
+            drawing.label("m3", net, x - 0.15, top - 1.0, x + 0.15, top)
+
+
+PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
+
+
+# core floor plan, bottom to top
+ROWS_LEFT = 13.0
+CC_SIDE = 61.6
+SEGMENT = 7.0
+SEGMENT_PITCH = 2.0
+
+
+def miller_capacitor(drawing):
+    # Place Cc with its bottom plate (Metal5) on VOUT and its top plate on the Rz side
+    drawing.place("cmim", {"w": f"{CC_SIDE}u", "l": f"{CC_SIDE}u"}, 0, 0)
+
+
+def resistor_array(drawing, wiring, y):
+    """Rb (seven segments) and Rz (five) in one row of equal rppd segments, a dummy at each end."""
+    tracks = {}
+    bottom_head, top_head = y - 0.28, y + SEGMENT + 0.28
+    positions = [ROWS_LEFT + index * SEGMENT_PITCH for index in range(14)]
+    for x in positions:
+        drawing.place("rppd", {"w": "1u", "l": f"{SEGMENT}u", "b": "0"}, x, y)
+
+    # join segments in series, alternating ends
+    def jumper(first, second, head):
+        drawing.rect("m1", positions[first] + 0.02, head - 0.15, positions[second] + 0.98, head + 0.15)
+    for first in (1, 3, 5, 8, 10):
+        jumper(first, first + 1, bottom_head)
+    for first in (2, 4, 6, 9, 11):
+        jumper(first, first + 1, top_head)
+
+    # take each terminal to a track
+    below, above = y - 1.6, {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
+    def down(index, net, level):
+        x = positions[index] + 0.5
+        drawing.rect("m1", x - 0.08, level, x + 0.08, bottom_head)
+        drawing.via("Metal1", "Metal2", x, level)
+        tracks.setdefault((net, level), []).append(x)
+    def up(index, net):
+        x = positions[index] + 0.5
+        drawing.rect("m1", x - 0.08, top_head, x + 0.08, above[net])
+        drawing.via("Metal1", "Metal2", x, above[net])
+        tracks.setdefault((net, above[net]), []).append(x)
+    up(1, "SRC")
+    up(8, "GATE")
+    down(7, "VSS", below)
+    for index in (0, 13):
+        down(index, "VSS", below)
+        up(index, "VSS")
+
+    # bring the Rz end down to Cc's top plate on TopMetal1
+    x = positions[12] + 0.5
+    level = CC_SIDE + 2.0
+    drawing.rect("m1", x - 0.15, level, x + 0.15, bottom_head)
+    drawing.via("Metal1", "TopMetal1", x, level)
+    drawing.rect("tm1", x - 1.0, CC_SIDE - 4.0, x + 1.0, level + 0.82)
+    wiring.collect(tracks)
+    return above["VSS"] + 0.6
+
+
+def pass_row(drawing, wiring, x, y, right):
+    """The 40-finger pass device with its source and drain buses on Metal2 over the fingers."""
+    device = Device("pass", "p", 400, 0.5, ["VIN" if index % 2 == 0 else "VOUT" for index in range(41)], "GATE", ng=40)
+    device.draw(drawing, x, y)
+    tracks = {}
+
+    # sources up to the VIN bus, drains to the VOUT bus
+    for index, (strip, net) in enumerate(device.strips):
+        centre = y + (7.5 if net == "VIN" else 2.5)
+        drawing.via("Metal1", "Metal2", strip, centre, 1, 8)
+    drawing.rect("m2", x, y + 5.4, x + device.width, y + 9.8)
+    drawing.rect("m2", x, y + 0.2, x + device.width, y + 4.6)
+
+    # comb the gate fingers together below the array
+    first, last = device.fingers[0][0], device.fingers[-1][1]
+    drawing.rect("poly", first, y - 0.78, last, y - 0.18)
+    drawing.rect("m1", first, y - 0.63, last, y - 0.33)
+    for index in range(0, 40, 2):
+        centre = (device.fingers[index][0] + device.fingers[index][1]) / 2
+        drawing.via("GatPoly", "Metal1", centre, y - 0.48)
+        if index % 4 == 0:
+            drawing.via("Metal1", "Metal2", centre, y - 0.48)
+            tracks.setdefault(("GATE", y - 0.48), []).append(centre)
+
+    # stack both buses up to their straps
+    for share in (0.15, 0.5, 0.85):
+        centre = x + share * device.width
+        drawing.via("Metal2", "Metal4", centre, y + 7.6, 8, 8)
+        drawing.via("Metal2", "Metal5", centre, y + 2.4, 8, 8)
+
+    # tie the well along the top of the array
+    tie = y + 10.0 + 0.9
+    drawing.place("ntap1", {"w": f"{device.width:.2f}u", "l": "1u"}, x, tie)
+    for share in (0.1, 0.3, 0.5, 0.7, 0.9):
+        drawing.via("Metal1", "Metal4", x + share * device.width, tie + 0.5, 4, 1)
+
+    # VIN strap on Metal4 and VOUT strap on Metal5
+    drawing.rect("m4", 0, y + 5.4, right, tie + 1.6)
+    drawing.rect("m5", x, y + 0.2, x + device.width, y + 4.6)
+    wiring.collect(tracks)
+    return device, tie + 1.6
+
+
+def small(name, kind, w, l, drain, gate, source):
+    return Device(name, kind, w, l, [source, drain], gate)
+
+
+def units_row():
+    # NBIAS diode at the centre, Rb's four units around it, tail and bleed units outside
+    order = [("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
+             ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
+             ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
+             ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYB")]
+    devices = [unit(*entry) for entry in order]
+    return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")]
+
+
+def pair_row():
+    # input pair as an ABBA quad between dummies, then the bias and enable switches
+    pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
+            Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
+    switches = [small("mninv", "n", 1, 0.5, "ENB", "EN", "VSS"), small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
+                small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
+                small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"),
+                small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
+                small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+    return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
+
+
+def switch_row():
+    # enable logic, start-up leg, ready detector and gate pull-ups
+    return [small("mpinv", "p", 2, 0.5, "ENB", "EN", "VIN"), small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
+            small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "EN", "VIN"),
+            small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
+            small("pullup", "p", 2, 0.5, "GATE", "EN", "VIN"), small("ready_pullup", "p", 2, 0.5, "GATE", "READY", "VIN"),
+            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP"), small("mpready", "p", 1, 20, "READYB", "NBIAS", "VIN")]
+
+
+def mirror_row():
+    # OTA mirror interdigitated in halves, then the bias mirror, each between dummies
+    halves = [Device("diode_a", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
+              Device("mirror_a", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
+              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
+              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR")]
+    bias = [Device("mp1", "p", 6, 4, ["VIN", "PGATE"], "PGATE"), Device("mp2", "p", 6, 4, ["VIN", "NBIAS"], "PGATE")]
+    return ([dummy("p", 2.5, 4, "VIN")] + halves + [dummy("p", 2.5, 4, "VIN")]
+            + [dummy("p", 6, 4, "VIN")] + bias + [dummy("p", 6, 4, "VIN")])
+
+
+def build(path):
+    drawing = Drawing("rapldo_core")
+    wiring = Wiring(drawing)
+    miller_capacitor(drawing)
+    y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
+
+    # NMOS rows
+    units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYB"],
+                ["NBIAS", "VSS"], "VSS")
+    pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
+               ["TAIL", "MIRROR", "GATE", "VSS", "ENB", "KICK", "NBIAS", "PGATE", "READY", "VOUT"],
+               ["FB", "VREF", "VSS", "EN", "NBIAS", "KICK", "ENB", "READYB"], "VSS")
+
+    # PMOS rows and the pass device in one n-well
+    well_bottom = pair.top + 2.0
+    switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
+                   ["VIN", "ENB", "STARTSUP", "DROP", "PGATE", "READY", "GATE", "KICK", "READYB"],
+                   ["EN", "ENB", "DROP", "READYB", "READY", "NBIAS"], "VIN")
+    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5, ["VIN", "MIRROR", "GATE", "PGATE", "NBIAS"],
+                  ["MIRROR", "VIN", "PGATE"], "VIN")
+    right = max(row.right for row in (units, pair, switches, mirrors)) + 1.0
+    right = max(right, CC_SIDE + 0.6)
+    pass_left = right - 1.0 - 35.5
+    device, top = pass_row(drawing, wiring, pass_left, mirrors.top + 2.0, right)
+    drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, device.y + 10.0 + 0.9 + 1.25)
+    for row in (units, pair, switches, mirrors):
+        wiring.collect(row.tracks)
+
+    # tracks, spines and ports
+    spine_right = wiring.spine_order(["VSS", "EN", "VREF", "FB", "VIN", "VOUT"])
+    assert spine_right < ROWS_LEFT - 0.5, spine_right
+    wiring.draw(top)
+
+    # join the VIN spine to its strap and the VOUT spine to Cc's bottom plate
+    vin = wiring.spines["VIN"]
+    drawing.via("Metal3", "Metal4", vin, device.y + 8.0, 1, 4)
+    drawing.rect("m3", vin - 0.15, mirrors.top, vin + 0.15, device.y + 9.0)
+    vout = wiring.spines["VOUT"]
+    drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, y + 2)
+    drawing.rect("m5", vout - 0.5, CC_SIDE, vout + 0.5, CC_SIDE + 2.0)
+    drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
+
+    # VOUT strap from the pass drains down to Cc
+    strap = device.x + 24.0
+    drawing.rect("m5", strap, CC_SIDE - 2.0, strap + 4.0, device.y + 4.6)
+    drawing.label("m5", "VOUT", strap, device.y + 1.0, strap + 4.0, device.y + 4.0)
+    drawing.label("m4", "VIN", 1.0, top - 3.0, 4.0, top)
+    drawing.layout.write(path)
+    bbox = drawing.top.dbbox()
+    print(f"rapldo_core: {bbox.width():.2f} x {bbox.height():.2f} um, written to {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/rapldo_core.gds")
