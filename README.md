@@ -94,6 +94,7 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run signoff/rapldo.toml` whole |
+| `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took 47 s on 8 cores (2026-12-25), of which the sign-off run took about 40 s.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
@@ -105,6 +106,7 @@ While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typ
 | netlist/ | hand-written SPICE subcircuits, one block a file |
 | bench/ | ngspice decks on the whole regulator; bench/block/ holds one deck for each block alone |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited here) and the pending list |
+| crossings/ | the range crossings configuration, which includes the sign-off configuration and is not run by CI |
 | tools/ | the wake-up extractor and the waveform plot |
 | tests/ | unit tests of the extractor, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | design review, design notes, attempt records and plots |
