@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
 
-.PHONY: setup test unit gds signoff function layout_picture clean
+.PHONY: setup test unit gds signoff function layout_picture crossings crossing-runs clean
 
 # Python packages
 setup:
@@ -41,6 +41,32 @@ function: setup gds
 # picture of the drawn core
 layout_picture: gds
 	$(PYTHON) doc/layout_picture.py $(GDS)
+
+# range crossings, outside CI
+# Each run records its exit code and never stops make, so every run is made before the table is written.
+# The table script exits non-zero if any run failed to simulate.
+CROSSINGS_CONFIG = crossings/rapldo_crossings.toml
+CROSSINGS = slow_hot fast_cold fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES = bias_block ota_block output_stage_block function wake stability psrr regulation
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).rc))
+
+crossings: gds
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/date
+	$(MAKE) --no-print-directory -j2 crossing-runs
+	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) --crossings "$(CROSSINGS)" \
+		--benches "$(CROSSING_BENCHES)" build/crossings doc/crossings_table.rst
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/%.rc:
+	@stem=$*; bench=$${stem%%.*}; corner=$${stem#*.}; \
+	echo "running $$bench at $$corner"; \
+	signoff sim -j 1 --out build/crossings/$* $(CROSSINGS_CONFIG) $$bench --corner $$corner \
+		> build/crossings/$*.log 2>&1; \
+	echo $$? > $@; \
+	echo "finished $$bench at $$corner, exit $$(cat $@)"
 
 clean:
 	rm -rf build
