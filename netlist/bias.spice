@@ -1,6 +1,6 @@
 * bias generator
 
-.subckt bias VIN VSS EN ENB NBIAS
+.subckt bias VIN VSS EN ENB NBIAS READY
 
 * enable inverter
 XMPINV ENB EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives switch gates only
@@ -30,5 +30,17 @@ XMSTART PGATE KICK NBIAS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 XMNOFF NBIAS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds every mirror off
 XMPOFF PGATE EN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds the PMOS mirror off
 XMNKOFF KICK ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds the kick device off
+
+* bias-ready detector
+* At fast_hot the bias runs from about 1.3 V, long before the OTA has the headroom to hold the gate, so the
+* unit's path also needs PGATE to clear a long NMOS. READY then comes up near 2.4 V at every corner.
+XMNHEADROOM READYB PGATE READYLEG VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, needs about 1.2 V on PGATE at the pull-up's current
+XMNREADY READYLEG NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ unit of the bias mirror
+XMPREADY READYB NBIAS VIN VIN sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak pull-up, about a third of the unit current once the bias runs
+
+* ready buffer
+XMPREADYINV READY READYB VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives one pull-up gate
+XMNREADYINV READY READYB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small, drives one pull-up gate
+CREADY READY VSS 10f   $ estimated wire load, route to the output stage
 
 .ends bias

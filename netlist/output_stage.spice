@@ -1,5 +1,5 @@
 * output stage
-.subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS
+.subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS READY
 
 * pass device
 Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=40 $ 2 mA at Vsg 1.1 V slow_cold, moderate inversion at 0.1 mA
@@ -14,8 +14,9 @@ Xrz VOUT_TAP GATE VSS rppd w=1u l=35u b=0 $ 9 kOhm nulling resistor, w matches R
 * gate wiring
 Cwire_gate GATE VSS 30f $ estimated wire load, gate route along the pass array
 
-* gate pull-up while disabled
+* gate pull-ups while disabled or before the bias runs
 Xpullup GATE EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate to VIN in under 0.1 us, few fF on the gate
+Xready_pullup GATE READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the EN pull-up, holds the gate within 0.1 V of VIN against the OTA tail
 
 * output bleed
 Xbleed1 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit
