@@ -9,10 +9,13 @@ VENABLE ENSRC 0 pulse(0 {vdd} 2u 10n 10n 6u 40u)
 RENABLE ENSRC EN 1k
 
 * block under test
-XBIAS VIN 0 EN ENB NBIAS bias
+XBIAS VIN 0 EN ENB NBIAS READY bias
 
 * output-stage pull-down gate on ENB
 XENBLOAD 0 ENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output-stage gate pull-up on READY
+XREADYLOAD VIN READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail mirror, four units
 XTAIL1 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -33,8 +36,9 @@ CNBIAS NBIAS 0 50f
 * second copy on a supply ramp, EN tied to VIN
 VRAMP RAMPSUP 0 pwl(0 0 10u {vdd})
 RRAMP RAMPSUP RVIN 1
-XRAMP RVIN 0 RVIN RENB RNBIAS bias
+XRAMP RVIN 0 RVIN RENB RNBIAS RREADY bias
 XRENBLOAD 0 RENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRREADYLOAD RVIN RREADY RVIN RVIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRTAIL1 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRTAIL2 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRTAIL3 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -49,7 +53,7 @@ VRBLEED RBLEED 0 1.2
 CRNBIAS RNBIAS 0 50f
 
 .control
-save v(sup) v(en) i(vsup) i(vtail) i(vbleed) i(vrtail) @n.xbias.xmpweak.nsg13_hv_pmos[ids] @n.xbias.xmstart.nsg13_hv_nmos[ids]
+save v(sup) v(en) v(ready) v(rvin) v(rready) i(vsup) i(vtail) i(vbleed) i(vrtail) @n.xbias.xmpweak.nsg13_hv_pmos[ids] @n.xbias.xmstart.nsg13_hv_nmos[ids]
 tran 2n 14u 0 10n
 
 * derive currents
@@ -70,6 +74,7 @@ meas tran t_tail when tail=$&tail_90 rise=1 td=2u
 meas tran leg_on avg leg from=7u to=7.99u
 meas tran kick_on avg kick from=7u to=7.99u
 meas tran supply_on avg supply from=7u to=7.99u
+meas tran t_ready when v(ready)=$&half rise=1 td=2u
 
 * measure after the disable
 meas tran supply_off avg supply from=13u to=14u
@@ -79,10 +84,24 @@ meas tran ramp_end find ramp_tail at=14u
 let ramp_90 = 0.9*ramp_end
 meas tran t_ramp when ramp_tail=$&ramp_90 rise=1
 
+* find where READY comes up on the ramp
+* Below about 1 V the detector and its buffer are in weak inversion and READY can follow VIN for a while,
+* so the last rise through half of VIN is the one that counts.
+meas tran ramp_ready_end find v(rready) at=14u
+meas tran ramp_supply_end find v(rvin) at=14u
+let ramp_ready_gap = v(rready) - v(rvin)/2
+meas tran t_ramp_ready when ramp_ready_gap=0 rise=last
+meas tran vin_ready_v find v(rvin) at=t_ramp_ready
+
 * check that both copies started
 let bias_started = tail_end gt 5e-6
 let ramp_started = ramp_end gt 5e-6
-print bias_started ramp_started
+let ramp_ready = ramp_ready_end gt 0.9*ramp_supply_end
+print bias_started ramp_started ramp_ready
+if ramp_ready = 0
+  echo "Error: READY is low at the end of the supply ramp"
+  quit 1
+end
 
 * report in uA and us
 let t_bias_us = (t_tail - t_enable)*1e6
@@ -95,6 +114,8 @@ let i_on_ua = supply_on*1e6
 let i_off_ua = supply_off*1e6
 let t_ramp_us = t_ramp*1e6
 let i_ramp_ua = ramp_end/4*1e6
+let t_ready_us = (t_ready - t_enable)*1e6
+print t_ready_us vin_ready_v
 print t_bias_us i_bias_ua i_tail_ua i_bleed_ua i_startup_ua i_kick_ua i_on_ua i_off_ua t_ramp_us i_ramp_ua
 .endc
 

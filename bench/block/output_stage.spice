@@ -10,6 +10,10 @@ Ren EN_SRC EN 1k
 Venb ENB_SRC 0 PWL(0 0 2u 0 2.01u {vdd})
 Renb ENB_SRC ENB 1k
 
+* bias-ready, falls 50 ns after EN as the stopped bias releases its detector
+Vready READY_SRC 0 PWL(0 {vdd} 2.05u {vdd} 2.06u 0)
+Rready READY_SRC READY 1k
+
 * bias unit, stopped with the enable like the bias block
 Ibias 0 NBIAS PWL(0 5u 2u 5u 2.01u 0)
 Xdiode NBIAS NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -18,7 +22,7 @@ Snbias NBIAS 0 ENB 0 nbias_switch
 
 * stand-in for the OTA
 * The output current saturates at 20 uA, the tail of the real OTA, and RUN stops it at disable.
-Vref VREF 0 1.2
+Vref VREF 0 PWL(0 1.2)
 Vrun RUN 0 PWL(0 1 2u 1 2.01u 0)
 Bota GATE 0 I=20u*tanh(5*(V(VREF)-V(SENSE)))*V(RUN)
 Rota VIN GATE 5Meg
@@ -29,7 +33,7 @@ Cbreak INJECT SENSE 1
 Vloop INJECT 0 DC 0 AC 1
 
 * device under test and load
-Xdut VIN 0 GATE VOUT EN ENB NBIAS output_stage
+Xdut VIN 0 GATE VOUT EN ENB NBIAS READY output_stage
 Xcload VOUT 0 cap_cmim w=365u l=365u
 Iload VOUT 0 DC 1m
 Rload VOUT 0 1e12
@@ -41,6 +45,7 @@ Igate 0 GATE DC 0 AC 0
 
 * threshold and gap for the pull-up time
 .csparam vmid={vdd/2}
+.csparam vhigh={vdd}
 Bgap GAP 0 V=V(VIN)-V(GATE)
 
 .control
@@ -100,7 +105,7 @@ echo "fu_mhz = $&fu"
 * disable with a 12 kOhm load
 alter iload dc=0
 alter rload=12k
-save en gate vin vout gap vsup#branch
+save en ready gate vin vout gap vsup#branch
 tran 2n 50u 0 10n
 meas tran t_en when v(en)=$&vmid fall=1
 meas tran t_gate when v(gap)=0.1 fall=1
@@ -119,7 +124,29 @@ echo "vout_on_mv = $&vout_on_mv"
 echo "vout_off_mv = $&vout_off_mv"
 echo "vout_min_mv = $&vout_min_mv"
 
+* hold the gate on READY alone, then against the OTA's full sink from 5 us
+alter @vref[pwl] = [ 0 1.2 5u 1.2 5.01u 3 ]
+alter @ven[pwl] = [ 0 $&vhigh ]
+alter @venb[pwl] = [ 0 0 ]
+alter @vrun[pwl] = [ 0 1 ]
+alter @ibias[pwl] = [ 0 5u ]
+alter @vready[pwl] = [ 0 $&vhigh 2u $&vhigh 2.01u 0 ]
+tran 2n 10u 0 10n
+meas tran t_ready when v(ready)=$&vmid fall=1
+meas tran t_hold when v(gap)=0.1 fall=1
+let t_ready_pullup_us = 1e6*(t_hold - t_ready)
+echo "t_ready_pullup_us = $&t_ready_pullup_us"
+meas tran gap_hold find v(gap) at=10u
+let gap_hold_mv = 1000*gap_hold
+echo "gap_hold_mv = $&gap_hold_mv"
+
 * disable on the pull-down alone
+alter @ven[pwl] = [ 0 $&vhigh 2u $&vhigh 2.01u 0 ]
+alter @venb[pwl] = [ 0 0 2u 0 2.01u $&vhigh ]
+alter @vrun[pwl] = [ 0 1 2u 1 2.01u 0 ]
+alter @ibias[pwl] = [ 0 5u 2u 5u 2.01u 0 ]
+alter @vready[pwl] = [ 0 $&vhigh 2.05u $&vhigh 2.06u 0 ]
+alter @vref[pwl] = [ 0 1.2 ]
 alter rload=1e12
 tran 5n 100u 0 20n
 meas tran vout_hold find v(vout) at=100u
