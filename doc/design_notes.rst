@@ -57,21 +57,119 @@ In ngspice's control language `let x = a > b` is read as output redirection, so 
 an earlier plot is reached as `{$name}.vector` with the plot's name in a variable, and a parameter named `ln`
 clashes with the function of that name.
 
+Power-up overshoot with EN high
+-------------------------------
+
+With EN tied to VIN, the first cut let the output follow the input while VIN ramped from 0 V in 5 us. Until the
+bias has started, nothing holds the pass gate, and the gate's coupling to the discharged output turns the pass
+device on. A second gate pull-up now sits beside the EN pull-up in the output stage and is driven by READY from the
+bias block, so the gate is held at VIN while EN is low or the bias is not ready. READY is the buffered output of a
+detector in which one 10/1 um unit of NBIAS pulls against a weak 1/20 um PMOS.
+
+A detector on the bias current alone was not enough. At fast_hot the beta multiplier runs from about 1.3 V, and with
+the gate released that early the output rose to 2.12 V. Once the output comes within about 0.9 V of VIN, the OTA's
+PMOS mirror has no headroom, the VREF side of the pair takes the tail current and pulls the gate down, and the output
+follows VIN until VIN passes about 2.2 V. The unit's path therefore runs through a long 1/20 um NMOS whose gate is
+PGATE. It conducts only once VIN exceeds the bias PMOS's source-gate voltage (1.16 to 1.18 V at the three corners)
+plus about 1.2 V, so READY comes up at 2.34 to 2.37 V on the bias block's supply ramp. That is above the 1.66 to
+1.98 V that the OTA needs to hold the output at 1.2 V (1.2 V plus the mirror's source-gate voltage, less the
+pair's gate-source voltage), and below the 2.7 V input. The rows
+bias_block_ready and bias_block_ready_supply hold the delay and this level.
+
+The highest output of the function bench (vout_max_mv) is now limited by the row power_up_peak to 1320 mV. At
+slow_cold the peak now comes from the load release at 22 us, and the power-up part peaks at 1205 mV.
+
+.. list-table:: Highest output in the function bench, mV (schematic)
+   :header-rows: 1
+
+   * - Design
+     - typical
+     - slow_cold
+     - fast_hot
+     - ff, 2.7 V, 105 C, passives bcs
+   * - EN pull-up alone
+     - 1532
+     - 1731
+     - 1669
+     - 1868
+   * - with READY
+     - 1243
+     - 1244
+     - 1260
+     - 1253
+
+The ff, 2.7 V, 105 C case is not a corner of the sign-off configuration and was run once with the function bench
+outside CI. The release costs up to 59 ns of wake-up and up to 2.5 uA of quiescent current, mostly the weak PMOS
+pull-up, which draws about a third of a unit current once the bias runs. The review of the changed plan had put the
+release at about 20 ns.
+
+.. list-table:: Cost of the release (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - wake-up at 1 mA, before and after
+     - 0.745 to 0.788 us
+     - 1.189 to 1.248 us
+     - 0.481 to 0.518 us
+     - wake
+   * - quiescent current, before and after
+     - 58.4 to 60.2 uA
+     - 42.0 to 43.2 uA
+     - 82.1 to 84.6 uA
+     - quiescent
+   * - EN to READY
+     - 0.084 us
+     - 0.130 us
+     - 0.071 us
+     - bias block
+   * - VIN at which READY comes up
+     - 2.34 V
+     - 2.37 V
+     - 2.35 V
+     - bias block
+
+The shutdown current at fast_hot is 0.015 uA before and after. The gate is held within 56 to 71 mV of VIN on
+READY alone against the 20 uA of the OTA stand-in (output stage block bench).
+
+The added devices take their own mismatch draws, so the 30 samples of the regulation bench differ from the first
+cut's. The nominal output error is unchanged (14.43 mV at fast_hot), and the mean plus three sigma now reads
+23.1 mV there instead of 21.5 mV.
+
+A bias that never reports ready
+-------------------------------
+
+With the long NMOS's gate tied to VSS in a temporary edit of the bias netlist, READY stays low and the gate stays at VIN. The
+rows function_typical and function fail with a settled error of 1782 mV at typical, and the bias block bench stops
+on its check that READY is high at the end of the supply ramp, so every bias_block row fails. The row wake_up does
+not catch it. The output stays near 0 V, the wake-up extractor takes that as the final value, and it returned
+2.34 us, which meets the row. The row power_up_peak reads 303 mV and is met as well.
+
 Open points
 -----------
 
 These were seen in the runs above and are not failures of a row yet.
 
-- Power-up overshoot. While VIN ramps from 0 V in 5 us with EN high, nothing holds the pass gate near VIN until the
-  bias has started (VIN near 2 V), so VOUT follows VIN to 1.53 V at typical, 1.73 V at slow_cold and 1.67 V at
-  fast_hot (function bench, vout_max_mv). No row of the specification limits it. A gate pull-up that stays on
-  until the bias runs would remove it.
+- Wake-up extractor on a dead output. The extractor settles on whatever final value the trace reaches, so a
+  regulator whose output never rises passes the row wake_up (see the previous note). It only fails when the output
+  is exactly zero or still moving at the end of the trace.
+- Fast supply ramps. With a 0.5 us ramp at fast_hot (a copy of the function bench's power-up, run once outside CI)
+  the rail reaches 1.53 V. The 2/0.5 um pull-up cannot follow the gate's coupling to the output at that rate, and
+  READY is not yet defined below about 1 V. The row power_up_peak holds the function bench's 5 us ramp only.
+- Below about 1 V of VIN the detector and its buffer are in weak inversion and READY follows VIN, so the output rises
+  to about 0.25 V at typical and 0.28 V at fast_hot before the hold takes over near 1.1 V (function bench).
+- The supply-rejection bench's operating point at slow_cold now falls back to ngspice's transient operating point,
+  like the stability bench. Node hints for READY, the detector and PGATE did not help, and its figures moved by
+  less than 0.02 dB.
 - Light-load offset at fast_hot. The output sits 14 mV high at 0.1 mA (function and regulation benches), against
   the budget's 10 mV line for systematic offset. At fast_hot the PMOS mirror's diode has a source-gate voltage of
   1.57 V while the gate node, and so the mirror's output device, sits only 0.53 V below VIN at light load. The
   output device is close to the edge of saturation and the OTA gain falls. A wider mirror with a smaller
-  overdrive would keep it saturated. The row output_error is met with 21.5 mV.
+  overdrive would keep it saturated. The row output_error is met with 23.1 mV.
 - The output bleed carries about 28 uA at typical rather than 25 uA, because its drains sit at 1.2 V and the
-  unit diode at 0.69 V. The quiescent current is 58.4 uA against the 70 uA limit.
+  unit diode at 0.69 V. The quiescent current is 60.2 uA against the 70 uA limit.
 - The pass device's simulated leakage at fast_hot is 14 nA. The device model has no n-well to substrate diode, so
   the well leakage of the pass array is missing until the layout is extracted.

@@ -45,9 +45,9 @@ down to that load, and below about 10 uA of total output current the loop loses 
 
 | Block | Netlist | Contents |
 |---|---|---|
-| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with an rppd resistor, PMOS mirror, start-up leg, EN inverter, shutdown switches |
+| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with an rppd resistor, PMOS mirror, start-up leg, EN inverter, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a weak PMOS) with its buffer |
 | OTA | netlist/ota.spice | NMOS pair in an ABBA quad (16/2 um per side), PMOS mirror load, tail of four bias units |
-| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with 9 kOhm rppd, gate pull-up, output bleed, VOUT pull-down |
+| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with 9 kOhm rppd, gate pull-ups on EN and on READY, output bleed, VOUT pull-down |
 | core | netlist/rapldo_core.spice | bias, OTA and output stage, the block that will be drawn |
 | top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor |
 
@@ -60,25 +60,26 @@ passives bcs). Nothing is drawn yet, so no figure comes from an extracted layout
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | function: worst settled output error | at most 40 mV | 3.6 mV | 2.7 mV | 14.4 mV | schematic |
-| output_error: mean plus 3 sigma, 30 samples | at most 40 mV | 7.5 mV | 6.3 mV | 21.5 mV | schematic |
-| output_error_high / output_error_low (signed) | at most 40 mV | 7.8 / 3.5 mV | 6.9 / 4.2 mV | 21.5 / 2.3 mV | schematic |
-| wake_up: EN to 2% at 1 mA | at most 3 us | 0.75 us | 1.19 us | 0.48 us | schematic |
-| bias_startup: EN to 90% of the tail current | at most 1 us | 0.041 us | 0.069 us | 0.032 us | schematic |
+| output_error: mean plus 3 sigma, 30 samples | at most 40 mV | 9.6 mV | 8.5 mV | 23.1 mV | schematic |
+| output_error_high / output_error_low (signed) | at most 40 mV | 9.6 / 3.4 mV | 8.7 / 4.1 mV | 23.1 / 2.2 mV | schematic |
+| wake_up: EN to 2% at 1 mA | at most 3 us | 0.79 us | 1.25 us | 0.52 us | schematic |
+| bias_startup: EN to 90% of the tail current | at most 1 us | 0.042 us | 0.069 us | 0.033 us | schematic |
 | undershoot: 0.1 to 1 mA in 1 us | at most 300 mV (stretch 150) | 21.4 mV | 22.5 mV | 26.6 mV | schematic |
-| phase_margin: least over 0.1, 0.3, 1, 2 mA | at least 45 deg | 60.1 deg | 65.3 deg | 59.8 deg | schematic |
-| psrr_100k: at 1 mA | at least 25 dB | 28.9 dB | 26.9 dB | 30.6 dB | schematic |
+| phase_margin: least over 0.1, 0.3, 1, 2 mA | at least 45 deg | 60.0 deg | 65.3 deg | 59.8 deg | schematic |
+| psrr_100k: at 1 mA | at least 25 dB | 28.9 dB | 26.9 dB | 30.5 dB | schematic |
 | psrr_dc_stretch: at 1 mA | at least 50 dB (stretch) | 66.9 dB | 67.2 dB | 73.2 dB | schematic |
-| quiescent: load excluded | at most 70 uA | 58.4 uA | | | schematic |
+| quiescent: load excluded | at most 70 uA | 60.2 uA | | | schematic |
 | shutdown: EN low | at most 2 uA | | | 0.015 uA | schematic |
+| power_up_peak: highest output of the function bench | at most 1320 mV | 1243 mV | 1244 mV | 1260 mV | schematic |
 | model_agreement | at most 15% | not measured | | | model not built |
 
 ![function bench at typical](doc/function_typical.png)
 
 The plot comes from `make function` (the function bench at typical, schematic). VIN ramps to 3.0 V with EN high,
-the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. Note the overshoot while VIN ramps up:
-until the bias has started (VIN near 2 V), nothing holds the pass gate near VIN, so the output follows the input to
-1.53 V at typical and 1.73 V at slow_cold. The function bench prints this peak as vout_max_mv. No row of the
-specification limits it, and it is an open point in the design notes.
+the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. While VIN ramps, the gate is held at
+VIN until the bias reports ready (READY), which happens near 2.4 V of VIN at every corner. Below about 1 V READY is
+not yet defined, so the output rises to about 0.25 V before the hold takes over. The function bench prints the
+highest output as vout_max_mv, which the row power_up_peak holds at 1320 mV or less.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
