@@ -193,6 +193,7 @@ class Wiring:
                 span = reach.setdefault(net, [y, y])
                 span[0], span[1] = min(span[0], y), max(span[1], y)
             drawing.rect("m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
+        self.reach = reach
         for net, (low, high) in reach.items():
             x = self.spines[net]
             if net in PORT_SPINES:
@@ -315,7 +316,7 @@ def units_row():
     order = [("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
              ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
              ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
-             ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYB")]
+             ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYLEG")]
     devices = [unit(*entry) for entry in order]
     return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")]
 
@@ -328,7 +329,8 @@ def pair_row():
                 small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
                 small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"),
                 small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
-                small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+                small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS"),
+                small("headroom", "n", 1, 20, "READYB", "PGATE", "READYLEG")]
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
 
 
@@ -359,11 +361,11 @@ def build(path):
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
     # NMOS rows
-    units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYB"],
+    units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG"],
                 ["NBIAS", "VSS"], "VSS")
     pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["TAIL", "MIRROR", "GATE", "VSS", "ENB", "KICK", "NBIAS", "PGATE", "READY", "VOUT"],
-               ["FB", "VREF", "VSS", "EN", "NBIAS", "KICK", "ENB", "READYB"], "VSS")
+               ["TAIL", "MIRROR", "GATE", "VSS", "ENB", "KICK", "NBIAS", "PGATE", "READY", "VOUT", "READYB", "READYLEG"],
+               ["FB", "VREF", "VSS", "EN", "NBIAS", "KICK", "ENB", "READYB", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
@@ -388,9 +390,9 @@ def build(path):
     # join the VIN spine to its strap and the VOUT spine to Cc's bottom plate
     vin = wiring.spines["VIN"]
     drawing.via("Metal3", "Metal4", vin, device.y + 8.0, 1, 4)
-    drawing.rect("m3", vin - 0.15, mirrors.top, vin + 0.15, device.y + 9.0)
+    drawing.rect("m3", vin - 0.15, wiring.reach["VIN"][1], vin + 0.15, device.y + 9.0)
     vout = wiring.spines["VOUT"]
-    drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, y + 2)
+    drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, wiring.reach["VOUT"][0])
     drawing.rect("m5", vout - 0.5, CC_SIDE, vout + 0.5, CC_SIDE + 2.0)
     drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
 

@@ -12,12 +12,18 @@ XMN2A PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u
 XMN2B PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMN2C PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMN2D PGATE NBIAS SRC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRB SRC VSS VSS rppd w=1u l=49u b=0   $ sets 5 uA at typical
+* Rb, seven 7 um segments of the rppd array that Rz shares
+XRB1 SRC RB1 VSS rppd w=1u l=7u b=0   $ 13.2 kOhm in all, sets 5 uA at typical
+XRB2 RB1 RB2 VSS rppd w=1u l=7u b=0
+XRB3 RB2 RB3 VSS rppd w=1u l=7u b=0
+XRB4 RB3 RB4 VSS rppd w=1u l=7u b=0
+XRB5 RB4 RB5 VSS rppd w=1u l=7u b=0
+XRB6 RB5 RB6 VSS rppd w=1u l=7u b=0
+XRB7 RB6 VSS VSS rppd w=1u l=7u b=0
 
 * PMOS mirror
 XMP1 PGATE PGATE VIN VIN sg13_hv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ long L for matching and output resistance
 XMP2 NBIAS PGATE VIN VIN sg13_hv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ long L for matching and output resistance
-CPGATE PGATE VIN 10f   $ estimated wire load
 
 * start-up leg
 XMPSW STARTSUP ENB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ cuts the leg when disabled
@@ -41,6 +47,5 @@ XMPREADY READYB NBIAS VIN VIN sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=
 * ready buffer
 XMPREADYINV READY READYB VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives one pull-up gate
 XMNREADYINV READY READYB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small, drives one pull-up gate
-CREADY READY VSS 10f   $ estimated wire load, route to the output stage
 
 .ends bias

@@ -16,8 +16,4 @@ xtail1 tail NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u
 xtail2 tail NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit of the bias mirror
 xtail3 tail NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit of the bias mirror
 xtail4 tail NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit of the bias mirror
-
-* wiring
-cmirror mirror VSS 5f $ estimated wire load
-ctail tail VSS 5f $ estimated wire load
 .ends

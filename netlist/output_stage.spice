@@ -9,10 +9,11 @@ Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=40 $ 2 mA at Vsg 1.1 V slo
 * The bottom plate (MINUS) is placed on VOUT so that its substrate capacitance lands on the 200 pF output
 * instead of the gate. The resistor sits on the gate side and adds only a few fF there.
 Xcc VOUT_TAP VOUT cap_cmim w=61.6u l=61.6u $ 5.7 pF, crossover near 2.8 MHz for 100 uS
-Xrz VOUT_TAP GATE VSS rppd w=1u l=35u b=0 $ 9 kOhm nulling resistor, w matches Rb
-
-* gate wiring
-Cwire_gate GATE VSS 30f $ estimated wire load, gate route along the pass array
+Xrz1 GATE RZ1 VSS rppd w=1u l=7u b=0 $ five 7 um segments, 9.4 kOhm, matched to Rb in one array
+Xrz2 RZ1 RZ2 VSS rppd w=1u l=7u b=0
+Xrz3 RZ2 RZ3 VSS rppd w=1u l=7u b=0
+Xrz4 RZ3 RZ4 VSS rppd w=1u l=7u b=0
+Xrz5 RZ4 VOUT_TAP VSS rppd w=1u l=7u b=0
 
 * gate pull-ups while disabled or before the bias runs
 Xpullup GATE EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate to VIN in under 0.1 us, few fF on the gate
