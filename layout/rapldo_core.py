@@ -18,8 +18,9 @@ METAL = {"Metal2": "m2", "Metal3": "m3", "Metal4": "m4", "Metal5": "m5"}
 PIN_PURPOSE = 2
 LABEL_PURPOSE = 25
 
-# track pitch of the Metal2 channels and Metal3 spines
+# track pitch of the Metal2 channels, and the wider pitch of the long Metal3 spines
 PITCH = 0.6
+SPINE_PITCH = 1.0
 TRACK = 0.3
 # gap between device actives in a row
 GAP = 0.6
@@ -174,13 +175,19 @@ class Wiring:
         for key, xs in tracks.items():
             self.tracks.setdefault(key, []).extend(xs)
 
-    def spine_order(self, first):
+    def spine_order(self, order, local):
+        # Give every net on more than one track a spine, in the given order from the left edge. A local
+        # net gets its spine among its own devices, which keeps a weak node's wire short.
         rows = {}
         for net, y in self.tracks:
             rows.setdefault(net, set()).add(y)
-        nets = [net for net in first] + sorted(net for net in rows if len(rows[net]) > 1 and net not in first)
-        self.spines = {net: 0.6 + index * PITCH for index, net in enumerate(nets)}
-        return 0.6 + len(nets) * PITCH
+        shared = [net for net in rows if len(rows[net]) > 1 and net not in local]
+        nets = [net for net in order if net in shared or net in PORT_SPINES] + sorted(set(shared) - set(order))
+        self.spines = {net: 0.6 + index * SPINE_PITCH for index, net in enumerate(nets)}
+        for net in local:
+            xs = sorted(x for (name, _), found in self.tracks.items() if name == net for x in found)
+            self.spines[net] = xs[len(xs) // 2]
+        return 0.6 + len(nets) * SPINE_PITCH
 
     def draw(self, top):
         drawing = self.drawing
@@ -188,7 +195,7 @@ class Wiring:
         for (net, y), xs in self.tracks.items():
             low, high = min(xs), max(xs)
             if net in self.spines:
-                low = min(low, self.spines[net])
+                low, high = min(low, self.spines[net]), max(high, self.spines[net])
                 drawing.via("Metal2", "Metal3", self.spines[net], y)
                 span = reach.setdefault(net, [y, y])
                 span[0], span[1] = min(span[0], y), max(span[1], y)
@@ -206,9 +213,13 @@ class Wiring:
 
 PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
+# switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond
+SPINE_ORDER = ["EN", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG", "DROP", "VIN",
+               "MIRROR", "FB", "VREF", "VOUT", "GATE"]
+
 
 # core floor plan, bottom to top
-ROWS_LEFT = 13.0
+ROWS_LEFT = 19.0
 CC_SIDE = 61.6
 SEGMENT = 7.0
 SEGMENT_PITCH = 2.0
@@ -364,14 +375,14 @@ def build(path):
     units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG"],
                 ["NBIAS", "VSS"], "VSS")
     pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["TAIL", "MIRROR", "GATE", "VSS", "ENB", "KICK", "NBIAS", "PGATE", "READY", "VOUT", "READYB", "READYLEG"],
-               ["FB", "VREF", "VSS", "EN", "NBIAS", "KICK", "ENB", "READYB", "PGATE"], "VSS")
+               ["TAIL", "MIRROR", "GATE", "VOUT", "ENB", "READY", "READYB", "VSS", "KICK", "NBIAS", "PGATE", "READYLEG"],
+               ["FB", "VREF", "EN", "ENB", "READYB", "VSS", "KICK", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
     switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
-                   ["VIN", "ENB", "STARTSUP", "DROP", "PGATE", "READY", "GATE", "KICK", "READYB"],
-                   ["EN", "ENB", "DROP", "READYB", "READY", "NBIAS"], "VIN")
+                   ["KICK", "VIN", "DROP", "STARTSUP", "PGATE", "ENB", "READY", "GATE", "READYB"],
+                   ["NBIAS", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
     mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5, ["VIN", "MIRROR", "GATE", "PGATE", "NBIAS"],
                   ["MIRROR", "VIN", "PGATE"], "VIN")
     right = max(row.right for row in (units, pair, switches, mirrors)) + 1.0
@@ -383,7 +394,7 @@ def build(path):
         wiring.collect(row.tracks)
 
     # tracks, spines and ports
-    spine_right = wiring.spine_order(["VSS", "EN", "VREF", "FB", "VIN", "VOUT"])
+    spine_right = wiring.spine_order(SPINE_ORDER, ["KICK"])
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
 
@@ -397,7 +408,7 @@ def build(path):
     drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
 
     # VOUT strap from the pass drains down to Cc
-    strap = device.x + 24.0
+    strap = min(device.x + 24.0, CC_SIDE - 6.0)
     drawing.rect("m5", strap, CC_SIDE - 2.0, strap + 4.0, device.y + 4.6)
     drawing.label("m5", "VOUT", strap, device.y + 1.0, strap + 4.0, device.y + 4.0)
     drawing.label("m4", "VIN", 1.0, top - 3.0, 4.0, top)

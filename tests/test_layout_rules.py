@@ -236,3 +236,48 @@ def test_layout_without_wide_lines_fails(tmp_path):
     drawing.tie(-1, 0, 0, 1)
     drawing.box(METAL1, 0, 0, 0.3, 20)
     fails_cleanly(run(drawing.write(tmp_path)), "no wide line")
+
+
+# Netlist of the same cell
+GATPOLY = (5, 0)
+
+
+def two_gates(tmp_path):
+    # Draw two gates (poly over N+ active) beside the base case
+    drawing = Drawing()
+    for left in (0, 3):
+        drawing.nplus(left, 0, left + 1.5, 2)
+        drawing.box(GATPOLY, left + 0.5, -0.2, left + 1.0, 2.2)
+    drawing.tie(-2, 0, -1, 2)
+    return drawing.write(tmp_path)
+
+
+def netlist(tmp_path, devices, name="top"):
+    path = tmp_path / "cell.spice"
+    lines = [f".subckt {name} A B"]
+    lines += [f"X{index} A B A 0 sg13_hv_nmos w=1u l=0.5u" for index in range(devices)]
+    path.write_text("\n".join(lines + [".ends", ""]))
+    return path
+
+
+def test_netlist_of_the_layout(tmp_path):
+    print("a netlist with as many MOS devices as the GDS has gates is accepted")
+    result = run(two_gates(tmp_path), "--netlist", netlist(tmp_path, 2))
+    assert "lu_b_margin_um" in figures(result)
+    assert "2 MOS devices" in result.stdout
+
+
+@pytest.mark.parametrize("devices", [1, 3])
+def test_netlist_of_another_layout(tmp_path, devices):
+    print(f"a netlist with {devices} MOS devices against 2 gates is refused")
+    fails_cleanly(run(two_gates(tmp_path), "--netlist", netlist(tmp_path, devices)), "not extracted from this layout")
+
+
+def test_netlist_without_the_cell(tmp_path):
+    print("a netlist without the cell's subcircuit is refused")
+    fails_cleanly(run(two_gates(tmp_path), "--netlist", netlist(tmp_path, 2, name="other")), "no subcircuit top")
+
+
+def test_missing_netlist(tmp_path):
+    print("a missing netlist is refused")
+    fails_cleanly(run(two_gates(tmp_path), "--netlist", tmp_path / "absent.spice"), "cannot read netlist")

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -15,7 +16,12 @@ the nearest substrate tie (LU.b). The wide-line margins are the least space from
 neighbouring shape of the same layer over a long enough parallel run, less the space that the class
 requires, for every class and layer that has wide lines; wide_space_margin_um is the least of them.
 
-The run fails, and prints no margin, when the file can't be read, when the cell holds no N+ active
+With --netlist, the extracted netlist of the same cell is read as well, and its MOS devices are counted
+against the gates (poly over active) of the GDS, so that the margins are known to belong to the layout
+that the netlist was extracted from.
+
+The run fails, and prints no margin, when the file can't be read, when the netlist has no subcircuit
+of the cell or a device count that differs from the GDS, when the cell holds no N+ active
 outside an n-well or no substrate tie, when it holds no metal, and when no class on any layer holds
 a wide line, because the wide-line figure is then undefined (a drawn core always has wide straps).
 """
@@ -24,6 +30,7 @@ LU_B_LIMIT = 20.0
 
 # Kit layers
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -146,6 +153,33 @@ def latch_up_distance(layout, cell):
     return high * layout.dbu
 
 
+def check_netlist(path, layout, cell):
+    # Count the MOS devices of the cell's subcircuit against the gates of the GDS
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RuleError(f"cannot read netlist {path}: {error.strerror}")
+    devices = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell.name:
+            devices = 0
+        elif devices is not None and words[0].lower() == ".ends":
+            break
+        elif devices is not None and re.search(r"\bsg13_\w*[np]mos\b", line.lower()):
+            devices += 1
+    if devices is None:
+        raise RuleError(f"netlist {path} has no subcircuit {cell.name}")
+    gates = (flat_region(layout, cell, GATPOLY) & flat_region(layout, cell, ACTIV)).count()
+    print(f"# netlist {path}: {devices} MOS devices in {cell.name}, GDS: {gates} gates")
+    if devices != gates:
+        raise RuleError(f"netlist {path} holds {devices} MOS devices in {cell.name}, but the GDS has {gates} gates, "
+                        "so it was not extracted from this layout")
+
+
 def wide_spaces(layout, cell):
     # Flatten every metal and fail when there is none
     metals = {name: flat_region(layout, cell, spec) for name, spec in METALS}
@@ -193,11 +227,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--top", help="cell to check, flattened (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist of the same cell, checked against the GDS")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = read_cell(arguments.gds, arguments.top)
         print(f"# read {arguments.gds}, cell {cell.name}, dbu {layout.dbu:g} um")
+        if arguments.netlist:
+            check_netlist(arguments.netlist, layout, cell)
         distance = latch_up_distance(layout, cell)
         spaces = wide_spaces(layout, cell)
     except RuleError as error:
