@@ -199,6 +199,7 @@ class Wiring:
                 drawing.via("Metal2", "Metal3", self.spines[net], y)
                 span = reach.setdefault(net, [y, y])
                 span[0], span[1] = min(span[0], y), max(span[1], y)
+            high = max(high, low + 0.2)
             drawing.rect("m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
         self.reach = reach
         for net, (low, high) in reach.items():
@@ -394,7 +395,7 @@ def build(path):
         wiring.collect(row.tracks)
 
     # tracks, spines and ports
-    spine_right = wiring.spine_order(SPINE_ORDER, ["KICK"])
+    spine_right = wiring.spine_order(SPINE_ORDER, ["KICK", "READYB", "READY"])
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
 
