@@ -131,3 +131,24 @@ def test_no_enable_edge(tmp_path):
     print("an enable that never rises is refused")
     result = run(write_trace(tmp_path / "flat.txt", rising, enable=lambda moment: 0.0))
     assert result.returncode != 0 and "enable" in result.stderr
+
+
+# Settled level against the expected rail
+def run_expecting(path, level):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "wakeup.py"), str(path), "--expect", str(level)],
+                          capture_output=True, text=True)
+
+
+def test_expected_level_met(tmp_path):
+    print("an output settling at 1.2 V passes a 1.2 V expectation")
+    found = seconds_of(run_expecting(write_trace(tmp_path / "rise.txt", rising), 1.2))
+    assert found == pytest.approx(TAU * math.log(50), rel=0.01)
+
+
+@pytest.mark.parametrize("final", [0.005, 0.6, 2.4])
+def test_output_away_from_expected_level(tmp_path, final):
+    print(f"an output settling at {final} V is refused against 1.2 V")
+    def output(moment):
+        return 0.0 if moment < EDGE + 5e-9 else final * (1 - math.exp(-(moment - EDGE - 5e-9) / TAU))
+    result = run_expecting(write_trace(tmp_path / "dead.txt", output), 1.2)
+    assert result.returncode != 0 and "not within" in result.stderr and result.stdout == ""

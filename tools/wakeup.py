@@ -55,7 +55,7 @@ def crossing(time, values, level, start):
     return None
 
 
-def wake_time(time, enable, output, band=0.02, window=0.2):
+def wake_time(time, enable, output, band=0.02, window=0.2, expect=None, tolerance=0.1):
     """Seconds from the enable's first rising 50% crossing to the output's last entry into the band."""
     low, high = min(enable), max(enable)
     if high - low <= 0:
@@ -71,6 +71,8 @@ def wake_time(time, enable, output, band=0.02, window=0.2):
     window_start = time[-1] - window * span
     tail = [value for moment, value in zip(time, output) if moment >= window_start]
     final = sum(tail) / len(tail)
+    if expect is not None and abs(final - expect) > tolerance * abs(expect):
+        raise TraceError(f"output settles at {final:.4g} V, not within {tolerance:.0%} of the expected {expect:g} V")
     width = band * abs(final)
     if width <= 0:
         raise TraceError("final output is zero, so the band has no width")
@@ -95,6 +97,8 @@ def main(argv=None):
     parser.add_argument("--enable", default="v(en)")
     parser.add_argument("--output", default="v(vout)")
     parser.add_argument("--band", type=float, default=0.02, help="settling band as a share of the final value")
+    parser.add_argument("--expect", type=float, help="level that the output must settle near, in volts")
+    parser.add_argument("--tolerance", type=float, default=0.1, help="share of --expect within which it must settle")
     parser.add_argument("--name", default="t_wake_us")
     arguments = parser.parse_args(argv)
 
@@ -103,7 +107,8 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
         time, enable, output = read_trace(path, ["time", arguments.enable, arguments.output])
-        seconds = wake_time(time, enable, output, arguments.band)
+        seconds = wake_time(time, enable, output, arguments.band, expect=arguments.expect,
+                            tolerance=arguments.tolerance)
     except TraceError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
