@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note gives a failure met while the design was built, its cause and the fix. Figures are from the schematic.
-Block figures come from the block benches in bench/block/, and whole-regulator figures from the benches in bench/.
+Each note gives a failure met while the design was built, its cause and the fix. Block figures come from the block
+benches in bench/block/, which always simulate the schematic, and whole-regulator figures from the benches in bench/.
+The notes up to the power-up hold were made on the schematic. From the first drawn core on, each figure says whether
+it is schematic or extracted (capacitance only, from the core drawn by layout/rapldo_core.py).
 
 Bias current too high with the first Rb
 ---------------------------------------
@@ -158,30 +160,85 @@ With the long NMOS's gate tied to VSS in a temporary edit of the bias netlist, R
 rows function_typical and function fail with a settled error of 1782 mV at typical, and the bias block bench stops
 on its check that READY is high at the end of the supply ramp, so every bias_block row fails. The row wake_up does
 not catch it. The output stays near 0 V, the wake-up extractor takes that as the final value, and it returned
-2.34 us, which meets the row. The row power_up_peak reads 303 mV and is met as well.
+2.34 us, which met the row. The row power_up_peak reads 303 mV and is met as well. The extractor has since been
+given the expected rail (see the note on a dead output below), so a trace like this one now fails wake_up too.
+That is shown by the extractor's tests on a 5 mV output. The stuck-READY run itself was not repeated.
+
+Spine ends that missed their straps
+-----------------------------------
+
+In the first drawn core the short Metal3 pieces that join the VOUT spine to Cc's bottom plate, and the VIN spine to
+the VIN strap, were drawn to fixed heights rather than to the spines' ends. LVS put the bleed drains and Cc on a
+net of their own, and the next run reported that the PMOS rows reached VIN only through the n-well. Both pieces
+now run to the ends that the tracks give the spines.
+
+Bias start-up slowed by its wiring
+----------------------------------
+
+The first extraction gave a bias start-up of 0.63 us at slow_cold against 0.069 us on the schematic, and a wake-up
+of 1.82 us against 1.29 us. The start-up leg charges KICK with about 0.2 uA, and KICK ran through the long Metal3
+spines at the core's left edge: 45 fF of wiring, 9 fF of it to ENB, which pushed KICK to -0.36 V at the enable edge.
+With every coupling of KICK moved to ground in a copy of the extracted netlist, the start-up took 0.07 us, and a
+four times stronger leg only brought it to 0.40 us, so the wire was the cause. KICK, READY and READYB are now wired
+among their own devices on short local spines, the long spines sit at a 1 um pitch, and the switching nets (EN,
+ENB) are kept at the edge, away from the bias nets, with the VSS spine between them. KICK now carries 8.5 fF, and
+the bias starts in 0.137 us at slow_cold (extracted).
+
+Power-up hold lost after extraction
+-----------------------------------
+
+With READYB on the long spines (53 fF, 20 fF of it to VSS and 14 fF to READY), the power-up peak at fast_hot rose
+to 1478 mV on the extracted core, against 1258 mV on the schematic. The weak 1/20 um pull-up can't lift that load
+at the function bench's 0.66 V/us ramp, so READYB lagged at a fifth of VIN, READY rose with VIN and the gate was
+released from about 0.7 V of VIN on. A 6/8 um PMOS gate capacitor from VIN to READYB held READYB at 0.65 of VIN
+and brought the peak back to 1257 mV, but it added 0.35 us to the wake-up at slow_cold (1.84 us), because READYB
+must then discharge through the detector's weak leg at every enable. It was removed again. Local wiring alone gave
+READYB 11.7 fF and READY 9.1 fF, and the peak is 1242 to 1257 mV at the three corners with a wake-up of 1.37 us at
+slow_cold (extracted). The hold depends on READYB's wire load, so keep that net short in any change of the layout.
+
+Rule script and the extracted netlist
+-------------------------------------
+
+signoff refuses the figures of a command bench that never reads the extracted netlist, because they could belong to
+another circuit. The rule script measures the GDS, so it now also reads that netlist (--netlist) and checks that
+its subcircuit holds as many MOS devices as the GDS has gates. A netlist from another layout, or one without the
+cell, stops the run.
+
+Wake-up extractor on a dead output
+----------------------------------
+
+With READY stuck low the output stays near 0 V, and the extractor took that as the final value and returned
+2.34 us, which met the row. The wake benches now pass --expect 1.2, and the extractor refuses a final value more
+than 10% from it. Its tests cover outputs that settle at 5 mV, 0.6 V and 2.4 V.
+
+Operating-point hints in the extracted netlist
+----------------------------------------------
+
+The hints of the AC benches named nets inside the blocks (xdut.xcore.xbias.pgate). The extracted netlist is flat,
+with those nets renamed (xbias_pgate), and signoff passes a .nodeset unchanged, so ngspice stopped on it. The
+hints now name only the core's own nets (VOUT, NBIAS and GATE), and the operating points at every corner pass the
+benches' checks on NBIAS and VOUT.
 
 Open points
 -----------
 
 These were seen in the runs above and are not failures of a row yet.
 
-- Wake-up extractor on a dead output. The extractor settles on whatever final value the trace reaches, so a
-  regulator whose output never rises passes the row wake_up (see the previous note). It only fails when the output
-  is exactly zero or still moving at the end of the trace.
 - Fast supply ramps. With a 0.5 us ramp at fast_hot (a copy of the function bench's power-up, run once outside CI)
   the rail reaches 1.53 V. The 2/0.5 um pull-up cannot follow the gate's coupling to the output at that rate, and
   READY is not yet defined below about 1 V. The row power_up_peak holds the function bench's 5 us ramp only.
 - Below about 1 V of VIN the detector and its buffer are in weak inversion and READY follows VIN, so the output rises
   to about 0.25 V at typical and 0.28 V at fast_hot before the hold takes over near 1.1 V (function bench).
-- The supply-rejection bench's operating point at slow_cold now falls back to ngspice's transient operating point,
-  like the stability bench. Node hints for READY, the detector and PGATE did not help, and its figures moved by
-  less than 0.02 dB.
-- Light-load offset at fast_hot. The output sits 14 mV high at 0.1 mA (function and regulation benches), against
+- The stability bench's operating points at slow_cold fall back to ngspice's transient operating point at some
+  loads. Each still passes the checks on NBIAS and VOUT, and signoff prints a note for it.
+- Light-load offset at fast_hot. The output sits 13 to 14 mV high at 0.1 mA (function and regulation benches), against
   the budget's 10 mV line for systematic offset. At fast_hot the PMOS mirror's diode has a source-gate voltage of
   1.57 V while the gate node, and so the mirror's output device, sits only 0.53 V below VIN at light load. The
   output device is close to the edge of saturation and the OTA gain falls. A wider mirror with a smaller
-  overdrive would keep it saturated. The row output_error is met with 23.1 mV.
+  overdrive would keep it saturated. The row output_error is met with 19.5 mV (extracted).
 - The output bleed carries about 28 uA at typical rather than 25 uA, because its drains sit at 1.2 V and the
-  unit diode at 0.69 V. The quiescent current is 60.2 uA against the 70 uA limit.
-- The pass device's simulated leakage at fast_hot is 14 nA. The device model has no n-well to substrate diode, so
-  the well leakage of the pass array is missing until the layout is extracted.
+  unit diode at 0.69 V. The quiescent current is 57.8 uA (extracted) against the 70 uA limit. Rb in seven 7 um
+  segments is 3% above the single 49 um resistor of the first cut, which lowered it from 60.2 uA.
+- The pass device's simulated leakage at fast_hot is 14 nA, and the shutdown current 0.012 uA (extracted). Neither
+  the device model nor the capacitance-only extraction has the n-well to substrate diode, so the well leakage of
+  the pass array is missing from both.

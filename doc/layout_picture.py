@@ -21,6 +21,11 @@ def main():
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
                                        "sg13g2.lyp"))
     view.max_hier()
+
+    # hide the PCells' device names and the heat markers, which only clutter a small picture
+    for layer in view.each_layer():
+        if layer.source_layer in (51, 52, 63):
+            layer.visible = False
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()

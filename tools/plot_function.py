@@ -22,7 +22,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the function bench's trace")
     parser.add_argument("trace", nargs="?", default="build/signoff/rapldo.sim.function/spec/function/typical/function.txt")
     parser.add_argument("--output", default="doc/function_typical.png")
-    parser.add_argument("--title", default="function bench, typical corner, schematic")
+    parser.add_argument("--title", default="function bench, typical corner, extracted core")
     arguments = parser.parse_args()
 
     print(f"reading {arguments.trace}")
