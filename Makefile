@@ -4,6 +4,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
 
 .PHONY: setup test unit gds signoff function layout_picture crossings crossing-runs clean
+.DELETE_ON_ERROR:
 
 # Python packages
 setup:

@@ -352,7 +352,8 @@ def switch_row():
             small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "EN", "VIN"),
             small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
             small("pullup", "p", 2, 0.5, "GATE", "EN", "VIN"), small("ready_pullup", "p", 2, 0.5, "GATE", "READY", "VIN"),
-            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP"), small("mpready", "p", 1, 20, "READYB", "NBIAS", "VIN")]
+            small("mpreadyoff", "p", 1, 0.5, "READYB", "EN", "VIN"), small("mpready", "p", 1, 10, "READYB", "PGATE", "VIN"),
+            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP")]
 
 
 def mirror_row():
@@ -383,7 +384,7 @@ def build(path):
     well_bottom = pair.top + 2.0
     switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
                    ["KICK", "VIN", "DROP", "STARTSUP", "PGATE", "ENB", "READY", "GATE", "READYB"],
-                   ["NBIAS", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
+                   ["NBIAS", "PGATE", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
     mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5, ["VIN", "MIRROR", "GATE", "PGATE", "NBIAS"],
                   ["MIRROR", "VIN", "PGATE"], "VIN")
     right = max(row.right for row in (units, pair, switches, mirrors)) + 1.0
