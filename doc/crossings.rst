@@ -61,13 +61,14 @@ Running the crossings
 ---------------------
 
 The configuration crossings/rapldo_crossings.toml includes signoff/rapldo.toml, with its library, benches and rows,
-and adds the five crossings as corners. It is kept outside signoff/ because CI runs every configuration there. You
-run every crossing with::
+and adds four of the crossings as corners. The fifth, fast_cold, is a corner of signoff/rapldo.toml itself, so CI
+runs it too (see Results). The crossings configuration is kept outside signoff/ because CI runs every
+configuration there. You run every crossing with::
 
    make crossings
 
 The target runs the benches below at each crossing, one ``signoff sim`` for one bench at one crossing, at most two
-at once. It takes 3 to 5 minutes on two cores.
+at once. On the extracted core it took about 27 minutes, most of it in the 30 mismatch samples of each regulation run.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,8 @@ To run one bench at one crossing while you work on it, use for example::
 Results
 -------
 
-In the run recorded below (schematic), all 40 runs simulated and every row was met at every crossing. The
+The whole-regulator benches simulate the extracted core (capacitance only), and the block benches simulate each
+block's schematic. In the run recorded below, all 40 runs simulated and every row was met at every crossing. The
 figures with the least margin were these.
 
 .. list-table::
@@ -112,49 +114,58 @@ figures with the least margin were these.
    * - wake_up
      - at most 3 us
      - fast_cold
-     - 0.92 us
+     - 0.96 us
    * - phase_margin, least over 0.1 to 2 mA
      - at least 45 deg
      - slow_hot
-     - 55.9 deg
+     - 56.5 deg
    * - psrr_100k
      - at least 25 dB
      - fast_hot_wcs
-     - 27.6 dB
+     - 27.5 dB
    * - output_error, mean plus 3 sigma
      - at most 40 mV
      - fast_hot_low
-     - 20.5 mV
+     - 19.1 mV
+   * - power_up_peak
+     - at most 1320 mV
+     - fast_hot_wcs
+     - 1262 mV
    * - ota_block_headroom
      - at least 0 mV
      - slow_cold_bcs
      - 98.6 mV
+   * - bias_block_ready_supply
+     - at most 2.6 V
+     - slow_hot
+     - 2.43 V
    * - psrr_dc_stretch
      - at least 50 dB (stretch)
      - slow_hot
-     - 54.4 dB
-   * - vout_max_mv, the power-up peak
-     - 1.32 V (10% over 1.2 V), not yet a row
-     - fast_hot_low
-     - 1868 mV
+     - 55.3 dB
 
-With EN tied to VIN, the power-up peak exceeds 1.32 V at every crossing, from 1365 mV at slow_hot to 1868 mV at
-fast_hot_low. This is the power-up overshoot of the design notes (section Open points). Until the bias has started
-nothing holds the pass gate, and a fast pass device lets the output follow VIN furthest. The bias-ready release
-of the gate pull-up is meant to remove it, and the crossings must be run again once it is in.
+The first run on the extracted core, with the ready detector's pull-up gated by NBIAS, found one failure. At
+fast_cold the regulator never started in 3 of the regulation bench's 30 mismatch samples (output_error 2107 mV),
+because the pull-up's current grew with VIN until it held READYB high against the detector's leg. The pull-up is
+now ratioed to the bias PMOS (design notes, section on the fast_cold crossing), and fast_cold has become a corner
+of signoff/rapldo.toml with its own row output_error_fast_cold, so CI holds that case at every landing.
 
 The lowest phase margin is at slow_hot and 0.1 mA, below that of fast_hot. At 105 C the gm/ID of the pass device
 at 0.1 mA falls to about 12 per volt (17 at -40 C), so the light-load output pole is low, and the low Rz (bcs)
-leaves the left-half-plane zero further above the crossover. fast_hot_wcs keeps 62.6 degrees because its high Rz
+leaves the left-half-plane zero further above the crossover. fast_hot_wcs keeps 63.2 degrees because its high Rz
 moves the zero down.
 
-Supply rejection at 100 kHz is lowest at fast_hot_wcs and fast_cold (27.6 and 28.0 dB), the two crossings with
+Supply rejection at 100 kHz is lowest at fast_hot_wcs and fast_cold (27.5 and 27.8 dB), the two crossings with
 the passives at wcs. A high Rb lowers the bias current and gm1, and a high Cc lowers gm1/(2 pi Cc) further, so the
 crossover at 1 mA falls and the rejection with it.
 
+READY comes up at 1.95 V of VIN at fast_cold, where the beta multiplier itself starts only near 1.95 V, and at
+2.43 V at slow_hot, 0.27 V below the lowest input. The power-up peak stays between 1235 and 1262 mV at every
+crossing.
+
 The OTA and output stage block benches are fed from a fixed 5 uA bias source, so their figures follow the
-transistor corner but not the resistor corner. At slow_hot the bias block gives 6.69 uA per unit, 34% above the
-bench's source, so ota_block_headroom (100 mV there) overstates the margin of the tail at that crossing. At
-fast_cold (3.93 uA) it understates it.
+transistor corner but not the resistor corner. At slow_hot the bias block gives 6.40 uA per unit, 28% above the
+bench's source, so ota_block_headroom (100 mV there) overstates the margin of the tail at that crossing. A copy of
+the OTA bench fed with 6.69 uA (the first cut's unit current there) gave 58.7 mV, still positive.
 
 .. include:: crossings_table.rst

@@ -78,7 +78,8 @@ With EN tied to VIN, the first cut let the output follow the input while VIN ram
 bias has started, nothing holds the pass gate, and the gate's coupling to the discharged output turns the pass
 device on. A second gate pull-up now sits beside the EN pull-up in the output stage and is driven by READY from the
 bias block, so the gate is held at VIN while EN is low or the bias is not ready. READY is the buffered output of a
-detector in which one 10/1 um unit of NBIAS pulls against a weak 1/20 um PMOS.
+detector in which one 10/1 um unit of NBIAS pulls against a weak 1/20 um PMOS. That pull-up was later ratioed to
+the bias PMOS (see the note on the fast_cold crossing below).
 
 A detector on the bias current alone was not enough. At fast_hot the beta multiplier runs from about 1.3 V, and with
 the gate released that early the output rose to 2.12 V. Once the output comes within about 0.9 V of VIN, the OTA's
@@ -219,6 +220,34 @@ with those nets renamed (xbias_pgate), and signoff passes a .nodeset unchanged, 
 hints now name only the core's own nets (VOUT, NBIAS and GATE), and the operating points at every corner pass the
 benches' checks on NBIAS and VOUT.
 
+Bias-ready detector at the fast_cold crossing
+---------------------------------------------
+
+The range crossings on the extracted core found that at ff, 3.3 V, -40 C with the passives at wcs the regulator
+never started in 3 of the regulation bench's 30 mismatch samples (the schematic gave 1 of 30). The bias ran, but
+READYB stayed at 2.43 V, so the gate stayed at VIN and the output at 0 V. The weak pull-up had its gate on NBIAS, so
+its current grew with the square of VIN - NBIAS and reached the order of a bias unit at 3.3 V, while the unit and
+the long NMOS that pull READYB down carry a low bias current there (high Rb).
+
+The pull-up now has its gate on PGATE, so once the bias runs it is a 1/10 um copy of the bias PMOS (6/4 um) and
+carries a fifteenth of the bias current at every corner and supply. While the supply ramps PGATE floats low and the
+pull-up is on, as before. A 1/0.5 um PMOS on EN holds READYB at VIN while the regulator is disabled, because PGATE
+then sits at VIN. The regulation bench at that crossing now gives 7.2 mV (mean plus three sigma, extracted), and
+the crossing is kept in CI as the corner fast_cold of the rapldo configuration with its own output-error row.
+
+The ratio was chosen on the VIN at which READY comes up (bias block bench, schematic). A third of the bias current
+(1/2 um) gave 2.72 V at typical and left READY low at slow_hot (ss, 2.7 V, 105 C). A ninth (1/6 um) gave 2.60 V at
+slow_hot, 0.1 V below the lowest input. A fifteenth (1/10 um) gives 1.95 V at fast_cold, 2.17 to 2.24 V at the
+specification's corners and 2.43 V at slow_hot. At fast_cold the beta multiplier itself starts only near 1.95 V,
+and READY follows at once, for any ratio tried (1.95 to 1.96 V). The block row on this level had held it between
+2.1 and 2.6 V, a fixed stand-in for the OTA's own need, which moves with the corner. The row now holds only the upper
+bound, and whether READY comes late enough is judged where it matters, by power_up_peak on the whole regulator at
+every corner (1244 to 1258 mV, extracted) and at the crossings. With the weaker pull-up the quiescent current fell
+from 57.8 to 56.4 uA and the wake-up at slow_cold from 1.37 to 1.33 us (extracted).
+
+With the 1/6 um pull-up, one schematic sample at fast_cold (seed 8) stopped with a time step too small at the enable
+edge. The same sample ran with reltol=1e-4, and the extracted netlist, which CI simulates, ran all 30 samples with the default tolerance.
+
 Open points
 -----------
 
@@ -227,8 +256,9 @@ These were seen in the runs above and are not failures of a row yet.
 - Fast supply ramps. With a 0.5 us ramp at fast_hot (a copy of the function bench's power-up, run once outside CI)
   the rail reaches 1.53 V. The 2/0.5 um pull-up cannot follow the gate's coupling to the output at that rate, and
   READY is not yet defined below about 1 V. The row power_up_peak holds the function bench's 5 us ramp only.
-- Below about 1 V of VIN the detector and its buffer are in weak inversion and READY follows VIN, so the output rises
-  to about 0.25 V at typical and 0.28 V at fast_hot before the hold takes over near 1.1 V (function bench).
+- Below about 1.7 V of VIN the ready detector's pull-up can't hold READYB up against the function bench's ramp, so
+  the output follows VIN less about 0.7 V, to 0.89 V at typical, before the hold takes over (function bench,
+  extracted). The row power_up_peak holds the peak that follows, 1244 to 1258 mV at the four corners.
 - The stability bench's operating points at slow_cold fall back to ngspice's transient operating point at some
   loads. Each still passes the checks on NBIAS and VOUT, and signoff prints a note for it.
 - Light-load offset at fast_hot. The output sits 13 to 14 mV high at 0.1 mA (function and regulation benches), against

@@ -102,8 +102,8 @@ severity, the fix or the reason for none, and the run or test that covers it in 
        followed VIN to 1.53 V at typical, 1.73 V at slow_cold and about 1.87 V at ff, 2.7 V, 105 C with passives
        at bcs. A 1.2 V load can't take that.
      - serious
-     - A bias-ready detector (a bias unit and a long NMOS on PGATE against a weak PMOS) drives a second gate
-       pull-up, so the gate is held at VIN until READY comes up near 2.35 V of VIN. READY and READYB are wired
+     - A bias-ready detector (a bias unit and a long NMOS on PGATE against a PMOS ratioed to the bias mirror)
+       drives a second gate pull-up, so the gate is held at VIN until READY comes up at 1.95 to 2.24 V of VIN. READY and READYB are wired
        locally in the drawn core, because their wire load decides whether the hold keeps up with the ramp.
      - function bench at every corner (row power_up_peak, vout_max_mv at most 1320 mV) and the range crossings
    * - 14

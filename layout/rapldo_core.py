@@ -21,7 +21,7 @@ LABEL_PURPOSE = 25
 # track pitch of the Metal2 channels, and the wider pitch of the long Metal3 spines
 PITCH = 0.6
 SPINE_PITCH = 1.0
-TRACK = 0.3
+
 # gap between device actives in a row
 GAP = 0.6
 
@@ -76,7 +76,7 @@ class Drawing:
 
 
 class Device:
-    """One MOS PCell: strips are (x, net) from left to right, gates are (x1, x2, net)."""
+    """One MOS PCell, its source and drain strips as (x, net) from left to right and its fingers as (x1, x2)."""
 
     def __init__(self, name, kind, w, l, strips, gate, ng=1):
         self.name, self.kind, self.w, self.l, self.ng = name, kind, w, l, ng
@@ -103,7 +103,7 @@ def dummy(kind, w, l, rail):
 
 
 class Row:
-    """Devices side by side; drains and sources drop to Metal2 tracks below, gates rise to tracks above."""
+    """Devices side by side. Sources and drains drop to Metal2 tracks below the row, and gates rise to tracks above it."""
 
     def __init__(self, drawing, devices, x, y, channel, gates, tie):
         self.drawing, self.devices = drawing, devices
@@ -164,7 +164,7 @@ class Row:
 
 
 class Wiring:
-    """Metal2 tracks joined across rows by Metal3 spines at the core's left edge."""
+    """Metal2 tracks joined across rows by Metal3 spines, at the core's left edge or among a local net's devices."""
 
     def __init__(self, drawing):
         self.drawing = drawing

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Range crossings table
 import argparse
+import glob
 import os
 import re
 import sys
@@ -128,7 +129,7 @@ def read_run(folder, bench, corner):
         elif line.lower().startswith("note:"):
             run.notes.append(line.split(":", 1)[1].strip())
         elif line.startswith("Not a sign-off."):
-            run.source = line.removeprefix("Not a sign-off.").split(";")[0].strip()
+            run.source = netlist_source(stem)
         else:
             run.failure = run.failure or f"unread line: {line}"
 
@@ -171,10 +172,17 @@ def cell(text):
     return text.replace("\n", " ").replace("|", "/").replace("`", "'").replace("*", "\\*")
 
 
-def source_text(source):
-    if source.startswith("Schematic of") or source == "Configured netlists":
-        return "schematic"
-    return source
+def netlist_source(stem):
+    # Name the view that the run simulated: a block bench places no rapldo_core
+    decks = sorted(glob.glob(os.path.join(stem, "spec", "*", "*", "run.sp")))
+    if not decks:
+        return "unknown netlist"
+    with open(decks[0], errors="replace") as handle:
+        deck = handle.read()
+    if not re.search(r"^x\S*\s.*\brapldo_core\s*$", deck, re.IGNORECASE | re.MULTILINE):
+        return "block schematic"
+    with open(os.path.join(os.path.dirname(decks[0]), "cells.spice"), errors="replace") as handle:
+        return "extracted core" if "extracted by Magic" in handle.read(4096) else "schematic core"
 
 
 def main():
@@ -229,8 +237,8 @@ def main():
             if run.failure:
                 line.append(f"FAILED: {run.failure}")
             else:
-                sources.add(source_text(run.source))
-                state = "rows missed" if run.missed else "every row met"
+                sources.add(f"{run.source} ({bench})")
+                state = ("rows missed" if run.missed else "every row met") + f", {run.source}"
                 line.append("; note: ".join([state] + run.notes))
         table.append(line)
 
@@ -272,7 +280,7 @@ def main():
         "",
     ]
     if sources:
-        text += [f"Source of every figure: {', '.join(sorted(sources))}.", ""]
+        text += [f"Source of the figures: {', '.join(sorted(sources))}.", ""]
     if failures:
         text += [f"{len(failures)} of {len(runs)} runs failed to simulate.", ""]
     else:

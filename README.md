@@ -45,7 +45,7 @@ down to that load, and below about 10 uA of total output current the loop loses 
 
 | Block | Netlist | Contents |
 |---|---|---|
-| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with Rb (seven 7 um rppd segments), PMOS mirror, start-up leg, EN inverter, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a weak PMOS) with its buffer |
+| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with Rb (seven 7 um rppd segments), PMOS mirror, start-up leg, EN inverter, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a PMOS ratioed to that mirror) with its buffer |
 | OTA | netlist/ota.spice | NMOS pair in an ABBA quad (16/2 um per side), PMOS mirror load, tail of four bias units |
 | output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm), gate pull-ups on EN and on READY, output bleed, VOUT pull-down |
 | core | netlist/rapldo_core.spice | bias, OTA and output stage, the drawn block (layout/rapldo_core.py) |
@@ -57,7 +57,7 @@ down to that load, and below about 10 uA of total output current the loop loses 
 
 The core is drawn by layout/rapldo_core.py, a klayout.db script that places the PDK's PCells one at a time and
 wires them explicitly. `make gds` writes build/gds/rapldo_core.gds, and `make layout_picture` redraws the picture
-above. The core measures 78.9 x 171.0 um (13,495 um2, the figure rapldo_core.area_um2 of the sign-off run).
+above. The core measures 78.9 x 171.6 um (13,543 um2, the figure rapldo_core.area_um2 of the sign-off run).
 
 From the bottom up, Cc (61.6 um a side) has its Metal5 bottom plate on VOUT and its TopMetal1 top plate taken up
 to the end of Rz. Above it, Rb and Rz share one row of fourteen equal rppd segments with a dummy at each end. The
@@ -75,57 +75,59 @@ at the top edge, VIN on the Metal4 strap and VOUT on the Metal5 strap.
 ## Results
 
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
-by `signoff run signoff/rapldo.toml` on 2026-12-25 at the corners typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.7 V,
--40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives bcs). The block rows are judged on the blocks'
-schematics by their own benches. No figure comes from the model, which is not built yet.
+by `signoff run signoff/rapldo.toml` on 2026-12-25 at the specification's corners typical (tt, 3.0 V, 27 C),
+slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives bcs), and at the project's own
+corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in CI (design notes). No figure
+comes from the model, which is not built yet.
 
-| Row | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| function: worst settled output error | at most 40 mV | 3.4 mV | 2.6 mV | 12.7 mV | extracted |
-| output_error: mean plus 3 sigma, 30 samples | at most 40 mV | 9.2 mV | 7.9 mV | 19.5 mV | extracted |
-| output_error_high / output_error_low (signed) | at most 40 mV | 9.9 / 4.1 mV | 9.0 / 4.8 mV | 19.5 / 3.0 mV | extracted |
-| wake_up: EN to 2% at 1 mA | at most 3 us | 0.85 us | 1.37 us | 0.55 us | extracted |
-| bias_startup: EN to 90% of the tail current | at most 1 us | 0.071 us | 0.137 us | 0.051 us | extracted |
-| undershoot: 0.1 to 1 mA in 1 us | at most 300 mV (stretch 150) | 21.3 mV | 22.4 mV | 25.7 mV | extracted |
-| phase_margin: least over 0.1, 0.3, 1, 2 mA | at least 45 deg | 61.1 deg | 66.4 deg | 60.3 deg | extracted |
-| psrr_100k: at 1 mA | at least 25 dB | 28.7 dB | 26.7 dB | 30.4 dB | extracted |
-| psrr_dc_stretch: at 1 mA | at least 50 dB (stretch) | 67.7 dB | 68.0 dB | 72.4 dB | extracted |
-| quiescent: load excluded | at most 70 uA | 57.8 uA | | | extracted |
-| shutdown: EN low | at most 2 uA | | | 0.012 uA | extracted |
-| power_up_peak: highest output of the function bench | at most 1320 mV | 1242 mV | 1244 mV | 1257 mV | extracted |
-| model_agreement | at most 15% | not measured | | | model not built |
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| function: worst settled output error | at most 40 mV | 3.4 mV | 2.6 mV | 12.7 mV | 2.4 mV | extracted |
+| output_error: mean plus 3 sigma, 30 samples | at most 40 mV | 8.4 mV | 7.3 mV | 19.9 mV | 7.2 mV (own row) | extracted |
+| output_error_high / output_error_low (signed) | at most 40 mV | 9.2 / 4.2 mV | 8.4 / 4.8 mV | 19.9 / 3.1 mV | | extracted |
+| wake_up: EN to 2% at 1 mA | at most 3 us | 0.81 us | 1.33 us | 0.52 us | 0.96 us | extracted |
+| bias_startup: EN to 90% of the tail current | at most 1 us | 0.073 us | 0.161 us | 0.052 us | 0.040 us | extracted |
+| undershoot: 0.1 to 1 mA in 1 us | at most 300 mV (stretch 150) | 21.3 mV | 22.4 mV | 25.7 mV | 19.1 mV | extracted |
+| phase_margin: least over 0.1, 0.3, 1, 2 mA | at least 45 deg | 61.1 deg | 66.4 deg | 60.3 deg | 67.1 deg | extracted |
+| psrr_100k: at 1 mA | at least 25 dB | 28.7 dB | 26.7 dB | 30.4 dB | 27.8 dB | extracted |
+| psrr_dc_stretch: at 1 mA | at least 50 dB (stretch) | 67.7 dB | 68.0 dB | 72.4 dB | 82.0 dB | extracted |
+| quiescent: load excluded | at most 70 uA | 56.4 uA | | | | extracted |
+| shutdown: EN low | at most 2 uA | | | 0.012 uA | | extracted |
+| power_up_peak: highest output of the function bench | at most 1320 mV | 1245 mV | 1244 mV | 1258 mV | 1248 mV | extracted |
+| model_agreement | at most 15% | not measured | | | | model not built |
 
 The block rows of signoff/rapldo.toml stay on the schematic, because each block bench loads one block's netlist
 alone and the layout is drawn only for the whole core. They come from the same run.
 
-| Block row | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| bias_block_startup: EN to 90% of the tail mirror current | at most 0.4 us | 0.040 us | 0.065 us | 0.032 us | schematic |
-| bias_block_supply_ramp: unit current after a 10 us VIN ramp with EN tied to VIN | at least 2 uA | 4.79 uA | 3.42 uA | 6.77 uA | schematic |
-| bias_block_ready: EN to READY | at most 0.4 us | 0.083 us | 0.128 us | 0.071 us | schematic |
-| bias_block_ready_supply: VIN at which READY comes up | 2.1 to 2.6 V | 2.32 V | 2.36 V | 2.32 V | schematic |
-| bias_block_off: input current with EN low | at most 0.1 uA | 0.00007 uA | 0.00006 uA | 0.0005 uA | schematic |
-| ota_block_gain: DC gain | at least 40 dB | 46.9 dB | 46.4 dB | 47.0 dB | schematic |
-| ota_block_headroom: tail margin, pair fully switched at 1.16 V | at least 0 mV | 139 mV | 99 mV | 182 mV | schematic |
-| output_stage_block_leakage: input current with EN low | at most 1 uA | 0.00005 uA | 0.00000 uA | 0.014 uA | schematic |
+| Block row | Limit | typical | slow_cold | fast_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| bias_block_startup: EN to 90% of the tail mirror current | at most 0.4 us | 0.040 us | 0.066 us | 0.031 us | 0.023 us | schematic |
+| bias_block_supply_ramp: unit current after a 10 us VIN ramp with EN tied to VIN | at least 2 uA | 4.79 uA | 3.42 uA | 6.77 uA | 3.77 uA | schematic |
+| bias_block_ready: EN to READY | at most 0.4 us | 0.061 us | 0.095 us | 0.049 us | 0.035 us | schematic |
+| bias_block_ready_supply: VIN at which READY comes up | at most 2.6 V | 2.17 V | 2.24 V | 2.17 V | 1.95 V | schematic |
+| bias_block_off: input current with EN low | at most 0.1 uA | 0.0001 uA | 0.0001 uA | 0.0005 uA | 0.0001 uA | schematic |
+| ota_block_gain: DC gain | at least 40 dB | 46.9 dB | 46.4 dB | 47.0 dB | 47.4 dB | schematic |
+| ota_block_headroom: tail margin, pair fully switched at 1.16 V | at least 0 mV | 139 mV | 99 mV | 182 mV | 182 mV | schematic |
+| output_stage_block_leakage: input current with EN low | at most 1 uA | 0.00005 uA | 0.00000 uA | 0.014 uA | 0.0004 uA | schematic |
 
 The drawn core has its own configuration, signoff/rapldo_core.toml, which runs the PDK's DRC deck, LVS, the
 extraction and three rows on the core alone. Its run on 2026-12-25 (`signoff run signoff/rapldo_core.toml`)
-ended in SIGNOFF PASS.
+ended in SIGNOFF PASS, with 552 fF of extracted wiring capacitance.
 
 | Row (rapldo_core) | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| core_wake_up: the core with 200 pF and 1.2 kOhm | at most 3 us | 0.85 us | 1.37 us | 0.55 us | extracted |
+| core_wake_up: the core with 200 pF and 1.2 kOhm | at most 3 us | 0.81 us | 1.33 us | 0.52 us | extracted |
 | lu_b_margin: 20 um less the farthest N+ point from a tie | at least 0 um | 4.90 um | | | drawn layout (tools/layout_rules.py) |
 | wide_space_margin: least space beside a wide line less its rule | at least 0 um | 0.29 um | | | drawn layout (tools/layout_rules.py) |
 
 ![function bench at typical](doc/function_typical.png)
 
 The plot comes from `make function` (the function bench at typical, extracted core). VIN ramps to 3.0 V with EN
-high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. While VIN ramps, the gate is
-held at VIN until the bias reports ready (READY), which happens near 2.35 V of VIN at every corner. Below about 1 V
-READY is not yet defined, so the output rises to about 0.25 V before the hold takes over. The function bench
-prints the highest output as vout_max_mv, which the row power_up_peak holds at 1320 mV or less.
+high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. Until VIN reaches about 1.7 V
+the ready detector's pull-up is too weak to hold READYB up against the ramp, so the gate's coupling to the output
+lets the output follow VIN less about 0.7 V, to 0.89 V at typical. The hold then pulls the gate to VIN and the
+output falls back until READY comes up (2.1 V of VIN here) and the loop takes over. The function bench prints the
+highest output as vout_max_mv, which the row power_up_peak holds at 1320 mV or less.
 
 The range crossings (doc/crossings.rst) were run outside CI with `make crossings` on the same design. Rows not
 met, and parts not built yet, are listed in signoff/pending, which CI prints.
