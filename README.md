@@ -147,7 +147,9 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo_core, then rapldo) |
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
 
-`make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took 47 s on 8 cores (2026-12-25), of which the sign-off run took about 40 s.
+`make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
+197 s on 8 cores (2026-12-25), of which the rapldo sign-off took about 2.6 minutes (its 30-sample mismatch runs at
+four corners most of it) and the rapldo_core sign-off under a minute. `make crossings` is not part of CI.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
 
 ## Layout of the repository
