@@ -36,10 +36,10 @@ severity, the fix or the reason for none, and the run or test that covers it in 
        105 C with rppd at bcs, where the tail keeps little saturation voltage in the fully switched state.
      - minor
      - Wide tail unit (10/1 um per 5 uA) for a saturation voltage near 0.1 V at typical.
-     - OTA block bench (row ota_block_headroom at every corner of CI). The slow_hot crossing itself was run
-       outside CI on the OTA alone. It gave 100 mV of margin with a 5 uA bias, and 41 mV with 7.5 uA, near what
-       the constant-gm bias gives there. The whole regulator has not been run at that crossing, which stays on
-       the pending list (key crossings).
+     - OTA block bench (row ota_block_headroom at every corner of CI), and the range crossings (make crossings),
+       which ran the OTA bench and the whole regulator (extracted core) at slow_hot. The OTA bench gave 100 mV of
+       margin there with its fixed 5 uA bias, and a copy fed with the bias block's 6.69 uA gave 58.7 mV. The
+       whole regulator met every row at slow_hot.
    * - 4
      - The overdrive floor at slow_cold is 0.12 V rather than 0.13 V.
      - minor

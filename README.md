@@ -18,11 +18,14 @@ overdrive, which is made as large as the pair's headroom at slow and cold allows
       |                  |                         |
   +---+----+  NBIAS  +---+----+   GATE    +--------+--------+
   |  bias  |-------->|  OTA   |---------->|  output stage   |
-  |        |  ENB    |        |           |  pass PMOS      |-----+----> VOUT
-EN|  beta  |----+    |  VREF <------ VREF |  Cc + Rz        |     |
-->|  mult. |    |    |  FB   <----+       |  bleed, switches|   =====  200 pF
-  +---+----+    +--->|        |   |       +--------+--------+     |
-      |              +---+----+   |                |              |
+  |        |         |        |           |  pass PMOS      |-----+----> VOUT
+EN|  beta  |         |  VREF <------ VREF |  Cc + Rz        |     |
+->|  mult. |         |  FB   <----+       |  bleed, gate    |   =====  200 pF
+  |  ready |         +---+----+   |       |  pull-ups,      |     |
+  |        | ENB, READY  |        |       |  switches       |     |
+  |        |-------------|--------|------>|                 |     |
+  +---+----+             |        |       +--------+--------+     |
+      |                  |        |                |              |
       +------------------+--------|----------------+--------------+
                                   |                |             VSS
                                  FB (tied to VOUT at the load)
@@ -33,7 +36,7 @@ EN|  beta  |----+    |  VREF <------ VREF |  Cc + Rz        |     |
 |---|---|---|---|
 | VIN | supply | 2.7 to 3.3 V | input and analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| EN | input | CMOS, VIN domain | high enables; low stops the bias, pulls the gate to VIN and VOUT to 0 V |
+| EN | input | CMOS, VIN domain | high enables; low stops the bias, pulls the gate to VIN and VOUT to 0 V; may be tied to VIN (the gate is held at VIN until the bias reports ready) |
 | VREF | input | 1.200 V | reference from the chip |
 | FB | input | VOUT | feedback sense, tied to VOUT at the load |
 | VOUT | output | 1.2 V | 0.1 to 2 mA |
