@@ -39,8 +39,8 @@ XMNKOFF KICK ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * bias-ready detector
 * At fast_hot the bias runs from about 1.3 V, long before the OTA has the headroom to hold the gate, so the
-* unit's path also needs PGATE to clear a long NMOS. READY then comes up near 2.4 V at every corner.
-XMNHEADROOM READYB PGATE READYLEG VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, needs about 1.2 V on PGATE at the pull-up's current
+* unit's path also needs PGATE to clear a long NMOS. READY then comes up at 1.95 to 2.24 V of VIN over the corners.
+XMNHEADROOM READYB PGATE READYLEG VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, needs PGATE well above its threshold to outrun the pull-up
 XMNREADY READYLEG NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ unit of the bias mirror
 XMPREADY READYB PGATE VIN VIN sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ a fifteenth of the bias PMOS once the bias runs, on while PGATE floats low on a supply ramp
 XMPREADYOFF READYB EN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds READYB high while disabled, where PGATE sits at VIN

@@ -129,30 +129,19 @@ def wide_pair(layer, width, length, gap, neighbour=0.5, run=None):
     return drawing
 
 
-@pytest.mark.parametrize("gap, margin", [(0.21, -0.01), (0.23, 0.01)])
-def test_metal1_wide(tmp_path, gap, margin):
-    print(f"Metal1 2 um line with a neighbour at {gap} um")
-    drawing = wide_pair(METAL1, 2, 20, gap)
+@pytest.mark.parametrize("layer, name, width, length, neighbour, gap, margin", [
+    (METAL1, "metal1", 2, 20, 0.5, 0.21, -0.01),
+    (METAL1, "metal1", 2, 20, 0.5, 0.23, 0.01),
+    (METAL3, "metal3", 2, 20, 0.5, 0.23, -0.01),
+    (METAL3, "metal3", 2, 20, 0.5, 0.25, 0.01),
+    (TOPMETAL2, "topmetal2", 6, 60, 2, 4.9, -0.1),
+    (TOPMETAL2, "topmetal2", 6, 60, 2, 5.1, 0.1),
+])
+def test_wide_line_neighbour(tmp_path, layer, name, width, length, neighbour, gap, margin):
+    print(f"{name} {width} um line, {length} um long, with a neighbour at {gap} um")
+    drawing = wide_pair(layer, width, length, gap, neighbour=neighbour)
     values = figures(run(drawing.write(tmp_path)))
-    assert values["metal1_wide_margin_um"] == pytest.approx(margin, abs=0.002)
-    assert values["wide_space_margin_um"] == pytest.approx(margin, abs=0.002)
-
-
-@pytest.mark.parametrize("gap, margin", [(0.23, -0.01), (0.25, 0.01)])
-def test_metal3_wide(tmp_path, gap, margin):
-    print(f"Metal3 2 um line with a neighbour at {gap} um")
-    drawing = wide_pair(METAL3, 2, 20, gap)
-    values = figures(run(drawing.write(tmp_path)))
-    assert values["metal3_wide_margin_um"] == pytest.approx(margin, abs=0.002)
-    assert values["wide_space_margin_um"] == pytest.approx(margin, abs=0.002)
-
-
-@pytest.mark.parametrize("gap, margin", [(4.9, -0.1), (5.1, 0.1)])
-def test_topmetal2_wide(tmp_path, gap, margin):
-    print(f"TopMetal2 6 um line, 60 um long, with a neighbour at {gap} um")
-    drawing = wide_pair(TOPMETAL2, 6, 60, gap, neighbour=2)
-    values = figures(run(drawing.write(tmp_path)))
-    assert values["topmetal2_wide_margin_um"] == pytest.approx(margin, abs=0.002)
+    assert values[f"{name}_wide_margin_um"] == pytest.approx(margin, abs=0.002)
     assert values["wide_space_margin_um"] == pytest.approx(margin, abs=0.002)
 
 
