@@ -1,0 +1,99 @@
+# Model bench helpers
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import model_bench  # noqa: E402
+
+CORE = """* core
+.subckt rapldo_core VIN VSS EN VREF FB VOUT
+X1 VOUT gate VIN VIN sg13_hv_pmos w=10u l=0.5u
+X2 gate nbias VSS VSS sg13_hv_nmos w=10u l=1u
+X3 ready ready VSS VSS sg13_hv_nmos w=1u l=1u
+.ends rapldo_core
+"""
+
+TOP = """* top
+.subckt rapldo VIN VSS EN VREF FB VOUT
+xcore VIN VSS EN VREF FB VOUT rapldo_core
+xcout1 VOUT VSS cap_cmim w=182.6u l=182.6u
+.ends rapldo
+"""
+
+
+# worst error of two simulators
+@pytest.mark.parametrize("times", [[1.1, 1.3], [1.3, 1.1]])
+def test_worst_error_takes_the_larger_in_either_order(times):
+    print(f"model times {times} against 1.0")
+    assert model_bench.worst_error(times, 1.0) == pytest.approx(30.0)
+
+
+def test_worst_error_counts_a_fast_model():
+    # A model at half the transistors' time is 50% off, not -50%
+    assert model_bench.worst_error([0.5], 1.0) == pytest.approx(50.0)
+    assert model_bench.worst_error([2.0], 1.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("transistor, times", [(0.0, [1.0]), (-1.0, [1.0]), (1.0, [])])
+def test_worst_error_refuses_nonsense(transistor, times):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_error(times, transistor)
+
+
+# figures from an ngspice log
+def test_parse_figures_reads_values():
+    log = "Circuit: x\ni_tail = 1.88e-05\nnoise line\ngm_ota = 9.979e-05\n"
+    figures = model_bench.parse_figures(log, ["i_tail", "gm_ota"])
+    assert figures == {"i_tail": 1.88e-05, "gm_ota": 9.979e-05}
+
+
+@pytest.mark.parametrize("log", ["i_tail = 1e-5\n", "i_tail = 1e-5\ngm_ota = abc\n", "i_tail = 1e-5\ngm_ota = nan\n", ""])
+def test_parse_figures_refuses_missing_or_garbled(log):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures(log, ["i_tail", "gm_ota"])
+
+
+# opened subcircuits
+def test_open_subckt_brings_nets_out():
+    opened = model_bench.open_subckt(CORE, "rapldo_core", "rapldo_core_open", ["gate", "nbias", "ready"])
+    head = opened.splitlines()[0].split()
+    assert head == [".subckt", "rapldo_core_open", "VIN", "VSS", "EN", "VREF", "FB", "VOUT", "gate", "nbias", "ready"]
+    assert "X2 gate nbias VSS VSS" in opened
+
+
+def test_open_subckt_refuses_an_absent_net():
+    with pytest.raises(model_bench.BenchError, match="no net kick"):
+        model_bench.open_subckt(CORE, "rapldo_core", "rapldo_core_open", ["gate", "kick"])
+
+
+def test_open_subckt_refuses_an_absent_cell():
+    with pytest.raises(model_bench.BenchError, match="expected one subcircuit"):
+        model_bench.open_subckt(CORE, "nokit_core", "open", ["gate"])
+
+
+def test_open_subckt_points_the_instance_at_the_opened_child():
+    opened = model_bench.open_subckt(TOP, "rapldo", "rapldo_open", ["gate"],
+                                     instance=("xcore", "rapldo_core", "rapldo_core_open"))
+    assert "xcore VIN VSS EN VREF FB VOUT gate rapldo_core_open" in opened
+    assert opened.splitlines()[0].split()[-1] == "gate"
+
+
+def test_open_subckt_refuses_a_missing_instance():
+    with pytest.raises(model_bench.BenchError, match="no instance xother"):
+        model_bench.open_subckt(TOP, "rapldo", "rapldo_open", ["gate"],
+                                instance=("xother", "rapldo_core", "rapldo_core_open"))
+
+
+# deck flattening
+def test_flatten_writes_includes_in_place():
+    lines = model_bench.flatten("bench/wake.spice")
+    assert lines[0].startswith("rapldo wake-up")
+    assert not any(line.lower().startswith(".include bench/") for line in lines)
+    assert any(line.startswith("xdut ") for line in lines)
+
+
+def test_flatten_refuses_a_missing_file():
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.flatten("bench/absent.spice")

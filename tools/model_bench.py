@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+# Model bench
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wakeup  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOADS = ["0.1m", "1m", "2m"]
+MIDDLE = 1
+OPEN_PORTS = ["gate", "nbias", "ready"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    # Read what signoff passes to a command bench
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def open_subckt(text, name, new_name, ports, instance=None):
+    """Copy a subcircuit under a new name with inner nets brought out as ports.
+
+    With instance given, the instance line of that name is pointed at the opened child as well.
+    """
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(heads) != 1:
+        raise BenchError(f"expected one subcircuit {name}, found {len(heads)}")
+    head = heads[0]
+    end = next((index for index in range(head, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+
+    # Check that every net to open exists inside, unless it only passes down to the instance
+    body = lines[head + 1:end]
+    if not instance:
+        words = {word.lower() for line in body for word in line.split() if "=" not in word}
+        absent = [port for port in ports if port.lower() not in words]
+        if absent:
+            raise BenchError(f"subcircuit {name} has no net {', '.join(absent)}")
+
+    opened = [" ".join(lines[head].split()[:1] + [new_name] + lines[head].split()[2:] + ports)]
+    for line in body:
+        words = line.split()
+        if instance and words and words[0].lower() == instance[0].lower():
+            if words[-1].lower() != instance[1].lower():
+                raise BenchError(f"instance {words[0]} is not a {instance[1]}")
+            line = " ".join(words[:-1] + ports + [instance[2]])
+        opened.append(line)
+    if instance and not any(line.split()[:1] == [instance[0]] for line in body):
+        raise BenchError(f"subcircuit {name} has no instance {instance[0]}")
+    opened.append(lines[end])
+    return "\n".join(opened) + "\n"
+
+
+def parse_figures(log, names):
+    # Pick "name = value" lines out of an ngspice log
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"figure {match.group(1)} is not a number: {match.group(2)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no figure {', '.join(missing)} in the log")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise BenchError(f"figure {', '.join(bad)} is not finite")
+    return found
+
+
+def worst_error(model_times, transistor_time):
+    """Largest relative error of the model's wake-up times against the transistors', in percent."""
+    if transistor_time <= 0:
+        raise BenchError("transistor wake-up time is not positive")
+    if not model_times:
+        raise BenchError("no model wake-up time")
+    return max(abs(time - transistor_time) / transistor_time * 100 for time in model_times)
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.folder = env["SIGNOFF_DIR"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+
+    # Run a deck and return its figures
+    def spice(self, name, text, figures):
+        path = os.path.join(self.folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"model bench: running {name}.sp", flush=True)
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        with open(os.path.join(self.folder, f"{name}.log")) as handle:
+            log = handle.read()
+        if result.returncode != 0:
+            raise BenchError(f"{name}.sp: ngspice exit {result.returncode}, see {name}.log")
+        for line in log.splitlines():
+            if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+                raise BenchError(f"{name}.sp: {line.strip()}")
+        return parse_figures(log, figures)
+
+    def deck(self, title, body):
+        return (f"{title}\n.include {self.env['SIGNOFF_HEADER']}\n.include core_open.spice\n"
+                f"{body}\n.end\n")
+
+    # Write the extracted core and the top cell with gate, nbias and ready as ports
+    def open_core(self):
+        with open(self.env["SIGNOFF_NETLIST"]) as handle:
+            core = open_subckt(handle.read(), "rapldo_core", "rapldo_core_open", OPEN_PORTS)
+        with open(os.path.join(ROOT, "netlist", "rapldo.spice")) as handle:
+            top = open_subckt(handle.read(), "rapldo", "rapldo_open", OPEN_PORTS,
+                              instance=("xcore", "rapldo_core", "rapldo_core_open"))
+        with open(os.path.join(self.folder, "core_open.spice"), "w") as handle:
+            handle.write(core + top)
+
+    # Bias start-up from the enable edge
+    def bias(self):
+        body = """
+vsupply vin 0 {vdd}
+venable enable 0 pulse(0 {vdd} 0.2u 10n 10n 20u 40u)
+renable enable en 1k
+vreference vref 0 1.2
+voutput vout 0 0
+xdut vin 0 en vref vout vout gate nbias ready rapldo_open
+
+* unit mirror that copies NBIAS
+bprobe probe_gate 0 v=v(nbias)
+xprobe probe_drain probe_gate 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vprobe probe_drain 0 0.4
+
+.control
+save v(en) v(ready) i(vprobe)
+tran 1n 3u
+let enable_half = vecmax(v(en)) / 2
+meas tran t_enable when v(en)=$&enable_half rise=1
+meas tran t_ready when v(ready)=$&enable_half rise=1
+meas tran unit_final find i(vprobe) at=2.9u
+let unit_half = unit_final / 2
+meas tran t_unit_half when i(vprobe)=$&unit_half fall=1
+let ready_s = t_ready - t_enable
+let tail_s = t_unit_half - t_enable
+echo "ready_s = $&ready_s"
+echo "tail_s = $&tail_s"
+.endc"""
+        figures = self.spice("block_bias", self.deck("model block run: bias start-up", body),
+                             ["ready_s", "tail_s"])
+        return max(figures["ready_s"], figures["tail_s"]), figures
+
+    # Closed loop at each load: gate voltage, and the supply path at 1 mA
+    def closed_loop(self):
+        loop = "\n".join(f"""
+alter iload dc = {load}
+op
+let bias_check = v(nbias)
+if bias_check < 0.3
+  echo "Error: bias not running at {load}"
+  quit 1
+end
+let offset = abs(v(vout) - 1.2)
+if offset gt 0.05
+  echo "Error: output more than 50 mV from 1.2 V at {load}"
+  quit 1
+end
+let vgate = v(gate)
+echo "vgate_{index} = $&vgate"
+let vout_op = v(vout)
+echo "vout_{index} = $&vout_op" """ for index, load in enumerate(LOADS))
+        body = f"""
+vsupply vin 0 dc {{vdd}} ac 1
+venable en 0 {{vdd}}
+vreference reference 0 1.2
+rreference reference vref 10k
+xdut vin 0 en vref vout vout gate nbias ready rapldo_open
+iload vout 0 1m
+.nodeset v(vout)=1.2 v(nbias)=0.7 v(gate)={{vdd-1.0}}
+
+.control
+{loop}
+
+* supply path at 1 mA
+alter iload dc = {LOADS[MIDDLE]}
+ac lin 1 100k 100k
+let path = abs(v(vout) / v(vin))
+let path_real = real(path)
+echo "psr_100k = $&path_real"
+.endc"""
+        names = [f"vgate_{index}" for index in range(len(LOADS))]
+        names += [f"vout_{index}" for index in range(len(LOADS))] + ["psr_100k"]
+        return self.spice("block_loop", self.deck("model block run: closed loop", body), names)
+
+    # Gate and output held: pass device, OTA and the node admittances
+    def held(self, gates):
+        points = "\n".join(f"""
+alter vgate dc = {gate}
+alter vgate acmag = 1
+alter voutput acmag = 0
+ac lin 1 1k 1k
+let gm = -real(i(voutput))
+echo "pass_gm_{index} = $&gm"
+alter vgate acmag = 0
+alter voutput acmag = 1
+ac lin 1 1k 1k
+let gds = -real(i(voutput))
+echo "pass_gds_{index} = $&gds"
+op
+let current = i(voutput)
+echo "pass_current_{index} = $&current" """ for index, gate in enumerate(gates))
+        middle = gates[MIDDLE]
+        body = f"""
+vsupply vin 0 {{vdd}}
+venable en 0 {{vdd}}
+vreference vref 0 1.2
+vgate gate 0 dc {middle} ac 0
+voutput vout 0 dc 1.2 ac 0
+vfeedback fb 0 dc 1.2 ac 0
+xdut vin 0 en vref fb vout gate nbias ready rapldo_open
+.nodeset v(nbias)=0.7
+
+.control
+{points}
+
+* bleed with the pass device off
+alter vgate dc = {self.vdd}
+op
+let bleed = -i(voutput)
+echo "i_bleed = $&bleed"
+
+* Miller branch seen from the held gate, output driven
+alter vgate dc = {middle}
+alter vgate acmag = 0
+alter voutput acmag = 1
+ac lin 1 100k 100k
+let branch_real_100k = real(i(vgate))
+let branch_imag_100k = imag(i(vgate))
+let output_imag_100k = imag(-i(voutput))
+echo "branch_real_100k = $&branch_real_100k"
+echo "branch_imag_100k = $&branch_imag_100k"
+echo "output_imag_100k = $&output_imag_100k"
+ac lin 1 1meg 1meg
+let branch_real_1meg = real(i(vgate))
+let branch_imag_1meg = imag(i(vgate))
+echo "branch_real_1meg = $&branch_real_1meg"
+echo "branch_imag_1meg = $&branch_imag_1meg"
+
+* gate node driven
+alter vgate acmag = 1
+alter voutput acmag = 0
+ac lin 1 100k 100k
+let gate_imag_100k = imag(-i(vgate))
+echo "gate_imag_100k = $&gate_imag_100k"
+
+* input pair at balance
+alter vgate acmag = 0
+alter vfeedback acmag = 1
+ac lin 1 1k 1k
+let transconductance = real(i(vgate))
+echo "gm_ota = $&transconductance"
+
+* tail current with the pair fully switched
+alter vfeedback dc = 0
+op
+let tail = -i(vgate)
+echo "i_tail = $&tail"
+.endc"""
+        names = []
+        for index in range(len(gates)):
+            names += [f"pass_gm_{index}", f"pass_gds_{index}", f"pass_current_{index}"]
+        names += ["i_bleed", "branch_real_100k", "branch_imag_100k", "branch_real_1meg", "branch_imag_1meg",
+                  "output_imag_100k", "gate_imag_100k", "gm_ota", "i_tail"]
+        return self.spice("block_held", self.deck("model block run: gate and output held", body), names)
+
+    # Turn the block runs into the model's parameters
+    def parameters(self):
+        self.open_core()
+        t_bias, bias = self.bias()
+        loop = self.closed_loop()
+        gates = [loop[f"vgate_{index}"] for index in range(len(LOADS))]
+        held = self.held(gates)
+
+        branch_1meg = complex(held["branch_real_1meg"], held["branch_imag_1meg"])
+        branch_100k = complex(held["branch_real_100k"], held["branch_imag_100k"])
+        if abs(branch_1meg) == 0:
+            raise BenchError("Miller branch carries no current")
+        impedance = 1 / branch_1meg
+        omega_1meg = 2 * math.pi * 1e6
+        omega_100k = 2 * math.pi * 1e5
+        values = {
+            "t_bias": t_bias,
+            "i_tail": held["i_tail"],
+            "gm_ota": held["gm_ota"],
+            "c_miller": -1 / (omega_1meg * impedance.imag),
+            "r_zero": impedance.real,
+            "c_gate": (held["gate_imag_100k"] - branch_100k.imag) / omega_100k,
+            "c_out": (held["output_imag_100k"] - branch_100k.imag) / omega_100k,
+            "i_bleed": held["i_bleed"],
+            "pass_vsd": self.vdd - 1.2,
+            "psr_100k": loop["psr_100k"],
+        }
+        for index, load in enumerate(LOADS):
+            amps = float(load.replace("m", "e-3"))
+            values[f"pass_load_{index + 1}"] = amps
+            values[f"pass_vsg_{index + 1}"] = self.vdd - gates[index]
+            values[f"pass_gm_{index + 1}"] = held[f"pass_gm_{index}"]
+            values[f"pass_gds_{index + 1}"] = held[f"pass_gds_{index}"]
+
+            # Check that the held point carries the load of the closed loop
+            if abs(held[f"pass_current_{index}"] - amps) > 0.05 * amps:
+                raise BenchError(f"held gate at {load} gives {held[f'pass_current_{index}']:.4g} A")
+
+        # Check signs and sizes before the model sees them
+        for name in ["t_bias", "i_tail", "gm_ota", "c_miller", "r_zero", "c_gate", "c_out", "i_bleed", "psr_100k"]:
+            if not values[name] > 0:
+                raise BenchError(f"parameter {name} = {values[name]:.4g} is not positive")
+        for index in range(1, len(LOADS) + 1):
+            if not values[f"pass_gm_{index}"] > 0:
+                raise BenchError(f"pass_gm_{index} is not positive")
+        return values, bias
+
+    def write_parameters(self, values):
+        path = os.path.join(self.folder, "model_params.txt")
+        with open(path, "w") as handle:
+            handle.write(f"# rapldo model parameters at {self.env['SIGNOFF_CORNER']}, "
+                         "written by tools/model_bench.py from the extracted core\n")
+            for name, value in values.items():
+                handle.write(f"{name} {value:.9e}\n")
+        print(f"model bench: wrote {path}", flush=True)
+        return path
+
+
+def flatten(path, seen=()):
+    """Text of a deck with its project-relative includes written in place."""
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    try:
+        with open(os.path.join(ROOT, path)) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    out = []
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
+            out.extend(flatten(words[1], seen + (path,)))
+        else:
+            out.append(line)
+    return out
+
+
+def transistor_wake(bench, trace):
+    # Run the wake bench's own deck on the extracted core
+    lines = flatten("bench/wake.spice")
+    if lines and lines[-1].strip().lower() == ".end":
+        lines = lines[:-1]
+    text = "\n".join([lines[0], f".include {bench.env['SIGNOFF_HEADER']}",
+                      f".include {bench.env['SIGNOFF_NETLIST']}"] + lines[1:] + [".end", ""])
+    bench.spice("transistor_wake", text, [])
+    os.replace(os.path.join(bench.folder, "wake.txt"), os.path.join(bench.folder, trace))
+
+
+def run(command, folder, log_name):
+    # Run one build or simulation step and keep its log
+    print(f"model bench: {' '.join(command)}", flush=True)
+    with open(os.path.join(folder, log_name), "a") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log_name}")
+
+
+def model_wake(bench, simulator, parameters, trace):
+    # Build the model with its testbench and run the wake-up at 1 mA
+    folder = bench.folder
+    sources = ["model/rapldo.sv", "model/rapldo_tb.sv"]
+    arguments = [f"+params={parameters}", f"+trace={os.path.join(folder, trace)}", f"+vin={bench.vdd}",
+                 "+vref=1.2", "+rload=1200", "+t_enable=2e-6", "+t_stop=10e-6"]
+    log = f"{simulator}.log"
+    if simulator == "icarus":
+        binary = os.path.join(folder, "rapldo_icarus.vvp")
+        run(["iverilog", "-g2012", "-Wall", "-o", binary] + sources, folder, log)
+        run(["vvp", "-n", binary] + arguments, folder, log)
+    else:
+        build = os.path.join(folder, "verilator")
+        run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "rapldo_tb",
+             "-Mdir", build, "-o", "rapldo_verilator"] + sources, folder, log)
+        run([os.path.join(build, "rapldo_verilator")] + arguments, folder, log)
+
+    # Refuse a build that warned
+    with open(os.path.join(folder, log)) as handle:
+        warnings = [line.strip() for line in handle if "warning" in line.lower()]
+    if warnings:
+        raise BenchError(f"{simulator} warned: {warnings[0]}")
+
+
+def wake_of(path):
+    time, enable, output = wakeup.read_trace(path, ["time", "v(en)", "v(vout)"])
+    return wakeup.wake_time(time, enable, output, expect=1.2)
+
+
+def main():
+    try:
+        bench = Bench(environment())
+        values, bias = bench.parameters()
+        parameters = bench.write_parameters(values)
+
+        transistor_wake(bench, "transistor_wake.txt")
+        for simulator in ("icarus", "verilator"):
+            model_wake(bench, simulator, parameters, f"{simulator}_wake.txt")
+        times = {name: wake_of(os.path.join(bench.folder, f"{name}_wake.txt"))
+                 for name in ("transistor", "icarus", "verilator")}
+    except (BenchError, wakeup.TraceError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    # Parameters for the record
+    print(f"t_bias_ns = {values['t_bias'] * 1e9:.2f}")
+    print(f"i_tail_ua = {values['i_tail'] * 1e6:.3f}")
+    print(f"gm_ota_us = {values['gm_ota'] * 1e6:.2f}")
+    print(f"c_miller_pf = {values['c_miller'] * 1e12:.3f}")
+    print(f"r_zero_kohm = {values['r_zero'] * 1e-3:.3f}")
+    print(f"c_gate_pf = {values['c_gate'] * 1e12:.3f}")
+    print(f"c_out_pf = {values['c_out'] * 1e12:.1f}")
+    print(f"psr_100k_db = {-20 * math.log10(values['psr_100k']):.2f}")
+
+    # Wake-up times and the model's errors
+    model_times = [times["icarus"], times["verilator"]]
+    print(f"t_wake_transistor_us = {times['transistor'] * 1e6:.4f}")
+    print(f"t_wake_icarus_us = {times['icarus'] * 1e6:.4f}")
+    print(f"t_wake_verilator_us = {times['verilator'] * 1e6:.4f}")
+    print(f"t_wake_model_us = {max(model_times) * 1e6:.4f}")
+    print(f"wake_error_icarus_pct = {worst_error([times['icarus']], times['transistor']):.2f}")
+    print(f"wake_error_verilator_pct = {worst_error([times['verilator']], times['transistor']):.2f}")
+    print(f"wake_error_pct = {worst_error(model_times, times['transistor']):.2f}")
+    print(f"simulator_difference_ns = {abs(times['icarus'] - times['verilator']) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
