@@ -11,6 +11,7 @@ iload vout 0 pwl(0 0 8u 0 9u 0.9m)
 
 .control
 save v(vout)
+save @rload[i] @iload[current]
 tran 5n 16u
 
 * undershoot below the settled light-load output
@@ -18,5 +19,11 @@ meas tran vout_before find v(vout) at=7.9u
 meas tran vout_lowest min v(vout) from=8u to=16u
 let undershoot_mv = 1000 * (vout_before - vout_lowest)
 echo "undershoot_mv = $&undershoot_mv"
+
+* trace for the datasheet, load in mA
+let load_ma = 1000 * (@rload[i] + @iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.txt v(vout) load_ma
 .endc
 .end

@@ -28,5 +28,10 @@ let rejection = -db(v(vout) / v(vin))
 meas ac psrr_dc_db find rejection at=10
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_min_db min rejection
+
+* trace for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

@@ -54,6 +54,11 @@ foreach load 0.1m 0.3m 1m 2m
   echo "pm_deg = $&pm_deg"
   echo "fu_mhz = $&fu_mhz"
   echo "loop_dc_db = $&dc_gain_db"
+
+  * trace for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$load}.txt loop_db loop_phase
 end
 .endc
 .end
