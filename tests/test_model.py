@@ -1,0 +1,218 @@
+# Real-number model tests
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "model"
+SOURCES = [ROOT / "model" / "rapldo.sv", ROOT / "model" / "rapldo_tb.sv"]
+sys.path.insert(0, str(ROOT / "tools"))
+import wakeup  # noqa: E402
+
+STEP = 10e-12
+SIMULATORS = ["icarus", "verilator"]
+W100 = 2 * math.pi * 100e3
+SHORT_RUN = {"t_enable": 1e-6, "t_stop": 5e-6}
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            values[words[0]] = float(words[1])
+    return values
+
+
+def write_parameters(path, values):
+    path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
+    return path
+
+
+def build_command(simulator):
+    if simulator == "icarus":
+        return ["iverilog", "-g2012", "-Wall", "-o", str(BUILD / "rapldo_tb.vvp"), *map(str, SOURCES)]
+    return ["verilator", "--binary", "--timing", "-Wall", "--top-module", "rapldo_tb", "--Mdir",
+            str(BUILD / "verilator"), "-j", "2", "-o", "rapldo_tb", *map(str, SOURCES)]
+
+
+def run_command(simulator):
+    if simulator == "icarus":
+        return ["vvp", "-n", str(BUILD / "rapldo_tb.vvp")]
+    return [str(BUILD / "verilator" / "rapldo_tb")]
+
+
+@pytest.fixture(scope="session")
+def built():
+    # Build the testbench once in each simulator, warning-free
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for simulator in SIMULATORS:
+        command = build_command(simulator)
+        if shutil.which(command[0]) is None:
+            pytest.fail(f"{command[0]} is not installed")
+        print(f"building in {simulator}")
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        assert result.returncode == 0, log
+        assert "warning" not in log.lower(), log
+    return True
+
+
+runs = {}
+
+
+def simulate(simulator, params, **settings):
+    # Run the testbench, or reuse an identical earlier run of this session
+    arguments = [f"+params={params}"] + [f"+{name}={value:g}" for name, value in sorted(settings.items())]
+    key = (simulator, *arguments)
+    if key not in runs:
+        trace = BUILD / "runs" / f"{simulator}_{len(runs)}.txt"
+        trace.parent.mkdir(parents=True, exist_ok=True)
+        command = run_command(simulator) + arguments + [f"+trace={trace}"]
+        print(f"running {simulator}: {' '.join(arguments)}")
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        runs[key] = wakeup.read_trace(trace, ["time", "v(en)", "v(vout)"])
+    return runs[key]
+
+
+def sample_at(time, values, moment):
+    # Take the first sample at or after moment
+    return next(value for instant, value in zip(time, values) if instant >= moment)
+
+
+# Wake-up against a slew then a single-pole settling
+def slew_wake_time(values, vref=1.2, band=0.02):
+    # The tail pulls the gate from the supply to the pass device's 1 mA point through c_gate and c_miller.
+    pre_slew = (values["c_gate"] + values["c_miller"]) * values["pass_vsg_2"] / values["i_tail"]
+
+    # The output then follows c_miller*dv/dt = i_tail*tanh(x), so sinh(x) decays with c_miller/gm_ota.
+    tau = values["c_miller"] / values["gm_ota"]
+    x_start = values["gm_ota"] * vref / values["i_tail"]
+    x_band = values["gm_ota"] * band * vref / values["i_tail"]
+    return values["t_bias"] + pre_slew + tau * math.log(math.sinh(x_start) / math.sinh(x_band))
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_wake_up_closed_form(built, simulator):
+    params = CASES / "model_slew.txt"
+    expected = slew_wake_time(read_parameters(params))
+    print(f"{simulator}: slew-limited wake-up, closed form {expected * 1e6:.4f} us")
+    time, enable, output = simulate(simulator, params, **SHORT_RUN)
+    found = wakeup.wake_time(time, enable, output, expect=1.2)
+    print(f"{simulator}: model {found * 1e6:.4f} us")
+    assert found == pytest.approx(expected, rel=0.02)
+    assert max(abs(value) for instant, value in zip(time, output) if instant < 1e-6) < 1e-3
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_double_tail_halves_slew(built, simulator, tmp_path):
+    values = read_parameters(CASES / "model_slew.txt")
+    release = 1e-6 + values["t_bias"]
+    spans = []
+    for scale in (1, 2):
+        print(f"{simulator}: tail current times {scale}")
+        params = write_parameters(tmp_path / f"tail_{scale}.txt", {**values, "i_tail": scale * values["i_tail"]})
+        time, enable, output = simulate(simulator, params, **SHORT_RUN)
+        half = wakeup.crossing(time, output, 0.6, 1)
+        assert half is not None
+        spans.append(half - release)
+    print(f"{simulator}: bias release to 50% in {spans[0] * 1e9:.1f} ns, then {spans[1] * 1e9:.1f} ns")
+    assert spans[1] / spans[0] == pytest.approx(0.5, rel=0.02)
+
+
+# Supply step
+def supply_step(simulator, values):
+    # Step the supply by +0.1 V once the output has settled
+    time, enable, output = simulate(simulator, CASES / "model_slew.txt", **SHORT_RUN, vin_step=0.1, t_vin_step=4e-6)
+    before = [value for instant, value in zip(time, output) if instant < 4e-6][-1]
+    w_u = values["gm_ota"] / values["c_miller"]
+    feedthrough = values["psr_100k"] * math.hypot(W100, w_u) / W100
+    return time, [value - before for value in output], w_u, 0.1 * feedthrough
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_supply_step_peak(built, simulator):
+    values = read_parameters(CASES / "model_slew.txt")
+    time, deviation, w_u, peak = supply_step(simulator, values)
+    moment = next(instant for instant in time if instant > 4e-6)
+    expected = peak * math.exp(-w_u * (moment - 4e-6))
+    found = sample_at(time, deviation, moment)
+    print(f"{simulator}: {found * 1e3:.2f} mV after the step, expected {expected * 1e3:.2f} mV")
+    assert found == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="the slow supply also moves the gate side of c_miller, which adds a response "
+                   "of about step*w_u*t*exp(-w_u*t) on top of the feed-through")
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_supply_step_decay(built, simulator):
+    values = read_parameters(CASES / "model_slew.txt")
+    time, deviation, w_u, peak = supply_step(simulator, values)
+    for count in (1, 2, 3):
+        moment = 4e-6 + count / w_u
+        expected = peak * math.exp(-count)
+        found = sample_at(time, deviation, moment)
+        print(f"{simulator}: {count}/w_u after the step {found * 1e3:.2f} mV, expected {expected * 1e3:.2f} mV")
+        assert found == pytest.approx(expected, rel=0.1)
+
+
+# Typical parameters
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_typical_wakes_in_time(built, simulator):
+    print(f"{simulator}: typical parameters wake within 3 us and settle at 1.2 V")
+    time, enable, output = simulate(simulator, CASES / "model_typical.txt")
+    found = wakeup.wake_time(time, enable, output, expect=1.2, tolerance=0.01)
+    print(f"{simulator}: {found * 1e6:.4f} us")
+    assert 0.3e-6 < found < 3e-6
+
+
+def test_simulators_agree(built):
+    for name, settings in (("model_slew.txt", SHORT_RUN), ("model_typical.txt", {})):
+        found = {}
+        for simulator in SIMULATORS:
+            time, enable, output = simulate(simulator, CASES / name, **settings)
+            found[simulator] = wakeup.wake_time(time, enable, output)
+        print(f"{name}: " + ", ".join(f"{key} {value * 1e6:.6f} us" for key, value in found.items()))
+        assert abs(found["icarus"] - found["verilator"]) <= STEP
+
+
+# Parameter file faults
+def drop(values, name):
+    return "".join(f"{key} {value!r}\n" for key, value in values.items() if key != name)
+
+
+def replace(values, name, text):
+    return "".join(f"{key} {text if key == name else repr(value)}\n" for key, value in values.items())
+
+
+FAULTS = {
+    "missing_file": (None, ["cannot open", "absent.txt"]),
+    "missing_name": (lambda values: drop(values, "c_gate"), ["no value for c_gate"]),
+    "name_without_value": (lambda values: replace(values, "c_gate", ""), ["c_gate has no value"]),
+    "garbled_value": (lambda values: replace(values, "c_out", "200p"), ["c_out", "not a number", "200p"]),
+    "trailing_junk": (lambda values: replace(values, "i_tail", "10e-6x"), ["i_tail", "10e-6x"]),
+    "unknown_name": (lambda values: drop(values, "") + "c_load 1e-12\n", ["unknown parameter c_load"]),
+    "coarse_step": (lambda values: replace(values, "r_zero", "1"), ["fastest time constant", "r_zero*c_gate"]),
+}
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("fault", FAULTS)
+def test_parameter_fault_stops(built, simulator, fault, tmp_path):
+    make, words = FAULTS[fault]
+    params = tmp_path / "absent.txt"
+    if make is not None:
+        params = tmp_path / f"{fault}.txt"
+        params.write_text(make(read_parameters(CASES / "model_slew.txt")))
+    print(f"{simulator}: {fault} must stop the run")
+    result = subprocess.run(run_command(simulator) + [f"+params={params}", f"+trace={tmp_path / 'trace.txt'}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode != 0, log
+    for word in words:
+        assert word in log, log
