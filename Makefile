@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
 
-.PHONY: setup test unit gds signoff function layout_picture crossings crossing-runs clean
+.PHONY: setup test unit gds signoff function layout_picture datasheet_plots crossings crossing-runs clean
 .DELETE_ON_ERROR:
 
 # Python packages
@@ -42,6 +42,10 @@ function: setup gds
 # picture of the drawn core
 layout_picture: gds
 	$(PYTHON) doc/layout_picture.py $(GDS)
+
+# datasheet curves from the last whole sign-off run of signoff/rapldo.toml
+datasheet_plots: setup
+	$(PYTHON) tools/plot_datasheet.py build/signoff/rapldo --out doc
 
 # range crossings, outside CI
 # Each run records its exit code and never stops make, so every run is made before the table is written.

@@ -319,7 +319,8 @@ module rapldo #(
     // derivatives
     dv_in_slow = w_u * (vin - v_in_slow);
     dv_sg = (i_sink + i_miller) / c_gate;
-    dv_miller = i_miller / c_miller;
+    // Let c_miller follow the slow supply with the gate, so that the supply reaches vout by the feed-through alone.
+    dv_miller = i_miller / c_miller + dv_in_slow;
     dv_out = (i_pass - i_bleed_now + i_miller - i_load) / c_out;
 
     // forward Euler step
@@ -327,6 +328,9 @@ module rapldo #(
     v_sg = v_sg + DT * dv_sg;
     v_miller = v_miller + DT * dv_miller;
     v_out = v_out + DT * dv_out;
+
+    // Keep the output at or above ground, because the bleed and pull-down are NMOS to VSS and stop there.
+    if (v_out < 0.0) v_out = 0.0;
 
     // hold the gate at the supply until the bias is up
     if (!biased) begin

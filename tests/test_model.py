@@ -147,8 +147,6 @@ def test_supply_step_peak(built, simulator):
     assert found == pytest.approx(expected, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="the slow supply also moves the gate side of c_miller, which adds a response "
-                   "of about step*w_u*t*exp(-w_u*t) on top of the feed-through")
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_supply_step_decay(built, simulator):
     values = read_parameters(CASES / "model_slew.txt")
