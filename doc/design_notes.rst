@@ -248,6 +248,26 @@ from 57.8 to 56.4 uA and the wake-up at slow_cold from 1.37 to 1.33 us (extracte
 With the 1/6 um pull-up, one schematic sample at fast_cold (seed 8) stopped with a time step too small at the enable
 edge. The same sample ran with reltol=1e-4, and the extracted netlist, which CI simulates, ran all 30 samples with the default tolerance.
 
+Real-number model and the supply step
+-------------------------------------
+
+In the first cut of the model, a change of the low-passed supply moved the gate side of the Miller capacitor as well
+as the feed-through path, so a supply step added a response of about step*w_u*t*exp(-w_u*t) to the feed-through.
+One time constant after a 0.1 V step the output was 57 mV off where the parameter set gives 20 mV, and the
+rejection at 100 kHz came out about twice the measured one (model tests, both simulators). The voltage across Cc
+now follows the low-passed supply with the gate, so the supply reaches the output through the feed-through alone,
+and the step test matches within 1%. The same first cut let the bleed pull the output to -30 mV before the pass
+device conducted, which the NMOS to VSS can't do, so the output is now held at or above ground.
+
+Model against the transistors
+-----------------------------
+
+The model's wake-up is 5.6 to 13.1% later than the transistors' at the four corners (model bench, 2026-12-25), with
+9.3% at typical against the 15% limit. At typical the model's output reaches 50 mV 44 ns after the transistors'
+and leaves the slew sooner, because its tanh law for the input pair gives up current earlier than the real pair.
+The bias delay is taken as the later of READY at half of VIN and half of the final tail current, 105 ns at
+typical, where READY is the later one.
+
 Open points
 -----------
 

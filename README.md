@@ -5,6 +5,9 @@ that is switched on and off many times a second. It turns a 2.7 to 3.3 V input i
 and its main figure is wake-up: from enable to a rail within 2% of its final value in 3 us or less at every corner
 from -40 to 105 C. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor.
 
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row with its worst corner and source, the main
+curves, the limits of use and the real-number model.
+
 The regulator is a Miller-compensated two-stage loop. A constant-gm bias feeds a five-transistor OTA, which compares
 VREF with the output and drives the gate of a PMOS pass device. A Miller capacitor Cc with a series nulling resistor
 Rz runs from the output to that gate. During wake-up the input pair is fully switched, so the gate slews at
@@ -41,8 +44,9 @@ EN|  beta  |         |  VREF <------ VREF |  Cc + Rz        |     |
 | FB | input | VOUT | feedback sense, tied to VOUT at the load |
 | VOUT | output | 1.2 V | 0.1 to 2 mA |
 
-The minimum load is the specification's 0.1 mA. The output bleed (about 28 uA at typical) keeps the loop stable
-down to that load, and below about 10 uA of total output current the loop loses its phase margin.
+The minimum load is the specification's 0.1 mA, the lowest load that the benches run. The output bleed (26.7 uA
+at typical in the model bench's block runs) keeps the pass device conducting, and it is also the most current
+that the output can take back from the load (datasheet, Limits of use).
 
 ## Blocks
 
@@ -53,6 +57,7 @@ down to that load, and below about 10 uA of total output current the loop loses 
 | output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm), gate pull-ups on EN and on READY, output bleed, VOUT pull-down |
 | core | netlist/rapldo_core.spice | bias, OTA and output stage, the drawn block (layout/rapldo_core.py) |
 | top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor, which is not drawn |
+| model | model/rapldo.sv | real-number SystemVerilog model of the top cell, with its testbench model/rapldo_tb.sv |
 
 ## Layout
 
@@ -80,8 +85,9 @@ at the top edge, VIN on the Metal4 strap and VOUT on the Metal5 strap.
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
 by `signoff run signoff/rapldo.toml` on 2026-12-25 at the specification's corners typical (tt, 3.0 V, 27 C),
 slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives bcs), and at the project's own
-corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in CI (design notes). No figure
-comes from the model, which is not built yet.
+corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in CI (design notes). The run
+ended in SIGNOFF PASS. The model's figures come from the model bench of the same run, which takes the model's
+parameters from block runs of the extracted core at each corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -97,7 +103,9 @@ comes from the model, which is not built yet.
 | quiescent: load excluded | at most 70 uA | 56.4 uA | | | | extracted |
 | shutdown: EN low | at most 2 uA | | | 0.012 uA | | extracted |
 | power_up_peak: highest output of the function bench | at most 1320 mV | 1245 mV | 1244 mV | 1258 mV | 1248 mV | extracted |
-| model_agreement | at most 15% | not measured | | | | model not built |
+| model_agreement: model wake-up against the transistors', Icarus and Verilator | at most 15% | 9.3% | 5.6% | 13.1% | 12.5% | model and extracted |
+| model_wake_up (own row): the model's wake-up at 1 mA | at most 3 us | 0.89 us | 1.40 us | 0.59 us | 1.08 us | model |
+| model_simulators (own row): Icarus against Verilator | at most 0.01 ns | 0 ns | 0 ns | 0 ns | 0 ns | model |
 
 The block rows of signoff/rapldo.toml stay on the schematic, because each block bench loads one block's netlist
 alone and the layout is drawn only for the whole core. They come from the same run.
@@ -137,8 +145,8 @@ met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45, Python 3 with pip, and `signoff`, the project's sign-off
-command. signoff judges every row of the specification against fresh simulations. Its last line is the verdict,
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45, Icarus Verilog and Verilator 5 (for the model), Python 3
+with pip, and `signoff`, the project's sign-off command. signoff judges every row of the specification against fresh simulations. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up and work on a fresh machine:
@@ -148,6 +156,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make gds` | draws the core into build/gds/rapldo_core.gds |
 | `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
 | `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo_core, then rapldo) |
+| `make datasheet_plots` | draws the datasheet's curves (doc/datasheet_*.png) from the traces of the last `signoff run signoff/rapldo.toml` |
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
@@ -165,6 +174,7 @@ While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typ
 | signoff/ | the sign-off configurations (rapldo, rapldo_core), the locked limits (copies, never edited here) and the pending list |
 | crossings/ | the range crossings configuration, which includes the sign-off configuration and is not run by CI |
 | layout/ | the klayout.db script that draws the core |
-| tools/ | the wake-up extractor, the rule script (LU.b and wide-line spacing margins), the waveform plot and the crossings table |
-| tests/ | unit tests of the extractor and the rule script, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review, design notes, range crossings, plots and the script of the layout picture |
+| model/ | the real-number model and its testbench |
+| tools/ | the wake-up extractor, the model bench, the rule script (LU.b and wide-line spacing margins), the plot scripts and the crossings table |
+| tests/ | unit tests of the extractor, the rule script, the model and the model bench, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | datasheet, design review, design notes, range crossings, plots and the script of the layout picture |
