@@ -248,6 +248,15 @@ from 57.8 to 56.4 uA and the wake-up at slow_cold from 1.37 to 1.33 us (extracte
 With the 1/6 um pull-up, one schematic sample at fast_cold (seed 8) stopped with a time step too small at the enable
 edge. The same sample ran with reltol=1e-4, and the extracted netlist, which CI simulates, ran all 30 samples with the default tolerance.
 
+Two layout builds at once
+-------------------------
+
+With two planted faults that rebuild the layout in signoff/rapldo.toml, one clean-clone CI run failed the fault
+check because a build stopped while loading the PDK's PCell library (FileNotFoundError on
+/tmp/via_stack_code_pre.py). The library writes and deletes files of fixed names in the temp folder as it loads,
+so two builds that start together can delete each other's file. The layout script now gives the library a temp
+folder of its own, and three builds started at once all completed.
+
 Real-number model and the supply step
 -------------------------------------
 

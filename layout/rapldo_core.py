@@ -1,10 +1,18 @@
 #!/usr/bin/env python3
 # rapldo_core layout
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[0:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+
+# The PCell library writes and deletes fixed file names in the temp folder as it loads, so two builds at once
+# collide. Give it a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rapldo_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
