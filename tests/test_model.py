@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "model"
-SOURCES = [ROOT / "model" / "rapldo.sv", ROOT / "model" / "rapldo_tb.sv"]
 sys.path.insert(0, str(ROOT / "tools"))
+import model_bench  # noqa: E402
 import wakeup  # noqa: E402
 
 STEP = 10e-12
@@ -35,16 +35,11 @@ def write_parameters(path, values):
 
 
 def build_command(simulator):
-    if simulator == "icarus":
-        return ["iverilog", "-g2012", "-Wall", "-o", str(BUILD / "rapldo_tb.vvp"), *map(str, SOURCES)]
-    return ["verilator", "--binary", "--timing", "-Wall", "--top-module", "rapldo_tb", "--Mdir",
-            str(BUILD / "verilator"), "-j", "2", "-o", "rapldo_tb", *map(str, SOURCES)]
+    return model_bench.build_command(simulator, str(BUILD))
 
 
 def run_command(simulator):
-    if simulator == "icarus":
-        return ["vvp", "-n", str(BUILD / "rapldo_tb.vvp")]
-    return [str(BUILD / "verilator" / "rapldo_tb")]
+    return model_bench.run_command(simulator, str(BUILD))
 
 
 @pytest.fixture(scope="session")

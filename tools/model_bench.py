@@ -62,7 +62,7 @@ def open_subckt(text, name, new_name, ports, instance=None):
                 raise BenchError(f"instance {words[0]} is not a {instance[1]}")
             line = " ".join(words[:-1] + ports + [instance[2]])
         opened.append(line)
-    if instance and not any(line.split()[:1] == [instance[0]] for line in body):
+    if instance and not any(line.split()[:1] and line.split()[0].lower() == instance[0].lower() for line in body):
         raise BenchError(f"subcircuit {name} has no instance {instance[0]}")
     opened.append(lines[end])
     return "\n".join(opened) + "\n"
@@ -387,22 +387,30 @@ def run(command, folder, log_name):
         raise BenchError(f"{command[0]} exited with {result.returncode}, see {log_name}")
 
 
+def build_command(simulator, folder):
+    """Command that builds the model with its testbench into folder."""
+    sources = [os.path.join(ROOT, "model", "rapldo.sv"), os.path.join(ROOT, "model", "rapldo_tb.sv")]
+    if simulator == "icarus":
+        return ["iverilog", "-g2012", "-Wall", "-o", os.path.join(folder, "rapldo_tb.vvp")] + sources
+    return ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "rapldo_tb",
+            "--Mdir", os.path.join(folder, "verilator"), "-o", "rapldo_tb"] + sources
+
+
+def run_command(simulator, folder):
+    """Command that runs the model built into folder, before its plusargs."""
+    if simulator == "icarus":
+        return ["vvp", "-n", os.path.join(folder, "rapldo_tb.vvp")]
+    return [os.path.join(folder, "verilator", "rapldo_tb")]
+
+
 def model_wake(bench, simulator, parameters, trace):
     # Build the model with its testbench and run the wake-up at 1 mA
     folder = bench.folder
-    sources = ["model/rapldo.sv", "model/rapldo_tb.sv"]
     arguments = [f"+params={parameters}", f"+trace={os.path.join(folder, trace)}", f"+vin={bench.vdd}",
                  "+vref=1.2", "+rload=1200", "+t_enable=2e-6", "+t_stop=10e-6"]
     log = f"{simulator}.log"
-    if simulator == "icarus":
-        binary = os.path.join(folder, "rapldo_icarus.vvp")
-        run(["iverilog", "-g2012", "-Wall", "-o", binary] + sources, folder, log)
-        run(["vvp", "-n", binary] + arguments, folder, log)
-    else:
-        build = os.path.join(folder, "verilator")
-        run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "rapldo_tb",
-             "-Mdir", build, "-o", "rapldo_verilator"] + sources, folder, log)
-        run([os.path.join(build, "rapldo_verilator")] + arguments, folder, log)
+    run(build_command(simulator, folder), folder, log)
+    run(run_command(simulator, folder) + arguments, folder, log)
 
     # Refuse a build that warned
     with open(os.path.join(folder, log)) as handle:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Datasheet plots
 import argparse
-import math
 import os
 import sys
 
@@ -32,44 +31,18 @@ class PlotError(Exception):
     pass
 
 
-def read(path, columns, least=10):
-    # Read a wrdata trace with a header line
+def read(path, columns):
+    # Read a wrdata trace through the wake-up extractor's reader, whose scale must come first
     print(f"reading {path}")
     try:
+        values = wakeup.read_trace(path, columns)
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise PlotError(f"{path} is empty")
-
-    # Check the header against the expected columns
-    names = [name.lower() for name in lines[0]]
-    if names[0] != columns[0]:
-        raise PlotError(f"{path} starts with column {names[0]}, expected {columns[0]}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)} (it has {', '.join(names)})")
-
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise PlotError(f"{path} line {number}: {len(words)} fields, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PlotError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path} line {number}: value is not finite")
-        rows.append(values)
-    if len(rows) < least:
-        raise PlotError(f"{path} holds {len(rows)} samples, fewer than {least}")
-
-    # Check that the scale never runs backwards
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] < before[0]:
-            raise PlotError(f"{path} line {number}: {names[0]} runs backwards")
-    return {name: [row[names.index(name)] for row in rows] for name in columns}
+            scale = handle.readline().split()[:1]
+    except wakeup.TraceError as error:
+        raise PlotError(str(error))
+    if [name.lower() for name in scale] != [columns[0]]:
+        raise PlotError(f"{path} starts with column {' '.join(scale)}, expected {columns[0]}")
+    return dict(zip(columns, values))
 
 
 def find_corners(roots, bench, needed):
