@@ -160,8 +160,9 @@ Two commands do all the set-up and work on a fresh machine:
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
-220 s on 8 cores (2026-12-25, with the model and its bench). In that run the rapldo sign-off spent 108 s on its
-rows, most of it in the 30-sample mismatch runs at four corners, and 52 s on its two planted faults. The
+220 s and 175 s in two runs on 8 cores (2026-12-25, with the model and its bench). In the first the rapldo
+sign-off spent 108 s on its rows, most of it in the 30-sample mismatch runs at four corners, and 52 s on its two
+planted faults. The
 rapldo_core sign-off took under a minute. Three earlier clean-clone runs, before the model was added, took 197 to
 291 s. `make crossings` is not part of CI.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
