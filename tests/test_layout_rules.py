@@ -1,4 +1,5 @@
 # Layout rule script tests
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -48,8 +49,11 @@ class Drawing:
         return path
 
 
-def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+def run(*arguments, pass_path=False, environment=None):
+    # Leave the pass path out of the rule cases, which hold no pass device
+    extra = [] if pass_path else ["--skip-pass-path"]
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments), *extra], capture_output=True, text=True,
+                          env=environment)
 
 
 def figures(result):
@@ -270,3 +274,197 @@ def test_netlist_without_the_cell(tmp_path):
 def test_missing_netlist(tmp_path):
     print("a missing netlist is refused")
     fails_cleanly(run(two_gates(tmp_path), "--netlist", tmp_path / "absent.spice"), "cannot read netlist")
+
+
+# Pass-path capacity
+GATPOLY_LAYER = (5, 0)
+CONT = (6, 0)
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+VIAS = {"Metal1": (19, 0), "Metal2": (29, 0), "Metal3": (49, 0), "Metal4": (66, 0)}
+STACK = list(METALS)
+LABEL_PURPOSE = 25
+SOURCE = (-16.0, 0.0, 0.0, 20.0)
+DRAIN = (0.5, 0.0, 16.5, 20.0)
+
+
+def cut_array(drawing, layer, box, count, size=0.19, pitch=1.0):
+    # Fill the box with rows of ten cuts from its lower left corner
+    left, bottom = box[0] + 0.5, box[1] + 0.5
+    for index in range(count):
+        x = left + (index % 10) * pitch
+        y = bottom + (index // 10) * pitch
+        drawing.box(layer, x, y, x + size, y + size)
+
+
+def label(drawing, layer, text, x, y):
+    index = drawing.layout.layer(METALS[layer][0], LABEL_PURPOSE)
+    drawing.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def pass_device(drawing, nwell=True, source_columns=None):
+    # One 20 um finger with 16 um wide source (left) and drain (right) strips
+    drawing.box(ACTIV, SOURCE[0], 0, DRAIN[2], 20)
+    drawing.box(PSD, SOURCE[0] - 0.5, -0.5, DRAIN[2] + 0.5, 20.5)
+    drawing.box(GATPOLY_LAYER, 0, -0.5, 0.5, 20.5)
+    if nwell:
+        drawing.box(NWELL, -40, -20, 40, 60)
+
+    # Add columns of contacts on both strips
+    columns = {"source": source_columns or [-15.5 + step for step in range(15)],
+               "drain": [1.0 + step for step in range(15)]}
+    for x in columns["source"] + columns["drain"]:
+        for row in range(39):
+            y = 0.3 + 0.5 * row
+            drawing.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def tower(drawing, box, top, cuts=None, first="Metal1"):
+    # Stack full-size plates from the first metal up to the top one, joined by cut arrays
+    cuts = cuts or {}
+    levels = STACK[STACK.index(first):STACK.index(top) + 1]
+    for level in levels:
+        drawing.box(METALS[level], *box)
+    for level in levels[:-1]:
+        cut_array(drawing, VIAS[level], box, cuts.get(level, 100))
+
+
+def strap(drawing, layer, side, width, length=20.0):
+    # Run a strap from the tower outwards and label its far end
+    centre = 10.0
+    if side == "VIN":
+        start, end = SOURCE[0] - length, SOURCE[0]
+        far = start + 0.5
+    else:
+        start, end = DRAIN[2], DRAIN[2] + length
+        far = end - 0.5
+    drawing.box(METALS[layer], start, centre - width / 2, end, centre + width / 2)
+    label(drawing, layer, side, far, centre)
+
+
+def pass_case(vin_width=3.0, vout_width=10.0, vin_cuts=None, vout_label=True, nwell=True):
+    # VIN up to a Metal4 strap, VOUT up to a Metal5 strap
+    drawing = Drawing()
+    pass_device(drawing, nwell=nwell)
+    tower(drawing, SOURCE, "Metal4", vin_cuts)
+    if vin_width:
+        strap(drawing, "Metal4", "VIN", vin_width)
+    tower(drawing, DRAIN, "Metal5")
+    if vout_label:
+        strap(drawing, "Metal5", "VOUT", vout_width)
+    else:
+        drawing.box(METALS["Metal5"], DRAIN[2], 5, DRAIN[2] + 20, 15)
+    return drawing
+
+
+def capacities(result):
+    # Read the figure and each net's capacity
+    values = figures(result)
+    for line in result.stdout.splitlines():
+        for net in ("VIN", "VOUT"):
+            if line.startswith(f"# {net} capacity: "):
+                values[net] = float(line.split(": ")[1].split()[0])
+    return values
+
+
+def pass_path_fails(result, words):
+    assert result.returncode != 0
+    assert words in result.stderr, result.stderr
+    assert "pass_path_capacity" not in result.stdout
+    assert "margin" not in result.stdout
+
+
+def test_strap_sets_capacity(tmp_path):
+    print("3 um Metal4 VIN strap: 6 mA, VOUT held by its 16 um Metal1 plate at 16 mA")
+    result = run(pass_case().write(tmp_path), pass_path=True)
+    values = capacities(result)
+    assert values["pass_path_capacity_ma"] == pytest.approx(6.0, abs=0.01)
+    assert values["VIN"] == pytest.approx(6.0, abs=0.01)
+    assert values["VOUT"] == pytest.approx(16.0, abs=0.01)
+    assert "VIN Metal4: bottleneck 3.000 um" in result.stdout
+    assert "lu_b_margin_um" in values
+
+
+def test_cut_array_sets_capacity(tmp_path):
+    print("7 Via3 cuts under a 6 um Metal4 strap: 2.8 mA")
+    result = run(pass_case(vin_width=6.0, vin_cuts={"Metal3": 7}).write(tmp_path), pass_path=True)
+    values = capacities(result)
+    assert values["pass_path_capacity_ma"] == pytest.approx(2.8, abs=0.01)
+    assert "7 cuts, 2.80 mA" in result.stdout
+
+
+def test_parallel_metal1_strips_add(tmp_path):
+    print("two 0.16 um Metal1 strips from the source in parallel: 0.72 mA")
+    drawing = Drawing()
+    pass_device(drawing, source_columns=[-12.0, -4.0])
+    for x in (-12.0, -4.0):
+        drawing.box(METALS["Metal1"], x - 0.08, 0, x + 0.08, 20.2)
+        drawing.box(METALS["Metal1"], x - 0.5, 20.2, x + 0.5, 21.2)
+        cut_array(drawing, VIAS["Metal1"], (x - 1.0, 19.9, x + 1.0, 21.2), 2, pitch=0.5)
+    tower(drawing, (SOURCE[0], 0, SOURCE[2], 21.5), "Metal4", first="Metal2")
+    strap(drawing, "Metal4", "VIN", 6.0)
+    tower(drawing, DRAIN, "Metal5")
+    strap(drawing, "Metal5", "VOUT", 10.0)
+    result = run(drawing.write(tmp_path), pass_path=True)
+    values = capacities(result)
+    assert values["pass_path_capacity_ma"] == pytest.approx(0.72, abs=0.005)
+    assert "VIN Metal1: bottleneck 0.160 um" in result.stdout
+
+
+def test_neck_sets_strap_rating(tmp_path):
+    print("1 um neck inside a 3 um Metal4 strap: 2 mA")
+    drawing = pass_case(vin_width=None)
+    drawing.box(METALS["Metal4"], -36, 8.5, -30, 11.5)
+    drawing.box(METALS["Metal4"], -30, 9.5, -28, 10.5)
+    drawing.box(METALS["Metal4"], -28, 8.5, -16, 11.5)
+    label(drawing, "Metal4", "VIN", -35.5, 10.0)
+    values = capacities(run(drawing.write(tmp_path), pass_path=True))
+    assert values["pass_path_capacity_ma"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_dead_end_branch_carries_nothing(tmp_path):
+    print("0.3 um Metal4 spur off the 3 um strap, ending in cuts to dead Metal3 and Metal5 plates: still 6 mA")
+    drawing = pass_case()
+    drawing.box(METALS["Metal4"], -26.15, 11.5, -25.85, 21.5)
+    drawing.box(METALS["Metal4"], -27, 21.5, -25, 23.5)
+    for level in ("Metal3", "Metal5"):
+        drawing.box(METALS[level], -27, 21.5, -25, 23.5)
+    cut_array(drawing, VIAS["Metal3"], (-27.2, 21.3, -25, 23.5), 4, pitch=0.5)
+    cut_array(drawing, VIAS["Metal4"], (-27.2, 21.3, -25, 23.5), 4, pitch=0.5)
+    values = capacities(run(drawing.write(tmp_path), pass_path=True))
+    assert values["pass_path_capacity_ma"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("vin_width, vout_width, lesser", [(2.0, 4.0, "VIN"), (4.0, 2.0, "VOUT")])
+def test_lesser_net_is_reported(tmp_path, vin_width, vout_width, lesser):
+    print(f"VIN strap {vin_width} um on Metal4, VOUT strap {vout_width} um on Metal5: {lesser} sets 4 mA")
+    values = capacities(run(pass_case(vin_width=vin_width, vout_width=vout_width).write(tmp_path), pass_path=True))
+    assert values["VIN"] == pytest.approx(2 * vin_width, abs=0.01)
+    assert values["VOUT"] == pytest.approx(2 * vout_width, abs=0.01)
+    assert values["pass_path_capacity_ma"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_missing_vout_label_fails(tmp_path):
+    print("a missing VOUT label fails with a message")
+    pass_path_fails(run(pass_case(vout_label=False).write(tmp_path), pass_path=True), "no VOUT pin label")
+
+
+def test_no_pmos_fails(tmp_path):
+    print("a layout whose only transistor is outside an n-well fails with a message")
+    pass_path_fails(run(pass_case(nwell=False).write(tmp_path), pass_path=True), "no PMOS")
+
+
+def test_source_off_the_pin_fails(tmp_path):
+    print("a VIN label on metal that the source never reaches fails with a message")
+    drawing = pass_case()
+    index = drawing.layout.layer(METALS["Metal4"][0], LABEL_PURPOSE)
+    drawing.cell.shapes(index).clear()
+    drawing.box(METALS["Metal4"], -60, 0, -50, 10)
+    label(drawing, "Metal4", "VIN", -55, 5)
+    pass_path_fails(run(drawing.write(tmp_path), pass_path=True), "reaches neither VIN nor VOUT")
+
+
+def test_unreadable_layer_map_fails(tmp_path):
+    print("a kit without its layer map fails with a message")
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    pass_path_fails(run(pass_case().write(tmp_path), pass_path=True, environment=environment),
+                    "cannot read the kit's layer map")
