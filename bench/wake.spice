@@ -12,7 +12,7 @@ xprobe probe_drain probe_gate 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.
 vprobe probe_drain 0 0.4
 
 .control
-save v(en) v(vout) i(vprobe)
+save v(en) v(vout) i(vprobe) i(vsupply)
 tran 2n 10u
 
 * enable edge and bias start-up
@@ -25,6 +25,11 @@ let t_bias_us = (t_unit_90 - t_enable) * 1e6
 let i_unit_ua = -i_unit_final * 1e6
 echo "t_bias_us = $&t_bias_us"
 echo "i_unit_ua = $&i_unit_ua"
+
+* peak input current of the wake-up, to compare with the current limit
+meas tran supply_peak min i(vsupply) from=2u to=10u
+let i_inrush_ma = -supply_peak * 1000
+echo "i_inrush_ma = $&i_inrush_ma"
 
 * lowest output of the run
 meas tran vout_lowest min v(vout)

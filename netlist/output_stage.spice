@@ -17,7 +17,7 @@ Xrz5 RZ4 VOUT_TAP VSS rppd w=1u l=7u b=0
 
 * gate pull-ups while disabled or before the bias runs
 Xpullup GATE EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate to VIN in under 0.1 us, few fF on the gate
-Xready_pullup GATE READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the EN pull-up, holds the gate within 0.1 V of VIN against the OTA tail
+Xhold GATE READY VIN VIN sg13_hv_pmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=49.36u pd=49.36u $ W/L 72, holds the gate node against a 0.5 us VIN ramp from about 1 V
 
 * output bleed
 Xbleed1 VOUT NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ bias unit

@@ -1,21 +1,23 @@
 bias block with its mirror load
 
+.include netlist/enable.spice
 .include netlist/bias.spice
 
 * supply and enable
 VSUP SUP 0 {vdd}
 RSUP SUP VIN 1
 VENABLE ENSRC 0 pulse(0 {vdd} 2u 10n 10n 6u 40u)
-RENABLE ENSRC EN 1k
+RENABLE ENSRC ENPIN 1k
 
-* block under test
+* block under test, behind the enable buffer
+XENABLE VIN 0 ENPIN EN ENB enable
 XBIAS VIN 0 EN ENB NBIAS READY bias
 
 * output-stage pull-down gate on ENB
 XENBLOAD 0 ENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* output-stage gate pull-up on READY
-XREADYLOAD VIN READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output-stage gate hold on READY
+XREADYLOAD VIN READY VIN VIN sg13_hv_pmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=49.36u pd=49.36u
 
 * tail mirror, four units
 XTAIL1 TAIL NBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -36,9 +38,10 @@ CNBIAS NBIAS 0 50f
 * second copy on a supply ramp, EN tied to VIN
 VRAMP RAMPSUP 0 pwl(0 0 10u {vdd})
 RRAMP RAMPSUP RVIN 1
-XRAMP RVIN 0 RVIN RENB RNBIAS RREADY bias
+XRENABLE RVIN 0 RVIN REN RENB enable
+XRAMP RVIN 0 REN RENB RNBIAS RREADY bias
 XRENBLOAD 0 RENB 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRREADYLOAD RVIN RREADY RVIN RVIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRREADYLOAD RVIN RREADY RVIN RVIN sg13_hv_pmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=49.36u pd=49.36u
 XRTAIL1 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRTAIL2 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRTAIL3 RTAIL RNBIAS 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
