@@ -41,7 +41,7 @@ XMNREADY READYLEG NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=
 XMPREADY READYB PGATE VIN VIN sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ a fifteenth of the bias PMOS once the bias runs, on while PGATE floats low on a supply ramp
 XMPREADYOFF READYB EN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds READYB high while disabled, where PGATE sits at VIN
 * Nothing drives READYB while VIN ramps before the bias runs, so it couples to VIN instead of lagging at 0 V.
-XCREADY READYB VIN cap_cmim w=8u l=8u   $ 96 fF, several times the node's capacitance to VSS
+XCREADY READYB VIN cap_cmim w=7u l=7u   $ 74 fF, several times the node's capacitance to VSS
 
 * ready buffer
 XMPREADYINV READY READYB VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives one pull-up gate
