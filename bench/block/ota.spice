@@ -1,5 +1,6 @@
 error amplifier block bench
 
+.include netlist/bias.spice
 .include netlist/ota.spice
 
 * hold GATE at a target below VIN
@@ -10,11 +11,25 @@ rfilter set fb 1meg
 cfilter fb 0 1
 .ends
 
-* supply and bias diode
+* supply
 vsupply supply 0 {vdd}
 rsupply supply vin 1
-ibias vin nbias 5u
-xbias nbias nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* bias block, enabled through 1 kOhm
+* NBIAS comes from the real bias so that the tail current follows the corner. Only the block's ports are
+* connected, because its insides may change.
+renable vin en 1k
+xbias vin 0 en enb nbias ready bias
+
+* bias block loads of the core: output-stage switch gates and the bleed mirror
+xenbload 0 enb 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreadyload vin ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbleed1 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed2 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed3 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed4 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed5 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vbleed bleed 0 1.2
 
 * reference through 10 kOhm
 vreference reference 0 1.2
@@ -77,9 +92,35 @@ bfb_balanced fb_balanced 0 v = v(fb_dc_balanced) - 0.04
 cload_balanced gate_balanced 0 1p
 xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced ota
 
+* start the servos at their targets
+* Without this the operating point fails at slow_cold once the bias block is in the circuit, and ngspice falls
+* back to a transient operating point that leaves the 1 F filters uncharged.
+.nodeset v(fb_dc_gain)=1.2 v(fb_high)=1.2 v(fb_low)=1.2 v(fb_dc_balanced)=1.2
+.nodeset v(gate_gain)={vdd-1.0} v(gate_high)={vdd-0.9} v(gate_low)={vdd-2.0} v(gate_balanced)={vdd-1.0}
+
 .control
 echo "running operating point"
 op
+
+* stop if the bias sits in its zero-current state, since every figure would be taken without a tail
+let nbias_op_up = v(nbias) gt 0.3
+if nbias_op_up = 0
+  echo "Error: NBIAS is not up at the operating point"
+  quit 1
+end
+
+* stop if a servo has not reached its target
+let servo_errors = vector(4)
+let servo_errors[0] = abs(v(vin) - v(gate_gain) - 1.0)
+let servo_errors[1] = abs(v(vin) - v(gate_high) - 0.9)
+let servo_errors[2] = abs(v(vin) - v(gate_low) - 2.0)
+let servo_errors[3] = abs(v(vin) - v(gate_balanced) - 1.0)
+let servo_error = vecmax(servo_errors)
+if servo_error > 0.01
+  echo "Error: a servo is off its target by $&servo_error V at the operating point"
+  quit 1
+end
+
 let vdsat_head = @n.xhead.xtail1.nsg13_hv_nmos[vdss]
 let vdsat_balanced = @n.xbalanced.xtail1.nsg13_hv_nmos[vdss]
 let offset_high = 1000*(v(fb_high) - v(vref_high))
@@ -107,6 +148,19 @@ let margin_head = 1000*(v(xhead.tail)[last] - op1.vdsat_head)
 let margin_balanced = 1000*(v(xbalanced.tail)[last] - op1.vdsat_balanced)
 let vdsat_mv = 1000*op1.vdsat_head
 let nbias_mv = 1000*v(nbias)[last]
+
+* check that the bias has started, 2 uA a tail unit at least
+let nbias_up = nbias_mv gt 300
+let tail_up = i_sink gt 8
+if nbias_up = 0
+  echo "Error: NBIAS is not up at the end of the transient"
+  quit 1
+end
+if tail_up = 0
+  echo "Error: the tail current is not up at the end of the transient"
+  quit 1
+end
+
 echo "i_sink_ua = $&i_sink"
 echo "i_source_ua = $&i_source"
 echo "vov_mv = $&overdrive"
