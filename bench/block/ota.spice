@@ -1,5 +1,6 @@
 error amplifier block bench
 
+.include netlist/enable.spice
 .include netlist/bias.spice
 .include netlist/ota.spice
 
@@ -18,12 +19,13 @@ rsupply supply vin 1
 * bias block, enabled through 1 kOhm
 * NBIAS comes from the real bias so that the tail current follows the corner. Only the block's ports are
 * connected, because its insides may change.
-renable vin en 1k
+renable vin enpin 1k
+xenable vin 0 enpin en enb enable
 xbias vin 0 en enb nbias ready bias
 
 * bias block loads of the core: output-stage switch gates and the bleed mirror
 xenbload 0 enb 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreadyload vin ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreadyload vin ready vin vin sg13_hv_pmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=49.36u pd=49.36u
 xbleed1 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed2 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed3 bleed nbias 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
