@@ -1,188 +1,149 @@
 #!/usr/bin/env python3
 # Range crossings table
 import argparse
-import glob
 import os
 import re
 import sys
-import tomllib
 
-FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<mismatch> mismatch)?: (?P<body>.*)$")
-ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
-FIGURE_ITEM = re.compile(r"^(?P<name>\w+)=(?P<value>\S.*)$")
-MORE = re.compile(r"^(?P<item>.*) and (?P<count>\d+) more$")
-LOG_FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+0-9.eE]+|nan|inf)(\s.*)?$")
-SAMPLES = re.compile(r"(3sigma|sigma|mean|sigma/mean) of \d+ samples")
+import results_table
+from results_table import TableError
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CELL_BORDER = re.compile(r"(?<!\\)\|")
+VERDICTS = ("met", "missed", "measured", "not measured")
 
 
 class Run:
     def __init__(self, bench, corner):
         self.bench = bench
         self.corner = corner
-        self.figures = {}
-        self.rows = {}
+        self.code = None
+        self.values = {}
+        self.verdicts = {}
+        self.netlists = set()
         self.failure = None
-        self.source = None
-        self.missed = False
-        self.notes = []
+        self.missed = []
 
 
-def load_config(path, seen=None):
-    # Follow the includes and collect corners and rows
-    seen = seen or set()
-    if path in seen:
-        sys.exit(f"crossings_table: {path} is included twice")
-    seen.add(path)
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    corners, rows = [], []
-    includes = config.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        more_corners, more_rows = load_config(included, seen)
-        corners += more_corners
-        rows += more_rows
-    return corners + config.get("corner", []), rows + config.get("spec", [])
+def read_statuses(path, config, rows):
+    # Map each line of table.md back to its row by the row's words and limit
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if len(lines) < 2 or split_line(lines[0]) != TABLE_HEADER:
+        raise TableError(f"{path}: the first line is not the header {' | '.join(TABLE_HEADER)}")
+    labels = {}
+    for row in rows:
+        labels.setdefault(row.get("about") or row["name"], []).append(row)
+    statuses = {}
+    for number, line in enumerate(lines[2:], start=3):
+        fields = split_line(line)
+        if len(fields) != len(TABLE_HEADER):
+            raise TableError(f"{path} line {number}: {len(fields)} cells, not {len(TABLE_HEADER)}")
+        label, limit, status = fields[0], fields[1], fields[-1]
+        candidates = labels.get(label, [])
+        if len(candidates) > 1:
+            candidates = [row for row in candidates if limit_words(row) == limit]
+        if len(candidates) != 1:
+            raise TableError(f"{path} line {number}: no single row of the configuration reads {label!r}")
+        statuses[candidates[0]["name"]] = read_status(status, f"{path} line {number}")
+    return statuses
 
 
-def hidden_figures(directory, shown, count):
-    # Read the figures that signoff left off its summary from the run's own logs
-    values = {}
-    for log in ("run.log", "post.log"):
-        path = os.path.join(directory, log)
-        if not os.path.exists(path):
-            continue
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = LOG_FIGURE.match(line.strip())
-                if match and match["name"] not in shown:
-                    values.setdefault(match["name"], []).append(match["value"])
-    if len(values) != count:
-        return None
-    figures = {}
-    for name, found in values.items():
-        numbers = [float(value) for value in found]
-        if len(numbers) == 1:
-            figures[name] = found[0]
-        else:
-            figures[name] = f"{min(numbers):.5g}..{max(numbers):.5g}"
-    return figures
+def split_line(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip().replace("\\|", "|") for cell in CELL_BORDER.split(line[1:-1])]
 
 
-def read_figures(run, body, directory):
-    # Split the summary into name=value items
-    items = body.split(", ")
-    more = MORE.match(items[-1])
-    hidden = 0
-    if more:
-        items[-1] = more["item"]
-        hidden = int(more["count"])
-    for item in items:
-        match = FIGURE_ITEM.match(item)
-        if not match:
-            run.failure = body.split("; see ")[0]
-            return
-        run.figures[match["name"]] = match["value"]
-    if hidden:
-        extra = hidden_figures(directory, run.figures, hidden)
-        if extra is None:
-            run.failure = f"{hidden} figures left off the summary could not be read from the run's log"
-            return
-        run.figures.update(extra)
+def limit_words(row):
+    bounds = [f"at {word} {row[key]:.7g}" for word, key in (("least", "min"), ("most", "max")) if key in row]
+    return ", ".join(bounds) or "no limit"
 
 
-def read_run(folder, bench, corner):
+def read_status(text, where):
+    status = text.removesuffix(" (stretch)").removesuffix(" on the schematic")
+    if status not in VERDICTS:
+        raise TableError(f"{where}: unknown status {text!r}")
+    return status
+
+
+def read_run(folder, bench, corner, config):
     run = Run(bench, corner)
     stem = os.path.join(folder, f"{bench}.{corner}")
+    log = f"{stem}.log"
+    rows = [row for row in config.rows if results_table.bench_of(row) == bench]
 
-    # Check the exit code and log
+    # Read the exit code
     try:
-        with open(stem + ".rc") as handle:
-            code = int(handle.read().strip())
-        with open(stem + ".log", errors="replace") as handle:
-            lines = [line.rstrip("\n") for line in handle if line.strip()]
+        with open(f"{stem}.rc") as handle:
+            run.code = int(handle.read().strip())
     except (OSError, ValueError) as error:
-        run.failure = f"no exit code or log ({error})"
+        run.failure = f"no exit code ({error})"
         return run
 
-    # Read each line of the log
-    summary = False
-    for line in lines:
-        figure = FIGURE_LINE.match(line)
-        row = ROW_LINE.match(line)
-        if figure and figure["bench"] == bench and figure["corner"] == corner and not summary:
-            summary = True
-            read_figures(run, figure["body"], os.path.join(stem, "spec", bench, corner))
-        elif row:
-            status = row["status"]
-            if status.startswith("met"):
-                verdict = "met"
-            elif status.startswith("missed"):
-                verdict = "missed"
-                run.missed = True
-            elif status.startswith("not measured"):
-                verdict = "not measured"
-                run.failure = run.failure or row["detail"].split(": ", 1)[-1].split("; see ")[0]
-            else:
-                verdict = None
-                run.failure = run.failure or f"unread row line: {line}"
-            run.rows[row["row"]] = (verdict, row["detail"])
-        elif line.lower().startswith("note:"):
-            run.notes.append(line.split(":", 1)[1].strip())
-        elif line.startswith("Not a sign-off."):
-            run.source = netlist_source(stem)
-        else:
-            run.failure = run.failure or f"unread line: {line}"
+    # Read the values and the verdicts
+    try:
+        values = results_table.read_values(os.path.join(stem, "spec", "values.csv"), config)
+        run.verdicts = read_statuses(os.path.join(stem, "spec", "table.md"), config, config.rows)
+    except TableError as error:
+        run.failure = f"{error} (exit {run.code}, see {log})"
+        return run
+    for name, found in values.items():
+        stray = sorted({value.where for value in found if value.corner != corner})
+        if stray:
+            run.failure = f"row {name} has values at {', '.join(stray)}, not at {corner}"
+            return run
+        run.values[name] = found
+        run.netlists |= {value.netlist for value in found}
 
-    # Name the reason for a failed run
+    # Check that every row of the bench was judged and that the two files agree
+    for row in rows:
+        name = row["name"]
+        verdict = run.verdicts.get(name)
+        if verdict is None:
+            run.failure = run.failure or f"row {name} is missing from table.md"
+        elif verdict == "not measured":
+            run.failure = run.failure or f"{not_measured(rows, run.verdicts)} not measured (exit {run.code}, see {log})"
+        elif name not in run.values:
+            run.failure = run.failure or f"row {name} is {verdict} in table.md but has no value in values.csv"
+        elif verdict == "missed" and not row.get("stretch"):
+            run.missed.append(name)
     if run.failure:
         return run
-    if not summary:
-        run.failure = "no figures printed"
-    elif run.source is None:
-        run.failure = f"signoff sim stopped before its last line (exit {code})"
-    elif code != 0 and not run.missed:
-        run.failure = f"exit {code} with every row met"
-    elif code == 0 and run.missed:
-        run.failure = "exit 0 with a row missed"
+
+    # Hold the exit code to the verdicts, because signoff sim exits 1 on a missed row as well as on a fault
+    if run.code != 0 and not run.missed:
+        run.failure = f"exit {run.code} with every row met (see {log})"
+    elif run.code == 0 and run.missed:
+        run.failure = f"exit 0 with row {', '.join(run.missed)} missed"
     return run
 
 
-def row_cell(verdict, detail):
-    # Give the verdict and the figure that it judged
-    figure = detail.split(" (")[0]
-    samples = SAMPLES.search(detail)
-    if samples:
-        figure += f", {samples.group(0)}"
-    return f"{verdict}, {figure}"
+def not_measured(rows, verdicts):
+    names = [row["name"] for row in rows if verdicts.get(row["name"]) == "not measured"]
+    return ("row " if len(names) == 1 else "rows ") + ", ".join(names)
 
 
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    bounds = []
-    if "min" in row:
-        bounds.append(f"at least {row['min']}{unit}")
-    if "max" in row:
-        bounds.append(f"at most {row['max']}{unit}")
-    text = " and ".join(bounds)
-    return text + (", stretch" if row.get("stretch") else "")
+def run_state(run, config):
+    if run.failure:
+        return f"FAILED to simulate: {run.failure}"
+    state = f"row {', '.join(run.missed)} missed" if run.missed else "every row met"
+    return f"{state}, {results_table.netlist_text(config, run.netlists)} netlist"
 
 
-def cell(text):
-    # Keep one table cell on one line
-    return text.replace("\n", " ").replace("|", "/").replace("`", "'").replace("*", "\\*")
-
-
-def netlist_source(stem):
-    # Name the view that the run simulated: a block bench places no rapldo_core
-    decks = sorted(glob.glob(os.path.join(stem, "spec", "*", "*", "run.sp")))
-    if not decks:
-        return "unknown netlist"
-    with open(decks[0], errors="replace") as handle:
-        deck = handle.read()
-    if not re.search(r"^x\S*\s.*\brapldo_core\s*$", deck, re.IGNORECASE | re.MULTILINE):
-        return "block schematic"
-    with open(os.path.join(os.path.dirname(decks[0]), "cells.spice"), errors="replace") as handle:
-        return "extracted core" if "extracted by Magic" in handle.read(4096) else "schematic core"
+def row_cell(row, run):
+    if run.failure:
+        return "FAILED, not measured"
+    found = run.values[row["name"]]
+    value = results_table.worst(row, found)
+    text = f"{run.verdicts[row['name']]}, {results_table.number(value.value)} {row.get('unit', '')}".rstrip()
+    if value.detail:
+        text += f", {value.detail}"
+    if len(found) > 1:
+        text += f", worst of {len(found)}"
+    return text
 
 
 def main():
@@ -197,11 +158,18 @@ def main():
     benches = arguments.benches.split()
 
     # Read the configuration and the date of the runs
-    corners, rows = load_config(arguments.config)
-    definitions = {corner["name"]: corner for corner in corners}
+    try:
+        config = results_table.load_config(arguments.config)
+    except TableError as error:
+        sys.exit(f"crossings_table: {error}")
+    definitions = {corner["name"]: corner for corner in config.corners}
     missing = [name for name in crossings if name not in definitions]
     if missing:
         sys.exit(f"crossings_table: {', '.join(missing)} not defined in {arguments.config}")
+    known = {results_table.bench_of(row) for row in config.rows}
+    missing = [name for name in benches if name not in known]
+    if missing:
+        sys.exit(f"crossings_table: no row of the configuration is measured by {', '.join(missing)}")
     try:
         with open(os.path.join(arguments.folder, "date")) as handle:
             date = handle.read().strip()
@@ -214,16 +182,12 @@ def main():
     runs = {}
     for bench in benches:
         for corner in crossings:
-            run = read_run(arguments.folder, bench, corner)
+            run = read_run(arguments.folder, bench, corner, config)
             runs[bench, corner] = run
-            if run.failure:
-                state = f"failed: {run.failure}"
-            else:
-                state = "rows missed" if run.missed else "every row met"
-            print(f"read {bench} at {corner}: {state}")
+            print(f"read {bench} at {corner}: {run_state(run, config)}")
 
     # Build the table lines
-    header = ["Bench", "Figure or row"]
+    header = ["Bench", "Row"]
     for name in crossings:
         corner = definitions[name]
         passives = "/".join(sorted({corner.get(key, "typ") for key in ("res", "cap", "hbt")}))
@@ -231,43 +195,22 @@ def main():
     table = []
     sources = set()
     for bench in benches:
-        line = [bench, "run"]
+        table.append([bench, "run"] + [run_state(runs[bench, corner], config) for corner in crossings])
         for corner in crossings:
             run = runs[bench, corner]
-            if run.failure:
-                line.append(f"FAILED: {run.failure}")
-            else:
-                sources.add(f"{run.source} ({bench})")
-                state = ("rows missed" if run.missed else "every row met") + f", {run.source}"
-                line.append("; note: ".join([state] + run.notes))
-        table.append(line)
-
-        names = []
-        for corner in crossings:
-            names += [name for name in runs[bench, corner].figures if name not in names]
-        for name in names:
-            table.append([bench, name] + [runs[bench, corner].figures.get(name, "") for corner in crossings])
-
-        for row in rows:
-            if row["figure"].split(".")[0] != bench:
-                continue
-            line = [bench, f"row {row['name']} ({limit_text(row)})"]
-            for corner in crossings:
-                run = runs[bench, corner]
-                if row["name"] in run.rows:
-                    verdict, detail = run.rows[row["name"]]
-                    line.append(row_cell(verdict or "unread", detail) if verdict != "not measured" else "FAILED, not measured")
-                elif run.failure:
-                    line.append("FAILED, not measured")
-                else:
-                    line.append("not judged by signoff sim")
-            table.append(line)
+            if not run.failure:
+                sources.add(f"{results_table.netlist_text(config, run.netlists)} ({bench})")
+        for row in config.rows:
+            if results_table.bench_of(row) == bench:
+                line = [bench, f"{row['name']} ({results_table.limit_text(row)})"]
+                table.append(line + [row_cell(row, runs[bench, corner]) for corner in crossings])
 
     # List the rows whose benches are not run at the crossings
-    for row in rows:
-        bench = row["figure"].split(".")[0]
+    for row in config.rows:
+        bench = results_table.bench_of(row)
         if bench not in benches:
-            table.append([bench, f"row {row['name']} ({limit_text(row)})"] + ["not run at the crossings"] * len(crossings))
+            line = [bench, f"{row['name']} ({results_table.limit_text(row)})"]
+            table.append(line + ["not run at the crossings"] * len(crossings))
 
     # Write the page
     failures = [run for run in runs.values() if run.failure]
@@ -276,21 +219,19 @@ def main():
         ".. Generated by tools/crossings_table.py from the make target crossings; do not edit.",
         "",
         f"The runs below were made by ``make crossings`` on {date}, one ``{command}`` at a time, "
-        f"at most two at once.",
+        f"at most two at once. Each cell gives the verdict on the row at that crossing and its worst value, "
+        f"read from the run's spec/values.csv and spec/table.md.",
         "",
     ]
     if sources:
-        text += [f"Source of the figures: {', '.join(sorted(sources))}.", ""]
+        text += [f"Netlists simulated: {', '.join(sorted(sources))}.", ""]
     if failures:
         text += [f"{len(failures)} of {len(runs)} runs failed to simulate.", ""]
     else:
         text += [f"All {len(runs)} runs simulated.", ""]
-    text += [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header] + table:
-        text.append(f"   * - {cell(line[0])}")
-        text += [f"     - {cell(entry)}" if entry else "     -" for entry in line[1:]]
+    text.append(results_table.render_rst(header, table))
     with open(arguments.output, "w") as handle:
-        handle.write("\n".join(text) + "\n")
+        handle.write("\n".join(text))
     print(f"wrote {arguments.output}: {len(table)} lines, {len(failures)} failed runs")
 
     # Fail on any run that did not simulate

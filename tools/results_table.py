@@ -144,7 +144,7 @@ def limit_text(row):
     if "max" in row:
         bounds.append(f"at most {row['max']:g}{unit}")
     text = " and ".join(bounds) or "no limit"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return text + (", stretch" if row.get("stretch") else "")
 
 
 def netlist_text(config, words):
