@@ -148,8 +148,8 @@ def limit_text(row):
 
 
 def netlist_text(config, words):
-    # Name the netlist: in a configuration of kind models the configured netlist is the extracted layout when
-    # parasitics are set
+    # Name the netlist. In a configuration of kind models, signoff calls the extracted layout "configured" when
+    # parasitics are set.
     names = set()
     for word in words:
         if word == "layout" or (word == "configured" and config.parasitics):
