@@ -18,7 +18,7 @@ let ramps[2] = 200u
 let index = 0
 foreach name 0u5 5u 200u
   let ramp = ramps[index]
-  let stop = ramp + 8u
+  let stop = 1.25 * ramp + 10u
   let step = ramp / 500
   alter @vsupply[pwl] = [ 0 0 $&ramp $&vfinal ]
   alter @venable[pwl] = [ 0 0 $&ramp $&vfinal ]
