@@ -22,8 +22,7 @@ MODEL_TRACES = [("transistor", "transistors (extracted core)", "black"),
                 ("icarus", "model in Icarus", "tab:orange"),
                 ("verilator", "model in Verilator", "tab:green")]
 
-# The function bench applies its first load step at 13 us, so the power-up is shown up to 12 us.
-POWER_UP_END = 12e-6
+RAMPS = [("0u5", "0.5 us ramp"), ("5u", "5 us ramp"), ("200u", "200 us ramp")]
 LOADSTEP_FROM = 6e-6
 
 
@@ -267,32 +266,31 @@ def draw_loadstep(curves, output):
 
 
 def load_power_up(roots):
-    corners = find_corners(roots, "function", ["typical"])
+    corners = find_corners(roots, "powerup", ["typical", "fast_hot"])
     curves = []
     for corner, folder in corners:
-        path = os.path.join(folder, "function.txt")
-        trace = read(path, ["time", "v(vin)", "v(en)", "v(vout)"])
-        if trace["time"][-1] < POWER_UP_END:
-            raise PlotError(f"{path} ends at {trace['time'][-1] * 1e6:g} us, before the end of the power-up")
-        curves.append((corner, trace))
+        if corner not in ("typical", "fast_hot"):
+            continue
+        for ramp, label in RAMPS:
+            path = os.path.join(folder, f"powerup_{ramp}.txt")
+            curves.append((corner, label, read(path, ["time", "v(vin)", "v(vout)"])))
     return curves
 
 
 def draw_power_up(curves, output):
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    figure, axes = plt.subplots(1, 1, figsize=SIZE, dpi=DPI)
 
-    # Draw the supply ramp and the output up to the first load step
-    for corner, trace in curves:
-        picks = [index for index, moment in enumerate(trace["time"]) if moment <= POWER_UP_END]
-        time = [trace["time"][index] * 1e6 for index in picks]
-        upper.plot(time, [trace["v(vin)"][index] for index in picks], color=colour(corner), label=corner)
-        lower.plot(time, [trace["v(vout)"][index] for index in picks], color=colour(corner))
-    upper.set_ylabel("VIN = EN (V)")
-    upper.set_title(title("function bench, power-up", [corner for corner, _ in curves]))
-    upper.legend(loc="lower right", fontsize=7)
-    lower.axhline(1.2, color="0.6", linewidth=0.6)
-    lower.set_ylabel("VOUT (V)")
-    lower.set_xlabel("time (us)")
+    # Draw the output against the rising input, one line style a ramp
+    styles = {label: style for (_, label), style in zip(RAMPS, ["-", "--", ":"])}
+    for corner, label, trace in curves:
+        axes.plot(trace["v(vin)"], trace["v(vout)"], color=colour(corner), linestyle=styles[label],
+                  label=f"{corner}, {label}")
+    axes.axhline(1.2, color="0.6", linewidth=0.6)
+    axes.axhline(1.32, color="0.6", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("VIN = EN (V)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(title("powerup bench", sorted({corner for corner, _, _ in curves})))
+    axes.legend(loc="upper left", fontsize=7)
     save(figure, output)
 
 
