@@ -2,8 +2,8 @@
 .subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS READY
 
 * pass device
-Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=40 $ 2 mA at Vsg 1.1 V slow_cold, moderate inversion at 0.1 mA
-+ as=79p ad=76p ps=435.8u pd=415.2u $ 40 fingers of 10 um, source strips outside
+Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=100 $ 2 mA at Vsg 1.1 V slow_cold, moderate inversion at 0.1 mA
++ as=77.2p ad=77.2p ps=446.6u pd=446.6u $ two rows of 50 fingers of 4 um, strips wide enough for 30 mA
 
 * Miller capacitor and nulling resistor
 * The bottom plate (MINUS) is placed on VOUT so that its substrate capacitance lands on the 200 pF output
