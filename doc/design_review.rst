@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand
 from the PDK's process specification and model files, with no simulation. Items 1 to 8 come from that review.
 Items 9 and 10 come from the review of the changed plan (power-up hold, layout and sign-off configurations).
-Items 11 to 14 were found in the project's own runs of the first cut. Each row gives the failing case, its
-severity, the fix or the reason for none, and the run or test that covers it in this project.
+Items 11 to 14 were found in the project's own runs of the first cut. Items 15 to 19 come from runs of the
+signed-off design outside its rows and from a reading of the drawn core with its extraction, and items 20 to 24
+from the review of the plan for hardening, the fast range and the views for a chip team. Each row gives the failing
+case, its severity, the fix or the reason for none, and the run or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +115,76 @@ severity, the fix or the reason for none, and the run or test that covers it in 
      - The stability and supply-rejection benches also stop when VOUT lies more than 50 mV from 1.2 V in their
        operating point, so a figure is never taken around a wrong state.
      - stability and psrr benches at every corner (rows phase_margin, psrr_100k)
+   * - 15
+     - Power-up was not monotonic. With EN tied to VIN, the output rose with VIN, fell back toward 0 V when the hold
+       caught up, and only then regulated. On a 0.5 us ramp it peaked at 1453 mV at fast_hot.
+     - serious
+     - A 74 fF MIM capacitor from VIN to READYB keeps READY low from the first volt of VIN, and a 36/0.5 um hold
+       PMOS on READY holds the gate at VIN against the ramp.
+     - powerup bench at ramps of 0.5, 5 and 200 us at every corner (rows power_up_peak_ramps, power_up_dip,
+       power_up_internal_current), and the range crossings
+   * - 16
+     - EN was not a clean CMOS input. With EN below VIN the EN inverter's PMOS conducted and the shutdown switches
+       half turned on, so the output fell by 18.9 mV at 1 mA (fast_hot, EN at 2.7 V on 3.3 V). At 0.7 VIN the
+       regulator turned off altogether.
+     - serious
+     - An enable buffer whose first stage has long devices (1/20 and 1/40 um) drives full-rail ENI and ENB to every
+       switch.
+     - enable_levels bench at every corner (rows en_high_level and en_low_level)
+   * - 17
+     - Nothing limited the output current, and the pass path was drawn for 2 mA. A 1 Ohm short drew 56.7 mA at
+       typical and 90 mA at fast_cold.
+     - serious
+     - A current limit senses a 1/400 copy of the pass device in a 22.6 kOhm rppd resistor, compares that voltage
+       with VREF and pulls the gate up. The pass path is redrawn for 30 mA.
+     - overload bench at every corner (rows heavy_load, short_circuit, short_recovery), rule script row
+       pass_path_capacity of the rapldo_core configuration, planted fault open_sense_drain
+   * - 18
+     - The drawn core coupled switching nets into the reference (EN to VREF 2.78 fF, FB to VREF 6.07 fF), hung loop
+       joints on single cuts, drew the OTA mirror ABAB, gave the pair's drains different neighbours and put GATE
+       beside PGATE (5.77 fF).
+     - minor
+     - Shield tracks and spines on VSS, a track order that keeps switching nets away from the bias and loop nets,
+       two cuts at every level of every signal joint, an ABBA mirror between dummies, and shields on both sides of
+       the pair's drain tracks.
+     - LVS and extraction of the redrawn core (rapldo_core configuration), coupling figures in the design notes
+   * - 19
+     - The model can't be run by a chip team and misleads outside wake-up (no parameter file ships, it holds 1.2 V
+       with EN low, regulates from a 1.1 V input, and has no limit on current pushed into VOUT).
+     - serious
+     - Not fixed yet. The datasheet lists what the model leaves out.
+     - none yet; the model's parameter files, its out-of-range behaviour and its speed are later work
+   * - 20
+     - The OTA block bench fed its tail from a fixed 5 uA source, which made the headroom figure optimistic at
+       slow_hot (100 mV against 58.7 mV with the real bias current). With a larger tail for a fast range, the PMOS
+       mirror runs out of headroom first.
+     - serious
+     - The OTA block bench takes NBIAS from a real bias block. The fast range is not built yet.
+     - OTA block bench at every corner (row ota_block_headroom) and at the slow_hot crossing (59.5 mV); fast range
+       is listed in signoff/pending (row fast_range)
+   * - 21
+     - A current-limit threshold mirrored from NBIAS spreads 2:1 over the corners, which does not fit between an
+       onset of 14 mA and a short of 30 mA.
+     - serious
+     - The threshold is VREF across an rppd resistor, which spreads by the resistor's 10%.
+     - overload bench at every corner and crossing (rows heavy_load and short_circuit); the FAST-high cases wait
+       for the fast range (signoff/pending, row fast_range)
+   * - 22
+     - The pass path was sized for 10 mA at most while the limit allows 30 mA.
+     - serious
+     - Two rows of 50 fingers of 4 um with 0.64 um Metal1 strips, each its own column of cuts up to TopMetal1, and
+       TopMetal1 straps of 3 um.
+     - rule script (row pass_path_capacity, at least 30 mA) with its known-answer tests
+   * - 23
+     - Switching the extra tail units of a fast range at their gates would share charge with NBIAS.
+     - serious
+     - Not built yet. The fast range will switch the units in their drains.
+     - signoff/pending, row fast_range
+   * - 24
+     - A dip window closed at the first entry into the band reads 0 mV for an output that overshoots and collapses,
+       and a clamp on VOUT released by READY passes the peak and dip rows while the pass device conducts into it.
+     - serious
+     - The dip window ends at the last entry into the band with the running peak capped at 1.176 V, and the hold
+       acts on the gate. The input current while READY is low is held by a row.
+     - power-up dip extractor's known-answer tests (an overshoot that collapses reads 1076 mV), rows power_up_dip
+       and power_up_internal_current
