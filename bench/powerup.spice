@@ -39,7 +39,7 @@ foreach name 0u5 5u 200u
   * trace for the dip extractor
   set wr_singlescale
   set wr_vecnames
-  wrdata powerup_{$name}.txt v(vin) v(vout) v(xdut.xcore.ready)
+  wrdata powerup_{$name}.txt v(vin) v(vout) v(xdut.xcore.ready) inside
   let index = index + 1
 end
 .endc
