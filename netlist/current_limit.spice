@@ -23,8 +23,8 @@ XMCMPS LIMIT SENSE LTAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.
 XMCMPR VIN VREF LTAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLTAIL LTAIL NBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ unit of the bias mirror
 
-* gate pull-up, eight times the comparator's sense side
-XMLDIODE LIMIT LIMIT VIN VIN sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLOUT GATE LIMIT VIN VIN sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=4.08p ps=19.36u pd=26.72u   $ twice the OTA tail, so it holds the gate against the fully switched OTA
+* gate pull-up, sixteen times the comparator's sense side
+XMLDIODE LIMIT LIMIT VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ short, keeps LIMIT light so that it slews fast at a short
+XMLOUT GATE LIMIT VIN VIN sg13_hv_pmos w=16u l=0.5u ng=2 as=2.72p ad=4.08p ps=19.36u pd=26.72u   $ four times the OTA tail, so it holds the gate against the fully switched OTA
 
 .ends current_limit
