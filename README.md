@@ -17,32 +17,35 @@ overdrive, which is made as large as the pair's headroom at slow and cold allows
 ```
               VIN
                |
-      +--------+---------+-------------------------+
-      |                  |                         |
-  +---+----+  NBIAS  +---+----+   GATE    +--------+--------+
-  |  bias  |-------->|  OTA   |---------->|  output stage   |
-  |        |         |        |           |  pass PMOS      |-----+----> VOUT
-EN|  beta  |         |  VREF <------ VREF |  Cc + Rz        |     |
-->|  mult. |         |  FB   <----+       |  bleed, gate    |   =====  200 pF
-  |  ready |         +---+----+   |       |  pull-ups,      |     |
-  |        | ENB, READY  |        |       |  switches       |     |
+      +--------+---------+-------------------------+------------------+
+      |                  |                         |                  |
+  +---+----+  NBIAS  +---+----+   GATE    +--------+--------+  +------+------+
+  |  bias  |-------->|  OTA   |---------->|  output stage   |<-|current limit|
+  |        |         |        |           |  pass PMOS      |  | sense, VREF |
+  |  beta  |         |  VREF <------ VREF |  Cc + Rz        |  +-------------+
+  |  mult. |         |  FB   <----+       |  bleed, hold,   |-----+----> VOUT
+  |  ready |         +---+----+   |       |  pull-down      |     |
+  |        | ENB, READY  |        |       |                 |   =====  200 pF
   |        |-------------|--------|------>|                 |     |
   +---+----+             |        |       +--------+--------+     |
-      |                  |        |                |              |
+    ENI, ENB             |        |                |              |
+  +---+----+             |        |                |              |
+EN| enable |             |        |                |              |
+->| buffer |             |        |                |              |
+  +---+----+             |        |                |              |
       +------------------+--------|----------------+--------------+
                                   |                |             VSS
                                  FB (tied to VOUT at the load)
   |<------------------ rapldo_core (drawn block) ----------------->|
 ```
-
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VIN | supply | 2.7 to 3.3 V | input and analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| EN | input | CMOS, VIN domain | high enables; low stops the bias, pulls the gate to VIN and VOUT to 0 V; may be tied to VIN (the gate is held at VIN until the bias reports ready) |
+| EN | input | CMOS, VIN domain: high at 0.7 VIN or more, low at 0.3 VIN or less | high enables; low stops the bias, pulls the gate to VIN and VOUT to 0 V; may be tied to VIN (the gate is held at VIN from the first volt of VIN until the bias reports ready) |
 | VREF | input | 1.200 V | reference from the chip |
 | FB | input | VOUT | feedback sense, tied to VOUT at the load |
-| VOUT | output | 1.2 V | 0.1 to 2 mA |
+| VOUT | output | 1.2 V | 0.1 to 2 mA; the current limit holds a short below 30 mA |
 
 The minimum load is the specification's 0.1 mA, the lowest load that the benches run. The output bleed (26.7 uA
 at typical in the model bench's block runs) keeps the pass device conducting, and it is also the most current
@@ -52,10 +55,12 @@ that the output can take back from the load (datasheet, Limits of use).
 
 | Block | Netlist | Contents |
 |---|---|---|
-| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with Rb (seven 7 um rppd segments), PMOS mirror, start-up leg, EN inverter, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a PMOS ratioed to that mirror) with its buffer |
+| enable buffer | netlist/enable.spice | a first stage of long devices, which draws under 1 uA with EN between the rails, and two inverters that give full-rail ENI and ENB to every switch |
+| bias | netlist/bias.spice | NMOS 1:4 beta multiplier with Rb (seven 7 um rppd segments), PMOS mirror, start-up leg, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a PMOS ratioed to that mirror, and a MIM capacitor from VIN that makes READYB follow a supply ramp) with its buffer and a MIM capacitor that holds READY low |
 | OTA | netlist/ota.spice | NMOS pair in an ABBA quad (16/2 um per side), PMOS mirror load, tail of four bias units |
-| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device, 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm), gate pull-ups on EN and on READY, output bleed, VOUT pull-down |
-| core | netlist/rapldo_core.spice | bias, OTA and output stage, the drawn block (layout/rapldo_core.py) |
+| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device (100 fingers of 4 um), 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm), gate pull-up on EN, 36/0.5 um gate hold on READY, output bleed, VOUT pull-down |
+| current limit | netlist/current_limit.spice | a 1/400 copy of the pass device into a 22.6 kOhm rppd resistor, an NMOS comparator against VREF, and a PMOS mirror that pulls the gate toward VIN |
+| core | netlist/rapldo_core.spice | enable buffer, bias, OTA, output stage and current limit, the drawn block (layout/rapldo_core.py) |
 | top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor, which is not drawn |
 | model | model/rapldo.sv | real-number SystemVerilog model of the top cell, with its testbench model/rapldo_tb.sv |
 
