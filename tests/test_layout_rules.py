@@ -443,6 +443,31 @@ def test_lesser_net_is_reported(tmp_path, vin_width, vout_width, lesser):
     assert values["pass_path_capacity_ma"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_rows_of_the_pass_device_add(tmp_path):
+    print("two separate rows, each 16 mA on its Metal1 plates, under 20 um straps: 32 mA")
+    drawing = Drawing()
+    gap = 25.0
+    for offset in (0.0, gap):
+        drawing.box(ACTIV, SOURCE[0], offset, DRAIN[2], offset + 20)
+        drawing.box(PSD, SOURCE[0] - 0.5, offset - 0.5, DRAIN[2] + 0.5, offset + 20.5)
+        drawing.box(GATPOLY_LAYER, 0, offset - 0.5, 0.5, offset + 20.5)
+        for x in [-15.5 + step for step in range(15)] + [1.0 + step for step in range(15)]:
+            for row in range(39):
+                y = offset + 0.3 + 0.5 * row
+                drawing.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        tower(drawing, (SOURCE[0], offset, SOURCE[2], offset + 20), "Metal4")
+        tower(drawing, (DRAIN[0], offset, DRAIN[2], offset + 20), "Metal5")
+    drawing.box(NWELL, -40, -20, 40, gap + 40)
+    drawing.box(METALS["Metal4"], SOURCE[0] - 20, 0, SOURCE[0], gap + 20)
+    label(drawing, "Metal4", "VIN", SOURCE[0] - 19.5, 10 + gap / 2)
+    drawing.box(METALS["Metal5"], DRAIN[2], 0, DRAIN[2] + 20, gap + 20)
+    label(drawing, "Metal5", "VOUT", DRAIN[2] + 19.5, 10 + gap / 2)
+    result = run(drawing.write(tmp_path), pass_path=True)
+    values = capacities(result)
+    assert values["pass_path_capacity_ma"] == pytest.approx(32.0, abs=0.05)
+    assert "pass device: 2 rows" in result.stdout
+
+
 def test_missing_vout_label_fails(tmp_path):
     print("a missing VOUT label fails with a message")
     pass_path_fails(run(pass_case(vout_label=False).write(tmp_path), pass_path=True), "no VOUT pin label")
@@ -460,7 +485,7 @@ def test_source_off_the_pin_fails(tmp_path):
     drawing.cell.shapes(index).clear()
     drawing.box(METALS["Metal4"], -60, 0, -50, 10)
     label(drawing, "Metal4", "VIN", -55, 5)
-    pass_path_fails(run(drawing.write(tmp_path), pass_path=True), "reaches neither VIN nor VOUT")
+    pass_path_fails(run(drawing.write(tmp_path), pass_path=True), "no pass device")
 
 
 def test_unreadable_layer_map_fails(tmp_path):

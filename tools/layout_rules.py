@@ -21,9 +21,9 @@ With --netlist, the extracted netlist of the same cell is read as well, and its 
 against the gates (poly over active) of the GDS, so that the margins are known to belong to the layout
 that the netlist was extracted from.
 
-pass_path_capacity_ma is the lesser of the two nets' capacities. The pass device is the PMOS whose
-diffusion holds the most gate width, and its strips are told apart by the VIN and VOUT pin labels of
-the top cell. Each merged metal polygon of a net is rated by its bottleneck width (the widest opening
+pass_path_capacity_ma is the lesser of the two nets' capacities. The pass device is every PMOS
+diffusion whose source and drain strips reach the VIN and VOUT pin labels of the top cell, so a device
+drawn in several rows counts whole. Each merged metal polygon of a net is rated by its bottleneck width (the widest opening
 that still leaves one piece over every cut through which the path enters or leaves it), each layer
 change by its cut count, both from the current-density table of the process specification (Maximum
 Current Densities, 11 years at 105 C). The capacity is the maximum flow from the pass device's contacts
@@ -344,24 +344,44 @@ def gate_width(gates, diffusion):
     return (gates.edges() & diffusion.edges()).length() / 2
 
 
-def find_pass_device(layout, cell, layers):
-    # Take the PMOS diffusion that holds the most gate width
+def find_pass_device(layout, cell, layers, metals, contacts, traced):
+    # Take every PMOS diffusion whose strips reach both the VIN and the VOUT pin, since a wide pass device
+    # is drawn in several rows
     region = {name: flat_region(layout, cell, layers[name]) for name in ("Activ", "GatPoly", "pSD", "NWell")}
     candidates = region["Activ"].inside(region["NWell"]).overlapping(region["pSD"]).overlapping(region["GatPoly"])
-    best = None
+    sides = {net: db.Region() for net in PASS_NETS}
+    rows, total = 0, 0
     for polygon in candidates.each():
         diffusion = db.Region(polygon)
         gates = region["GatPoly"] & diffusion
         strips = diffusion - region["GatPoly"]
-        width = gate_width(gates, strips)
-        if best is None or width > best[0]:
-            best = (width, diffusion, gates, strips)
-    if best is None or best[0] == 0:
-        raise RuleError("no PMOS (GatPoly over Activ inside NWell with pSD) for the pass device")
-    width, diffusion, gates, strips = best
-    print(f"# pass device: PMOS at {where(layout, diffusion.bbox())}, {gates.count()} gates, "
-          f"W {width * layout.dbu:.2f} um, {strips.count()} source and drain strips")
-    return strips
+        reach = {net: db.Region() for net in PASS_NETS}
+        for piece in strips.each():
+            strip = db.Region(piece)
+            metal = metals[0].interacting(contacts.interacting(strip))
+            for net in PASS_NETS:
+                if not traced[net][0].interacting(metal).is_empty():
+                    reach[net] += strip
+        if any(side.is_empty() for side in reach.values()):
+            continue
+
+        # Refuse a strip that reaches neither pin or both
+        for piece in strips.each():
+            count = sum(not reach[net].interacting(db.Region(piece)).is_empty() for net in PASS_NETS)
+            if count != 1:
+                nets = "VIN and VOUT" if count else "neither VIN nor VOUT"
+                raise RuleError(f"the pass device strip at {where(layout, piece.bbox())} reaches {nets}")
+        for net in PASS_NETS:
+            sides[net] += reach[net]
+        rows += 1
+        total += gate_width(gates, strips)
+        print(f"# pass device row: PMOS at {where(layout, diffusion.bbox())}, {gates.count()} gates, "
+              f"W {gate_width(gates, strips) * layout.dbu:.2f} um")
+    if rows == 0:
+        raise RuleError("no PMOS (GatPoly over Activ inside NWell with pSD) whose strips reach both the VIN and "
+                        "the VOUT pin, so there is no pass device")
+    print(f"# pass device: {rows} rows, W {total * layout.dbu:.2f} um in all")
+    return sides
 
 
 def line_rating(layout, name, width, box):
@@ -620,20 +640,7 @@ def pass_path(layout, cell):
             raise RuleError("VIN and VOUT are joined in metal")
 
     # Sort the pass device's strips into source and drain by the net their Metal1 reaches
-    strips = find_pass_device(layout, cell, layers)
-    sides = {net: db.Region() for net in PASS_NETS}
-    for polygon in strips.each():
-        strip = db.Region(polygon)
-        metal = metals[0].interacting(contacts.interacting(strip))
-        reached = [net for net in PASS_NETS if not traced[net][0].interacting(metal).is_empty()]
-        if len(reached) != 1:
-            nets = " and ".join(reached) or "neither VIN nor VOUT"
-            raise RuleError(f"the pass device strip at {where(layout, polygon.bbox())} reaches {nets}")
-        sides[reached[0]] += strip
-    for net, side in sides.items():
-        if side.is_empty():
-            terminal = "source" if net == "VIN" else "drain"
-            raise RuleError(f"no {terminal} strip of the pass device reaches the {net} pin label")
+    sides = find_pass_device(layout, cell, layers, metals, contacts, traced)
     print(f"# pass device: {sides['VIN'].count()} source strips reach VIN, {sides['VOUT'].count()} drain strips reach VOUT")
 
     # Take the lesser of the two nets
