@@ -62,10 +62,12 @@ class Drawing:
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
         return cell
 
-    def via(self, bottom, top, x, y, columns=1, rows=1):
+    def via(self, bottom, top, x, y, columns=2, rows=1, top_columns=None, top_rows=None):
         # Stack cuts from bottom to top, centred on (x, y)
+        top_columns = top_columns or max(1, columns // 4)
+        top_rows = top_rows or max(1, rows // 4)
         self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                                 "vt1_columns": max(1, columns // 4), "vt1_rows": max(1, rows // 4)}, x, y)
+                                 "vt1_columns": top_columns, "vt1_rows": top_rows}, x, y)
 
         # widen the inner landings of a single stack to the layers' minimum area
         stack = STACK[STACK.index(bottom) + 1:STACK.index(top)]
@@ -118,11 +120,12 @@ class Row:
         self.channel, self.gates = channel, gates
         self.tracks = {}
         self.bottom = y
-        self.track_y = {net: y + 1.0 + index * PITCH for index, net in enumerate(channel)}
+        self.shields = []
+        self.track_y = self.levels(channel, y + 1.0)
         self.base = y + 1.0 + len(channel) * PITCH + 0.8
         self.tall = max(device.height for device in devices)
         top_of_devices = self.base + self.tall
-        self.gate_y = {net: top_of_devices + 1.3 + index * PITCH for index, net in enumerate(gates)}
+        self.gate_y = self.levels(gates, top_of_devices + 1.3)
         self.tie_y = top_of_devices + 1.3 + len(gates) * PITCH + 0.4
         self.top = self.tie_y + 1.0
         self.left = x
@@ -133,6 +136,17 @@ class Row:
         self.right = cursor - GAP
         self.tie = tie
         self.wire()
+
+    def levels(self, nets, start):
+        # A net listed a second time is a shield, a track of its own across the whole row
+        found = {}
+        for index, net in enumerate(nets):
+            y = start + index * PITCH
+            if net in found:
+                self.shields.append((net, y))
+            else:
+                found[net] = y
+        return found
 
     def add(self, net, y, x):
         self.tracks.setdefault((net, y), []).append(x)
@@ -157,6 +171,11 @@ class Row:
                 drawing.rect("m1", centre - 0.08, top + 0.37, centre + 0.08, y)
                 drawing.via("Metal1", "Metal2", centre, y)
                 self.add(device.gate, y, centre)
+
+        # run each shield along the row
+        for net, y in self.shields:
+            self.add(net, y, self.left)
+            self.add(net, y, self.right)
 
         # cover the row with one implant, oxide and well shape
         low, high = self.base - 0.7, self.base + self.tall + 0.7
@@ -191,7 +210,13 @@ class Wiring:
             rows.setdefault(net, set()).add(y)
         shared = [net for net in rows if len(rows[net]) > 1 and net not in local]
         nets = [net for net in order if net in shared or net in PORT_SPINES] + sorted(set(shared) - set(order))
-        self.spines = {net: 0.6 + index * SPINE_PITCH for index, net in enumerate(nets)}
+        self.spines, self.shields = {}, []
+        for index, net in enumerate(nets):
+            x = 0.6 + index * SPINE_PITCH
+            if net in self.spines:
+                self.shields.append((net, x))
+            else:
+                self.spines[net] = x
         for net in local:
             xs = sorted(x for (name, _), found in self.tracks.items() if name == net for x in found)
             self.spines[net] = xs[len(xs) // 2]
@@ -210,6 +235,15 @@ class Wiring:
             high = max(high, low + 0.2)
             drawing.rect("m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
         self.reach = reach
+
+        # tap a shield spine off every track of its net that it crosses
+        for net, x in self.shields:
+            levels = [y for (name, y), xs in self.tracks.items()
+                      if name == net and min(xs + [self.spines[net]]) < x < max(xs + [self.spines[net]])]
+            for y in levels:
+                drawing.via("Metal2", "Metal3", x, y)
+            drawing.rect("m3", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+
         for net, (low, high) in reach.items():
             x = self.spines[net]
             if net in PORT_SPINES:
@@ -224,7 +258,7 @@ PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
 # switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond
 SPINE_ORDER = ["EN", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG", "DROP", "VIN",
-               "MIRROR", "FB", "VREF", "VOUT", "GATE"]
+               "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
 
 
 # core floor plan, bottom to top
@@ -278,53 +312,99 @@ def resistor_array(drawing, wiring, y):
     x = positions[12] + 0.5
     level = CC_SIDE + 2.0
     drawing.rect("m1", x - 0.15, level, x + 0.15, bottom_head)
-    drawing.via("Metal1", "TopMetal1", x, level)
-    drawing.rect("tm1", x - 1.0, CC_SIDE - 4.0, x + 1.0, level + 0.82)
+    drawing.via("Metal1", "TopMetal1", x, level, 2, 1, 2, 1)
+    drawing.rect("tm1", x - 1.05, CC_SIDE - 4.0, x + 1.05, level + 0.82)
     wiring.collect(tracks)
     return above["VSS"] + 0.6
 
 
-def pass_row(drawing, wiring, x, y, right):
-    """The 40-finger pass device with its source and drain buses on Metal2 over the fingers."""
-    device = Device("pass", "p", 400, 0.5, ["VIN" if index % 2 == 0 else "VOUT" for index in range(41)], "GATE", ng=40)
-    device.draw(drawing, x, y)
+PASS_FINGERS = 50
+PASS_FINGER = 4.0
+ROW_SPACING = 6.0
+STRIP = 0.64
+STACK_STRIP = 0.62
+RESERVE = 13.0
+
+
+def pass_rows(drawing, wiring, x, y, right):
+    """The pass device as two rows of 50 fingers, each source and drain strip stacked up to a TopMetal1 strap.
+
+    Bottom to top: the VOUT strap, row B, the VIN strap, row A and the second VOUT strap, which meets the first
+    in a bar at the OTA side. Every strip is its own column from Metal1 to Metal5 with one TopVia1 into its strap.
+    """
     tracks = {}
+    rows = []
+    for index, (base, comb) in enumerate(((y, y - 0.48), (y + ROW_SPACING, y + ROW_SPACING + 4.48))):
+        device = Device(f"pass_{'ab'[index]}", "p", PASS_FINGERS * PASS_FINGER, 0.5,
+                        ["VIN" if strip % 2 == 0 else "VOUT" for strip in range(PASS_FINGERS + 1)], "GATE",
+                        ng=PASS_FINGERS)
+        device.draw(drawing, x, base)
+        rows.append(device)
 
-    # sources up to the VIN bus, drains to the VOUT bus
-    for index, (strip, net) in enumerate(device.strips):
-        centre = y + (7.5 if net == "VIN" else 2.5)
-        drawing.via("Metal1", "Metal2", strip, centre, 1, 8)
-    drawing.rect("m2", x, y + 5.4, x + device.width, y + 9.8)
-    drawing.rect("m2", x, y + 0.2, x + device.width, y + 4.6)
+        # widen every strip and stack it to Metal5
+        for strip, net in device.strips:
+            drawing.rect("m1", strip - STRIP / 2, base, strip + STRIP / 2, base + PASS_FINGER)
+            for layer in ("m2", "m3", "m4"):
+                drawing.rect(layer, strip - STACK_STRIP / 2, base, strip + STACK_STRIP / 2, base + PASS_FINGER)
+            drawing.via("Metal1", "Metal5", strip, base + PASS_FINGER / 2, 1, 6)
 
-    # comb the gate fingers together below the array
-    first, last = device.fingers[0][0], device.fingers[-1][1]
-    drawing.rect("poly", first, y - 0.78, last, y - 0.18)
-    drawing.rect("m1", first, y - 0.63, last, y - 0.33)
-    for index in range(0, 40, 2):
-        centre = (device.fingers[index][0] + device.fingers[index][1]) / 2
-        drawing.via("GatPoly", "Metal1", centre, y - 0.48)
-        if index % 4 == 0:
-            drawing.via("Metal1", "Metal2", centre, y - 0.48)
-            tracks.setdefault(("GATE", y - 0.48), []).append(centre)
+        # comb the gate fingers together on the side away from the other row
+        first, last = device.fingers[0][0], device.fingers[-1][1]
+        poly = (comb - 0.3, comb + 0.3)
+        drawing.rect("poly", first, poly[0], last, poly[1])
+        drawing.rect("m1", first, comb - 0.15, last, comb + 0.15)
+        for finger in range(0, PASS_FINGERS, 2):
+            centre = (device.fingers[finger][0] + device.fingers[finger][1]) / 2
+            drawing.via("GatPoly", "Metal1", centre, comb)
+            if finger % 4 == 0:
+                drawing.via("Metal1", "Metal2", centre, comb)
+                tracks.setdefault(("GATE", comb), []).append(centre)
 
-    # stack both buses up to their straps
-    for share in (0.15, 0.5, 0.85):
-        centre = x + share * device.width
-        drawing.via("Metal2", "Metal4", centre, y + 7.6, 8, 8)
-        drawing.via("Metal2", "Metal5", centre, y + 2.4, 8, 8)
+    # one oxide shape over both rows
+    lower, upper = rows
+    drawing.rect("tgo", x - 0.62, y - 0.62, x + upper.width + 0.62, upper.y + PASS_FINGER + 0.62)
+
+    # Metal5 columns and their cuts into the straps
+    straps = {"VOUT": [(y - 2.2, y + 0.8), (y + 7.2, y + 10.2)], "VIN": [(y + 2.5, y + 5.5)]}
+    cuts = {("VOUT", 0): y - 0.1, ("VIN", 0): y + 3.6, ("VIN", 1): y + 4.6, ("VOUT", 1): y + 8.6}
+    for index, device in enumerate(rows):
+        base = device.y
+        for strip, net in device.strips:
+            cut = cuts[(net, index)]
+            low, high = min(base, cut - 0.31), max(base + PASS_FINGER, cut + 0.31)
+            drawing.rect("m5", strip - STACK_STRIP / 2, low, strip + STACK_STRIP / 2, high)
+            drawing.via("Metal5", "TopMetal1", strip, cut, 1, 1, 1, 1)
+
+    # TopMetal1 straps, the two VOUT straps joined by a bar at the OTA side
+    bar = (x - 5.4, x - 2.4)
+    for low, high in straps["VOUT"]:
+        drawing.rect("tm1", bar[0], low, right, high)
+    drawing.rect("tm1", bar[0], straps["VOUT"][0][0], bar[1], straps["VOUT"][1][1])
+    drawing.rect("tm1", x - 0.7, straps["VIN"][0][0], right, straps["VIN"][0][1])
 
     # tie the well along the top of the array
-    tie = y + 10.0 + 0.9
-    drawing.place("ntap1", {"w": f"{device.width:.2f}u", "l": "1u"}, x, tie)
+    tie = y + ROW_SPACING + PASS_FINGER + 1.3
+    width = upper.width
+    drawing.place("ntap1", {"w": f"{width:.2f}u", "l": "1u"}, x, tie)
     for share in (0.1, 0.3, 0.5, 0.7, 0.9):
-        drawing.via("Metal1", "Metal4", x + share * device.width, tie + 0.5, 4, 1)
+        drawing.via("Metal1", "Metal4", x + share * width, tie + 0.5, 4, 1)
 
-    # VIN strap on Metal4 and VOUT strap on Metal5
-    drawing.rect("m4", 0, y + 5.4, right, tie + 1.6)
-    drawing.rect("m5", x, y + 0.2, x + device.width, y + 4.6)
+    # VIN plate on Metal4 over the tie, taken down the right side into the VIN strap
+    top = tie + 1.6
+    drawing.rect("m4", 0, tie, right, top)
+    edge = x + width
+    drawing.rect("m4", edge + 0.6, y + 3.0, edge + 2.6, top)
+    drawing.via("Metal4", "TopMetal1", edge + 1.6, y + 4.0, 2, 2, 2, 2)
+
+    # VOUT down to Cc's bottom plate from under the bar
+    drawing.via("Metal5", "TopMetal1", (bar[0] + bar[1]) / 2, y - 1.0, 2, 2, 2, 2)
+    drawing.rect("m5", bar[0], CC_SIDE - 2.0, bar[1], y - 0.27)
+
+    # pins where the straps end
+    drawing.label("tm1", "VIN", right - 3.0, straps["VIN"][0][0], right, straps["VIN"][0][1])
+    drawing.label("tm1", "VOUT", right - 3.0, straps["VOUT"][1][0], right, straps["VOUT"][1][1])
     wiring.collect(tracks)
-    return device, tie + 1.6
+    return rows, tie, top
 
 
 def small(name, kind, w, l, drain, gate, source):
@@ -365,11 +445,11 @@ def switch_row():
 
 
 def mirror_row():
-    # OTA mirror interdigitated in halves, then the bias mirror, each between dummies
+    # OTA mirror as an ABBA quad, then the bias mirror, each between dummies
     halves = [Device("diode_a", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
               Device("mirror_a", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
-              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
-              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR")]
+              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
+              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR")]
     bias = [Device("mp1", "p", 6, 4, ["VIN", "PGATE"], "PGATE"), Device("mp2", "p", 6, 4, ["VIN", "NBIAS"], "PGATE")]
     return ([dummy("p", 2.5, 4, "VIN")] + halves + [dummy("p", 2.5, 4, "VIN")]
             + [dummy("p", 6, 4, "VIN")] + bias + [dummy("p", 6, 4, "VIN")])
@@ -384,22 +464,26 @@ def build(path):
     # NMOS rows
     units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG"],
                 ["NBIAS", "VSS"], "VSS")
+    # The pair's drain tracks lie between VSS shields, and VSS shields keep EN and KICK off VREF and NBIAS.
     pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["TAIL", "MIRROR", "GATE", "VOUT", "ENB", "READY", "READYB", "VSS", "KICK", "NBIAS", "PGATE", "READYLEG"],
-               ["FB", "VREF", "EN", "ENB", "READYB", "VSS", "KICK", "NBIAS", "PGATE"], "VSS")
+               ["TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "ENB", "READY", "READYB", "KICK", "VSS",
+                "NBIAS", "PGATE", "READYLEG"],
+               ["FB", "VSS", "VREF", "VSS", "EN", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
     switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
-                   ["KICK", "VIN", "DROP", "STARTSUP", "PGATE", "ENB", "READY", "GATE", "READYB"],
+                   ["ENB", "READY", "READYB", "KICK", "VIN", "PGATE", "DROP", "STARTSUP", "GATE"],
                    ["NBIAS", "PGATE", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
-    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5, ["VIN", "MIRROR", "GATE", "PGATE", "NBIAS"],
-                  ["MIRROR", "VIN", "PGATE"], "VIN")
-    right = max(row.right for row in (units, pair, switches, mirrors)) + 1.0
-    right = max(right, CC_SIDE + 0.6)
-    pass_left = right - 1.0 - 35.5
-    device, top = pass_row(drawing, wiring, pass_left, mirrors.top + 2.0, right)
-    drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, device.y + 10.0 + 0.9 + 1.25)
+    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5,
+                  ["VIN", "MIRROR", "VIN", "GATE", "VIN", "PGATE", "NBIAS"], ["MIRROR", "VIN", "PGATE"], "VIN")
+    # pass device on the left of the rows' right end, with room at the OTA side
+    rows_right = max(row.right for row in (units, pair, switches, mirrors))
+    pass_width = Device("pass", "p", 1, 0.5, [], "GATE", ng=PASS_FINGERS).width
+    pass_left = max(rows_right + 1.0 - pass_width - 3.2, ROWS_LEFT + RESERVE + 5.4)
+    right = max(pass_left + pass_width + 3.2, CC_SIDE + 0.6)
+    passes, tie, top = pass_rows(drawing, wiring, pass_left, mirrors.top + 2.0, right)
+    drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, tie + 1.25)
     for row in (units, pair, switches, mirrors):
         wiring.collect(row.tracks)
 
@@ -408,20 +492,14 @@ def build(path):
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
 
-    # join the VIN spine to its strap and the VOUT spine to Cc's bottom plate
+    # join the VIN spine to its plate and the VOUT spine to Cc's bottom plate
     vin = wiring.spines["VIN"]
-    drawing.via("Metal3", "Metal4", vin, device.y + 8.0, 1, 4)
-    drawing.rect("m3", vin - 0.15, wiring.reach["VIN"][1], vin + 0.15, device.y + 9.0)
+    drawing.rect("m3", vin - 0.15, wiring.reach["VIN"][1], vin + 0.15, tie + 1.4)
+    drawing.via("Metal3", "Metal4", vin, tie + 0.8, 1, 2)
     vout = wiring.spines["VOUT"]
     drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, wiring.reach["VOUT"][0])
     drawing.rect("m5", vout - 0.5, CC_SIDE, vout + 0.5, CC_SIDE + 2.0)
     drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
-
-    # VOUT strap from the pass drains down to Cc
-    strap = min(device.x + 24.0, CC_SIDE - 6.0)
-    drawing.rect("m5", strap, CC_SIDE - 2.0, strap + 4.0, device.y + 4.6)
-    drawing.label("m5", "VOUT", strap, device.y + 1.0, strap + 4.0, device.y + 4.0)
-    drawing.label("m4", "VIN", 1.0, top - 3.0, 4.0, top)
     drawing.layout.write(path)
     bbox = drawing.top.dbbox()
     print(f"rapldo_core: {bbox.width():.2f} x {bbox.height():.2f} um, written to {path}")
