@@ -318,20 +318,20 @@ def resistor_array(drawing, wiring, y):
     return above["VSS"] + 0.6
 
 
+# pass device, two rows of 50 fingers of 4 um, and the width of its strips
 PASS_FINGERS = 50
 PASS_FINGER = 4.0
+PASS_WIDTH = 0.68 + PASS_FINGERS * 0.5 + (PASS_FINGERS - 1) * 0.38
 ROW_SPACING = 6.0
 STRIP = 0.64
 STACK_STRIP = 0.62
+
+# room between the spines and the pass device for the power-up hold and current-limit sense PMOS
 RESERVE = 13.0
 
 
 def pass_rows(drawing, wiring, x, y, right):
-    """The pass device as two rows of 50 fingers, each source and drain strip stacked up to a TopMetal1 strap.
-
-    Bottom to top: the VOUT strap, row B, the VIN strap, row A and the second VOUT strap, which meets the first
-    in a bar at the OTA side. Every strip is its own column from Metal1 to Metal5 with one TopVia1 into its strap.
-    """
+    """Pass device in two rows between TopMetal1 straps: VOUT, the lower row, VIN, the upper row and VOUT again."""
     tracks = {}
     rows = []
     for index, (base, comb) in enumerate(((y, y - 0.48), (y + ROW_SPACING, y + ROW_SPACING + 4.48))):
@@ -341,7 +341,8 @@ def pass_rows(drawing, wiring, x, y, right):
         device.draw(drawing, x, base)
         rows.append(device)
 
-        # widen every strip and stack it to Metal5
+        # Stack every strip to Metal5 as a column of its own. A column merged with any other shape of its net
+        # would rate the whole polygon at the strip's width and stop the current of the other strips.
         for strip, net in device.strips:
             drawing.rect("m1", strip - STRIP / 2, base, strip + STRIP / 2, base + PASS_FINGER)
             for layer in ("m2", "m3", "m4"):
@@ -350,8 +351,7 @@ def pass_rows(drawing, wiring, x, y, right):
 
         # comb the gate fingers together on the side away from the other row
         first, last = device.fingers[0][0], device.fingers[-1][1]
-        poly = (comb - 0.3, comb + 0.3)
-        drawing.rect("poly", first, poly[0], last, poly[1])
+        drawing.rect("poly", first, comb - 0.3, last, comb + 0.3)
         drawing.rect("m1", first, comb - 0.15, last, comb + 0.15)
         for finger in range(0, PASS_FINGERS, 2):
             centre = (device.fingers[finger][0] + device.fingers[finger][1]) / 2
@@ -361,10 +361,9 @@ def pass_rows(drawing, wiring, x, y, right):
                 tracks.setdefault(("GATE", comb), []).append(centre)
 
     # one oxide shape over both rows
-    lower, upper = rows
-    drawing.rect("tgo", x - 0.62, y - 0.62, x + upper.width + 0.62, upper.y + PASS_FINGER + 0.62)
+    drawing.rect("tgo", x - 0.62, y - 0.62, x + PASS_WIDTH + 0.62, y + ROW_SPACING + PASS_FINGER + 0.62)
 
-    # Metal5 columns and their cuts into the straps
+    # Take each Metal5 column past its row where its strap needs it. One TopVia1 carries 1.4 mA, twice a strip.
     straps = {"VOUT": [(y - 2.2, y + 0.8), (y + 7.2, y + 10.2)], "VIN": [(y + 2.5, y + 5.5)]}
     cuts = {("VOUT", 0): y - 0.1, ("VIN", 0): y + 3.6, ("VIN", 1): y + 4.6, ("VOUT", 1): y + 8.6}
     for index, device in enumerate(rows):
@@ -384,15 +383,14 @@ def pass_rows(drawing, wiring, x, y, right):
 
     # tie the well along the top of the array
     tie = y + ROW_SPACING + PASS_FINGER + 1.3
-    width = upper.width
-    drawing.place("ntap1", {"w": f"{width:.2f}u", "l": "1u"}, x, tie)
+    drawing.place("ntap1", {"w": f"{PASS_WIDTH:.2f}u", "l": "1u"}, x, tie)
     for share in (0.1, 0.3, 0.5, 0.7, 0.9):
-        drawing.via("Metal1", "Metal4", x + share * width, tie + 0.5, 4, 1)
+        drawing.via("Metal1", "Metal4", x + share * PASS_WIDTH, tie + 0.5, 4, 1)
 
     # VIN plate on Metal4 over the tie, taken down the right side into the VIN strap
     top = tie + 1.6
     drawing.rect("m4", 0, tie, right, top)
-    edge = x + width
+    edge = x + PASS_WIDTH
     drawing.rect("m4", edge + 0.6, y + 3.0, edge + 2.6, top)
     drawing.via("Metal4", "TopMetal1", edge + 1.6, y + 4.0, 2, 2, 2, 2)
 
@@ -404,7 +402,7 @@ def pass_rows(drawing, wiring, x, y, right):
     drawing.label("tm1", "VIN", right - 3.0, straps["VIN"][0][0], right, straps["VIN"][0][1])
     drawing.label("tm1", "VOUT", right - 3.0, straps["VOUT"][1][0], right, straps["VOUT"][1][1])
     wiring.collect(tracks)
-    return rows, tie, top
+    return tie, top
 
 
 def small(name, kind, w, l, drain, gate, source):
@@ -466,23 +464,23 @@ def build(path):
                 ["NBIAS", "VSS"], "VSS")
     # The pair's drain tracks lie between VSS shields, and VSS shields keep EN and KICK off VREF and NBIAS.
     pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "ENB", "READY", "READYB", "KICK", "VSS",
-                "NBIAS", "PGATE", "READYLEG"],
+               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "ENB", "READY",
+                "READYB", "KICK"],
                ["FB", "VSS", "VREF", "VSS", "EN", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
     switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
-                   ["ENB", "READY", "READYB", "KICK", "VIN", "PGATE", "DROP", "STARTSUP", "GATE"],
+                   ["ENB", "READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE"],
                    ["NBIAS", "PGATE", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
     mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5,
-                  ["VIN", "MIRROR", "VIN", "GATE", "VIN", "PGATE", "NBIAS"], ["MIRROR", "VIN", "PGATE"], "VIN")
-    # pass device on the left of the rows' right end, with room at the OTA side
+                  ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
+
+    # pass device at the right edge, its VOUT bar clear of the reserved room
     rows_right = max(row.right for row in (units, pair, switches, mirrors))
-    pass_width = Device("pass", "p", 1, 0.5, [], "GATE", ng=PASS_FINGERS).width
-    pass_left = max(rows_right + 1.0 - pass_width - 3.2, ROWS_LEFT + RESERVE + 5.4)
-    right = max(pass_left + pass_width + 3.2, CC_SIDE + 0.6)
-    passes, tie, top = pass_rows(drawing, wiring, pass_left, mirrors.top + 2.0, right)
+    pass_left = max(rows_right + 1.0 - PASS_WIDTH - 3.2, ROWS_LEFT + RESERVE + 5.4)
+    right = max(pass_left + PASS_WIDTH + 3.2, CC_SIDE + 0.6)
+    tie, top = pass_rows(drawing, wiring, pass_left, mirrors.top + 2.0, right)
     drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, tie + 1.25)
     for row in (units, pair, switches, mirrors):
         wiring.collect(row.tracks)
