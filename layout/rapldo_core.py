@@ -63,7 +63,8 @@ class Drawing:
         return cell
 
     def via(self, bottom, top, x, y, columns=2, rows=1, top_columns=None, top_rows=None):
-        # Stack cuts from bottom to top, centred on (x, y)
+        # Stack cuts from bottom to top, centred on (x, y). Two cuts a level by default, so that one open cut
+        # never opens a joint.
         top_columns = top_columns or max(1, columns // 4)
         top_rows = top_rows or max(1, rows // 4)
         self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
@@ -256,7 +257,8 @@ class Wiring:
 
 PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
-# switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond
+# switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
+# between FB and VREF
 SPINE_ORDER = ["EN", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG", "DROP", "VIN",
                "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
 
