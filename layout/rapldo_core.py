@@ -396,9 +396,11 @@ def pass_rows(drawing, wiring, x, y, right):
     drawing.rect("m4", edge + 0.6, y + 3.0, edge + 2.6, top)
     drawing.via("Metal4", "TopMetal1", edge + 1.6, y + 4.0, 2, 2, 2, 2)
 
-    # VOUT down to Cc's bottom plate from under the bar
-    drawing.via("Metal5", "TopMetal1", (bar[0] + bar[1]) / 2, y - 1.0, 2, 2, 2, 2)
-    drawing.rect("m5", bar[0], CC_SIDE - 2.0, bar[1], y - 0.27)
+    # Take VOUT down to Cc's bottom plate along the right edge. Over the resistor row the Metal5 would meet the
+    # landing of the Rz end, wherever that end is drawn.
+    drawing.via("Metal5", "TopMetal1", right - 1.5, y - 1.0, 2, 2, 2, 2)
+    drawing.rect("m5", right - 3.0, CC_SIDE - 2.0, right, y - 0.27)
+    drawing.rect("m5", CC_SIDE - 6.0, CC_SIDE - 2.0, right, CC_SIDE)
 
     # pins where the straps end
     drawing.label("tm1", "VIN", right - 3.0, straps["VIN"][0][0], right, straps["VIN"][0][1])
