@@ -218,9 +218,15 @@ class Wiring:
                 self.shields.append((net, x))
             else:
                 self.spines[net] = x
+        # take the tap nearest the median that keeps a spine pitch from the local spines already placed
+        placed = []
         for net in local:
             xs = sorted(x for (name, _), found in self.tracks.items() if name == net for x in found)
-            self.spines[net] = xs[len(xs) // 2]
+            median = xs[len(xs) // 2]
+            free = [x for x in xs if all(abs(x - other) >= SPINE_PITCH for other in placed)]
+            assert free, net
+            self.spines[net] = min(free, key=lambda x: abs(x - median))
+            placed.append(self.spines[net])
         return 0.6 + len(nets) * SPINE_PITCH
 
     def draw(self, top):
@@ -259,15 +265,19 @@ PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
 # switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
 # between FB and VREF
-SPINE_ORDER = ["EN", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG", "DROP", "VIN",
-               "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
+SPINE_ORDER = ["EN", "ENIB", "ENI", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
+               "DROP", "VIN", "SENSE", "LIMIT", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
+
+# nets wired among their own devices
+LOCAL_NETS = ["KICK", "READYB", "READY", "LTAIL"]
 
 
 # core floor plan, bottom to top
-ROWS_LEFT = 19.0
+ROWS_LEFT = 22.0
 CC_SIDE = 61.6
 SEGMENT = 7.0
 SEGMENT_PITCH = 2.0
+SEGMENTS = 26
 
 
 def miller_capacitor(drawing):
@@ -276,28 +286,30 @@ def miller_capacitor(drawing):
 
 
 def resistor_array(drawing, wiring, y):
-    """Rb (seven segments) and Rz (five) in one row of equal rppd segments, a dummy at each end."""
+    """Rb (seven segments), Rz (five) and the sense resistor (twelve) in one row of equal rppd segments, a dummy
+    at each end."""
     tracks = {}
     bottom_head, top_head = y - 0.28, y + SEGMENT + 0.28
-    positions = [ROWS_LEFT + index * SEGMENT_PITCH for index in range(14)]
+    positions = [ROWS_LEFT + index * SEGMENT_PITCH for index in range(SEGMENTS)]
     for x in positions:
         drawing.place("rppd", {"w": "1u", "l": f"{SEGMENT}u", "b": "0"}, x, y)
 
     # join segments in series, alternating ends
     def jumper(first, second, head):
         drawing.rect("m1", positions[first] + 0.02, head - 0.15, positions[second] + 0.98, head + 0.15)
-    for first in (1, 3, 5, 8, 10):
+    for first in (1, 3, 5, 8, 10) + tuple(range(14, 24, 2)):
         jumper(first, first + 1, bottom_head)
-    for first in (2, 4, 6, 9, 11):
+    for first in (2, 4, 6, 9, 11) + tuple(range(13, 24, 2)):
         jumper(first, first + 1, top_head)
 
     # take each terminal to a track
-    below, above = y - 1.6, {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
-    def down(index, net, level):
+    below = {"VSS": y - 1.6, "SENSE": y - 2.2}
+    above = {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
+    def down(index, net):
         x = positions[index] + 0.5
-        drawing.rect("m1", x - 0.08, level, x + 0.08, bottom_head)
-        drawing.via("Metal1", "Metal2", x, level)
-        tracks.setdefault((net, level), []).append(x)
+        drawing.rect("m1", x - 0.08, below[net], x + 0.08, bottom_head)
+        drawing.via("Metal1", "Metal2", x, below[net])
+        tracks.setdefault((net, below[net]), []).append(x)
     def up(index, net):
         x = positions[index] + 0.5
         drawing.rect("m1", x - 0.08, top_head, x + 0.08, above[net])
@@ -305,9 +317,11 @@ def resistor_array(drawing, wiring, y):
         tracks.setdefault((net, above[net]), []).append(x)
     up(1, "SRC")
     up(8, "GATE")
-    down(7, "VSS", below)
-    for index in (0, 13):
-        down(index, "VSS", below)
+    down(7, "VSS")
+    down(13, "VSS")
+    down(24, "SENSE")
+    for index in (0, SEGMENTS - 1):
+        down(index, "VSS")
         up(index, "VSS")
 
     # bring the Rz end down to Cc's top plate on TopMetal1
@@ -328,8 +342,8 @@ ROW_SPACING = 6.0
 STRIP = 0.64
 STACK_STRIP = 0.62
 
-# room between the spines and the pass device for the power-up hold and current-limit sense PMOS
-RESERVE = 13.0
+# room between the spines and the pass device for the current limit's sense PMOS
+RESERVE = 4.0
 
 
 def pass_rows(drawing, wiring, x, y, right):
@@ -362,8 +376,34 @@ def pass_rows(drawing, wiring, x, y, right):
                 drawing.via("Metal1", "Metal2", centre, comb)
                 tracks.setdefault(("GATE", comb), []).append(centre)
 
-    # one oxide shape over both rows
-    drawing.rect("tgo", x - 0.62, y - 0.62, x + PASS_WIDTH + 0.62, y + ROW_SPACING + PASS_FINGER + 0.62)
+    # Join the two rows' diffusion at their last VIN strip. The rule script takes the pass device to be the one
+    # PMOS diffusion with the most gate width, and with the rows apart it would rate the path on one row alone.
+    edge = x + PASS_WIDTH
+    drawing.rect("activ", edge - 0.22, y + PASS_FINGER - 0.1, edge, y + ROW_SPACING + 0.1)
+    drawing.rect("psd", edge - 0.6, y + PASS_FINGER - 0.4, edge + 0.3, y + ROW_SPACING + 0.4)
+
+    # Place the limit's sense device as one more finger left of the upper row, its active top and gate end level
+    # with the pass fingers' so that the comb reaches its gate as it reaches theirs.
+    upper = rows[1]
+    sense = Device("sense", "p", 1, 0.5, ["SENSE", "VIN"], "GATE")
+    sense_left = x - GAP - sense.width
+    sense.draw(drawing, sense_left, upper.y + PASS_FINGER - sense.height)
+    comb = upper.y + 4.48
+    drawing.rect("poly", sense.fingers[0][0], comb - 0.3, upper.fingers[0][0], comb + 0.3)
+    drawing.rect("psd", sense_left - 0.3, sense.y - 0.4, x + 0.3, sense.y + sense.height + 0.4)
+
+    # drop the sense drain to its track between the rows, and take the source up to the VIN plate
+    drain, source = sense.strips[0][0], sense.strips[1][0]
+    level = y + PASS_FINGER + 1.0
+    drawing.rect("m1", drain - 0.08, level, drain + 0.08, sense.y + 0.3)
+    drawing.via("Metal1", "Metal2", drain, level)
+    tracks.setdefault(("SENSE", level), []).append(drain)
+    tie = y + ROW_SPACING + PASS_FINGER + 1.3
+    drawing.rect("m1", source - 0.08, sense.y + 0.7, source + 0.08, tie + 0.5)
+    drawing.via("Metal1", "Metal4", source, tie + 0.5, 2, 1, 2, 1)
+
+    # one oxide shape over both rows and the sense device
+    drawing.rect("tgo", sense_left - 0.62, y - 0.62, x + PASS_WIDTH + 0.62, y + ROW_SPACING + PASS_FINGER + 0.62)
 
     # Take each Metal5 column past its row where its strap needs it. One TopVia1 carries 1.4 mA, twice a strip.
     straps = {"VOUT": [(y - 2.2, y + 0.8), (y + 7.2, y + 10.2)], "VIN": [(y + 2.5, y + 5.5)]}
@@ -384,7 +424,6 @@ def pass_rows(drawing, wiring, x, y, right):
     drawing.rect("tm1", x - 0.7, straps["VIN"][0][0], right, straps["VIN"][0][1])
 
     # tie the well along the top of the array
-    tie = y + ROW_SPACING + PASS_FINGER + 1.3
     drawing.place("ntap1", {"w": f"{PASS_WIDTH:.2f}u", "l": "1u"}, x, tie)
     for share in (0.1, 0.3, 0.5, 0.7, 0.9):
         drawing.via("Metal1", "Metal4", x + share * PASS_WIDTH, tie + 0.5, 4, 1)
@@ -409,13 +448,38 @@ def pass_rows(drawing, wiring, x, y, right):
     return tie, top
 
 
+def ready_capacitor(drawing, wiring, row):
+    """XCREADY over the switch row, its top plate on READYB beside the net's own spine and its bottom plate on the
+    row's VIN track."""
+    spine = wiring.spines["READYB"]
+    supply = row.track_y["VIN"]
+    side = 7.0
+    left, bottom = spine + 2.45, supply + 1.6
+    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
+
+    # top plate to the spine
+    level = bottom + side / 2
+    drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
+    drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
+    low, high = wiring.reach["READYB"]
+    drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
+
+    # bottom plate down to VIN
+    x = left + side / 2
+    for net, y in wiring.tracks:
+        assert net == "VIN" or abs(y - supply) > 0.3 or not any(abs(x - found) < 1.0 for found in wiring.tracks[(net, y)])
+    assert all(abs(x - found) > 1.0 for found in wiring.spines.values())
+    drawing.via("Metal2", "Metal5", x, supply)
+    drawing.rect("m5", x - 0.4, supply - 0.2, x + 0.4, bottom)
+
+
 def small(name, kind, w, l, drain, gate, source):
     return Device(name, kind, w, l, [source, drain], gate)
 
 
 def units_row():
-    # NBIAS diode at the centre, Rb's four units around it, tail and bleed units outside
-    order = [("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
+    # NBIAS diode at the centre, Rb's four units around it, tail, bleed and limit tail units outside
+    order = [("ltail", "LTAIL"), ("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
              ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
              ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
              ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYLEG")]
@@ -423,11 +487,20 @@ def units_row():
     return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")]
 
 
+def limit_row():
+    # current-limit comparator between dummies, its sources facing, then the enable buffer's NMOS
+    comparator = [Device("cmps", "n", 4, 1, ["LIMIT", "LTAIL"], "SENSE"),
+                  Device("cmpr", "n", 4, 1, ["LTAIL", "VIN"], "VREF")]
+    enable = [small("mnin", "n", 1, 40, "ENIB", "EN", "VSS"), small("mneni", "n", 1, 0.5, "ENI", "ENIB", "VSS"),
+              small("mnenb", "n", 1, 0.5, "ENB", "ENI", "VSS")]
+    return [dummy("n", 4, 1, "VSS")] + comparator + [dummy("n", 4, 1, "VSS")] + enable
+
+
 def pair_row():
-    # input pair as an ABBA quad between dummies, then the bias and enable switches
+    # input pair as an ABBA quad between dummies, then the bias switches
     pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
             Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
-    switches = [small("mninv", "n", 1, 0.5, "ENB", "EN", "VSS"), small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
+    switches = [small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
                 small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
                 small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"),
                 small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
@@ -436,14 +509,23 @@ def pair_row():
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
 
 
+def enable_row():
+    # enable buffer's PMOS
+    return [small("mpin", "p", 1, 20, "ENIB", "EN", "VIN"), small("mpeni", "p", 2, 0.5, "ENI", "ENIB", "VIN"),
+            small("mpenb", "p", 2, 0.5, "ENB", "ENI", "VIN")]
+
+
 def switch_row():
-    # enable logic, start-up leg, ready detector and gate pull-ups
-    return [small("mpinv", "p", 2, 0.5, "ENB", "EN", "VIN"), small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
-            small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "EN", "VIN"),
+    # start-up leg, ready detector, gate pull-ups and the limit's gate pull-up
+    hold = Device("hold", "p", 36, 0.5, ["VIN", "GATE", "VIN", "GATE", "VIN"], "READY", ng=4)
+    limit_out = Device("mlout", "p", 16, 1, ["VIN", "GATE", "VIN"], "LIMIT", ng=2)
+    return [small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
+            small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "ENI", "VIN"),
             small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
-            small("pullup", "p", 2, 0.5, "GATE", "EN", "VIN"), small("ready_pullup", "p", 2, 0.5, "GATE", "READY", "VIN"),
-            small("mpreadyoff", "p", 1, 0.5, "READYB", "EN", "VIN"), small("mpready", "p", 1, 10, "READYB", "PGATE", "VIN"),
-            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP")]
+            small("pullup", "p", 2, 0.5, "GATE", "ENI", "VIN"), hold,
+            small("mpreadyoff", "p", 1, 0.5, "READYB", "ENI", "VIN"), small("mpready", "p", 1, 10, "READYB", "PGATE", "VIN"),
+            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP"),
+            small("mldiode", "p", 2, 1, "LIMIT", "LIMIT", "VIN"), limit_out]
 
 
 def mirror_row():
@@ -464,35 +546,43 @@ def build(path):
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
     # NMOS rows
-    units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG"],
-                ["NBIAS", "VSS"], "VSS")
-    # The pair's drain tracks lie between VSS shields, and VSS shields keep EN and KICK off VREF and NBIAS.
-    pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "ENB", "READY",
+    units = Row(drawing, units_row(), ROWS_LEFT, y,
+                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS"], "VSS")
+    # VSS shields keep the enable nets off LIMIT, SENSE and VREF, and VREF and SENSE off each other.
+    limit = Row(drawing, limit_row(), ROWS_LEFT, units.top + 0.5,
+                ["VSS", "LTAIL", "LIMIT", "VIN", "VSS", "ENIB", "ENI", "ENB"],
+                ["VSS", "VREF", "VSS", "SENSE", "VSS", "EN", "ENIB", "ENI"], "VSS")
+    # The pair's drain tracks lie between VSS shields, and VSS shields keep ENB and KICK off VREF and NBIAS.
+    pair = Row(drawing, pair_row(), ROWS_LEFT, limit.top + 0.5,
+               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "READY",
                 "READYB", "KICK"],
-               ["FB", "VSS", "VREF", "VSS", "EN", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
+               ["FB", "VSS", "VREF", "VSS", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
-    switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
-                   ["ENB", "READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE"],
-                   ["NBIAS", "PGATE", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
+    enable = Row(drawing, enable_row(), ROWS_LEFT, well_bottom + 0.5, ["VIN", "ENIB", "ENI", "ENB"],
+                 ["EN", "ENIB", "ENI"], "VIN")
+    switches = Row(drawing, switch_row(), ROWS_LEFT, enable.top + 0.5,
+                   ["ENI", "ENB", "READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE", "LIMIT"],
+                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENIB", "ENI", "ENB", "READYB", "READY"], "VIN")
     mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5,
                   ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
 
     # pass device at the right edge, its VOUT bar clear of the reserved room
-    rows_right = max(row.right for row in (units, pair, switches, mirrors))
+    rows = (units, limit, pair, enable, switches, mirrors)
+    rows_right = max(row.right for row in rows)
     pass_left = max(rows_right + 1.0 - PASS_WIDTH - 3.2, ROWS_LEFT + RESERVE + 5.4)
     right = max(pass_left + PASS_WIDTH + 3.2, CC_SIDE + 0.6)
     tie, top = pass_rows(drawing, wiring, pass_left, mirrors.top + 2.0, right)
     drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, tie + 1.25)
-    for row in (units, pair, switches, mirrors):
+    for row in rows:
         wiring.collect(row.tracks)
 
     # tracks, spines and ports
-    spine_right = wiring.spine_order(SPINE_ORDER, ["KICK", "READYB", "READY"])
+    spine_right = wiring.spine_order(SPINE_ORDER, LOCAL_NETS)
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
+    ready_capacitor(drawing, wiring, switches)
 
     # join the VIN spine to its plate and the VOUT spine to Cc's bottom plate
     vin = wiring.spines["VIN"]
