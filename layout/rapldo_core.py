@@ -564,7 +564,7 @@ def build(path):
                  ["EN", "ENIB", "ENI"], "VIN")
     switches = Row(drawing, switch_row(), ROWS_LEFT, enable.top + 0.5,
                    ["ENI", "ENB", "READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE", "LIMIT"],
-                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENIB", "ENI", "ENB", "READYB", "READY"], "VIN")
+                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENI", "ENB", "READYB", "READY"], "VIN")
     mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5,
                   ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
 
