@@ -464,11 +464,10 @@ def ready_capacitor(drawing, wiring, row):
     low, high = wiring.reach["READYB"]
     drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
 
-    # bottom plate down to VIN
+    # bottom plate down to the VIN track, clear of every spine
     x = left + side / 2
-    for net, y in wiring.tracks:
-        assert net == "VIN" or abs(y - supply) > 0.3 or not any(abs(x - found) < 1.0 for found in wiring.tracks[(net, y)])
-    assert all(abs(x - found) > 1.0 for found in wiring.spines.values())
+    assert max(wiring.tracks[("VIN", supply)]) > x + 0.4, x
+    assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
     drawing.via("Metal2", "Metal5", x, supply)
     drawing.rect("m5", x - 0.4, supply - 0.2, x + 0.4, bottom)
 
