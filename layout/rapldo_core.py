@@ -265,11 +265,13 @@ PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
 # switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
 # between FB and VREF
-SPINE_ORDER = ["EN", "ENIB", "ENI", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
+SPINE_ORDER = ["ENB", "EN", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
                "DROP", "VIN", "SENSE", "LIMIT", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
 
-# nets wired among their own devices
-LOCAL_NETS = ["KICK", "READYB", "READY", "LTAIL"]
+# Nets wired among their own devices. While VIN ramps with EN tied to it, ENIB rises with VIN before the long
+# NMOS can hold it and ENI stays low, so the EN pull-ups hold the pass gate early. Every fF of ENIB or ENI wire
+# to the wrong rail delays that and raises the power-up current, so both nets stay short.
+LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI"]
 
 
 # core floor plan, bottom to top
@@ -496,15 +498,14 @@ def limit_row():
 
 
 def pair_row():
-    # input pair as an ABBA quad between dummies, then the bias switches
+    # input pair as an ABBA quad between dummies, then the ready detector's NMOS and the bias switches
     pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
             Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
-    switches = [small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
+    switches = [small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
+                Device("headroom", "n", 1, 20, ["READYB", "READYLEG"], "PGATE"),
+                small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
                 small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
-                small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"),
-                small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
-                small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS"),
-                small("headroom", "n", 1, 20, "READYB", "PGATE", "READYLEG")]
+                small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
 
 
@@ -520,9 +521,9 @@ def switch_row():
     limit_out = Device("mlout", "p", 16, 1, ["VIN", "GATE", "VIN"], "LIMIT", ng=2)
     return [small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
             small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "ENI", "VIN"),
-            small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
             small("pullup", "p", 2, 0.5, "GATE", "ENI", "VIN"), hold,
-            small("mpreadyoff", "p", 1, 0.5, "READYB", "ENI", "VIN"), small("mpready", "p", 1, 10, "READYB", "PGATE", "VIN"),
+            small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
+            small("mpreadyoff", "p", 1, 0.5, "READYB", "ENI", "VIN"), Device("mpready", "p", 1, 10, ["READYB", "VIN"], "PGATE"),
             small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP"),
             small("mldiode", "p", 2, 1, "LIMIT", "LIMIT", "VIN"), limit_out]
 
@@ -547,10 +548,11 @@ def build(path):
     # NMOS rows
     units = Row(drawing, units_row(), ROWS_LEFT, y,
                 ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS"], "VSS")
-    # VSS shields keep the enable nets off LIMIT, SENSE and VREF, and VREF and SENSE off each other.
+    # VSS shields keep the enable nets off LIMIT, SENSE and VREF, VREF and SENSE off each other, and ENI off the
+    # nets that rise with VIN
     limit = Row(drawing, limit_row(), ROWS_LEFT, units.top + 0.5,
-                ["VSS", "LTAIL", "LIMIT", "VIN", "VSS", "ENIB", "ENI", "ENB"],
-                ["VSS", "VREF", "VSS", "SENSE", "VSS", "EN", "ENIB", "ENI"], "VSS")
+                ["VSS", "LTAIL", "LIMIT", "VIN", "VSS", "ENI", "VSS", "ENB", "ENIB"],
+                ["VSS", "VREF", "VSS", "SENSE", "VSS", "ENI", "VSS", "EN", "ENIB"], "VSS")
     # The pair's drain tracks lie between VSS shields, and VSS shields keep ENB and KICK off VREF and NBIAS.
     pair = Row(drawing, pair_row(), ROWS_LEFT, limit.top + 0.5,
                ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "READY",
@@ -559,12 +561,18 @@ def build(path):
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
-    enable = Row(drawing, enable_row(), ROWS_LEFT, well_bottom + 0.5, ["VIN", "ENIB", "ENI", "ENB"],
-                 ["EN", "ENIB", "ENI"], "VIN")
-    switches = Row(drawing, switch_row(), ROWS_LEFT, enable.top + 0.5,
-                   ["ENI", "ENB", "READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE", "LIMIT"],
-                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENI", "ENB", "READYB", "READY"], "VIN")
-    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5,
+    # READYB's gate track lies beside the VIN tie, which helps it follow a supply ramp with the ready capacitor.
+    switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
+                   ["READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE", "LIMIT"],
+                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENI", "VIN", "ENB", "READY", "READYB"], "VIN")
+
+    # Stack the enable buffer's PMOS over its NMOS, so that ENIB is a short local net. The row sits above the
+    # switch row so that READYB's spine does not cross it.
+    first = next(device for device in limit.devices if device.name == "mnin")
+    enable_devices = enable_row()
+    enable = Row(drawing, enable_devices, first.x + first.width - enable_devices[0].width, switches.top + 0.5,
+                 ["VIN", "ENI", "VIN", "ENIB", "ENB"], ["ENI", "VIN", "EN", "ENIB"], "VIN")
+    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, enable.top + 0.5,
                   ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
 
     # pass device at the right edge, its VOUT bar clear of the reserved room
