@@ -209,7 +209,8 @@ class Wiring:
         rows = {}
         for net, y in self.tracks:
             rows.setdefault(net, set()).add(y)
-        shared = [net for net in rows if len(rows[net]) > 1 and net not in local]
+        # VOUT also runs down to Cc's bottom plate, so it gets a spine on a single track
+        shared = [net for net in rows if (len(rows[net]) > 1 or net == "VOUT") and net not in local]
         nets = [net for net in order if net in shared or net in PORT_SPINES] + sorted(set(shared) - set(order))
         self.spines, self.shields = {}, []
         for index, net in enumerate(nets):
@@ -266,12 +267,13 @@ PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 # switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
 # between FB and VREF
 SPINE_ORDER = ["ENB", "EN", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
-               "DROP", "VIN", "SENSE", "LIMIT", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
+               "DROP", "VIN", "SENSE", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
 
 # Nets wired among their own devices. While VIN ramps with EN tied to it, ENIB rises with VIN before the long
 # NMOS can hold it and ENI stays low, so the EN pull-ups hold the pass gate early. Every fF of ENIB or ENI wire
 # to the wrong rail delays that and raises the power-up current, so both nets stay short.
-LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI"]
+# LIMIT stays local too, because its capacitance sets how fast the limit catches a short.
+LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI", "LIMIT"]
 
 
 # core floor plan, bottom to top
@@ -474,18 +476,44 @@ def ready_capacitor(drawing, wiring, row):
     drawing.rect("m5", x - 0.4, supply - 0.2, x + 0.4, bottom)
 
 
+def hold_capacitor(drawing, wiring, row):
+    """XCHOLD over the pair row, its top plate on READY beside the net's own spine and its bottom plate on the
+    row's uppermost VSS shield below it."""
+    spine = wiring.spines["READY"]
+    side = 16.0
+    left, bottom = spine + 2.45, row.base - 0.6
+    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
+
+    # top plate to the spine
+    level = bottom + side / 2
+    drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
+    drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
+    low, high = wiring.reach["READY"]
+    drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
+
+    # bottom plate down to the shield, clear of every spine
+    shield = max(y for net, y in row.shields if net == "VSS" and y < bottom)
+    x = left + side / 2
+    assert row.left < x < row.right, x
+    assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
+    drawing.via("Metal2", "Metal5", x, shield)
+    drawing.rect("m5", x - 0.4, shield - 0.2, x + 0.4, bottom)
+
+
 def small(name, kind, w, l, drain, gate, source):
     return Device(name, kind, w, l, [source, drain], gate)
 
 
 def units_row():
-    # NBIAS diode at the centre, Rb's four units around it, tail, bleed and limit tail units outside
+    # NBIAS diode at the centre, Rb's four units around it, tail, bleed and limit tail units outside, then the
+    # shutdown switches of NBIAS and VOUT
     order = [("ltail", "LTAIL"), ("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
              ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
              ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
              ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYLEG")]
     devices = [unit(*entry) for entry in order]
-    return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")]
+    switches = [small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+    return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")] + switches
 
 
 def limit_row():
@@ -498,14 +526,13 @@ def limit_row():
 
 
 def pair_row():
-    # input pair as an ABBA quad between dummies, then the ready detector's NMOS and the bias switches
+    # input pair as an ABBA quad between dummies, then the ready buffer's NMOS, drain first, and the bias switches
     pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
             Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
-    switches = [small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
+    switches = [Device("mnreadyinv", "n", 1, 10, ["READY", "VSS"], "READYB"),
                 Device("headroom", "n", 1, 20, ["READYB", "READYLEG"], "PGATE"),
                 small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
-                small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
-                small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+                small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS")]
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
 
 
@@ -516,16 +543,16 @@ def enable_row():
 
 
 def switch_row():
-    # start-up leg, ready detector, gate pull-ups and the limit's gate pull-up
+    # limit's gate pull-up above its comparator, then the start-up leg, ready detector and gate pull-ups
     hold = Device("hold", "p", 36, 0.5, ["VIN", "GATE", "VIN", "GATE", "VIN"], "READY", ng=4)
-    limit_out = Device("mlout", "p", 16, 1, ["VIN", "GATE", "VIN"], "LIMIT", ng=2)
-    return [small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
+    limit_out = Device("mlout", "p", 16, 0.5, ["VIN", "GATE", "VIN"], "LIMIT", ng=2)
+    return [small("mldiode", "p", 1, 0.5, "LIMIT", "LIMIT", "VIN"), limit_out,
+            small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
             small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "ENI", "VIN"),
             small("pullup", "p", 2, 0.5, "GATE", "ENI", "VIN"), hold,
             small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
             small("mpreadyoff", "p", 1, 0.5, "READYB", "ENI", "VIN"), Device("mpready", "p", 1, 10, ["READYB", "VIN"], "PGATE"),
-            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP"),
-            small("mldiode", "p", 2, 1, "LIMIT", "LIMIT", "VIN"), limit_out]
+            small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP")]
 
 
 def mirror_row():
@@ -547,7 +574,7 @@ def build(path):
 
     # NMOS rows
     units = Row(drawing, units_row(), ROWS_LEFT, y,
-                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS"], "VSS")
+                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS", "ENB"], "VSS")
     # VSS shields keep the enable nets off LIMIT, SENSE and VREF, VREF and SENSE off each other, and ENI off the
     # nets that rise with VIN
     limit = Row(drawing, limit_row(), ROWS_LEFT, units.top + 0.5,
@@ -555,8 +582,8 @@ def build(path):
                 ["VSS", "VREF", "VSS", "SENSE", "VSS", "ENI", "VSS", "EN", "ENIB"], "VSS")
     # The pair's drain tracks lie between VSS shields, and VSS shields keep ENB and KICK off VREF and NBIAS.
     pair = Row(drawing, pair_row(), ROWS_LEFT, limit.top + 0.5,
-               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "VOUT", "READY",
-                "READYB", "KICK"],
+               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "READY", "READYB",
+                "KICK"],
                ["FB", "VSS", "VREF", "VSS", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
@@ -590,6 +617,7 @@ def build(path):
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
     ready_capacitor(drawing, wiring, switches)
+    hold_capacitor(drawing, wiring, pair)
 
     # join the VIN spine to its plate and the VOUT spine to Cc's bottom plate
     vin = wiring.spines["VIN"]
