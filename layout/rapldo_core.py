@@ -481,7 +481,10 @@ def hold_capacitor(drawing, wiring, row):
     row's uppermost VSS shield below it."""
     spine = wiring.spines["READY"]
     side = 16.0
-    left, bottom = spine + 2.45, row.base - 0.6
+
+    # Keep the plate clear of READYB's spine, which must follow VIN on a ramp and would gain capacitance to VSS
+    # under it.
+    left, bottom = max(spine, wiring.spines["READYB"]) + 2.45, row.base - 0.6
     drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
 
     # top plate to the spine
