@@ -477,8 +477,8 @@ def ready_capacitor(drawing, wiring, row):
 
 
 def hold_capacitor(drawing, wiring, row):
-    """XCHOLD over the pair row, its top plate on READY beside the net's own spine and its bottom plate on the
-    row's uppermost VSS shield below it."""
+    """XCHOLD over the pair row, its top plate strapped to READY's own spine and its bottom plate on the row's
+    uppermost VSS shield below it."""
     spine = wiring.spines["READY"]
     side = 16.0
 
@@ -576,6 +576,7 @@ def build(path):
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
     # NMOS rows
+    # The units' VSS gate track runs between NBIAS and ENB.
     units = Row(drawing, units_row(), ROWS_LEFT, y,
                 ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS", "ENB"], "VSS")
     # VSS shields keep the enable nets off LIMIT, SENSE and VREF, VREF and SENSE off each other, and ENI off the
