@@ -62,10 +62,13 @@ class Drawing:
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
         return cell
 
-    def via(self, bottom, top, x, y, columns=1, rows=1):
-        # Stack cuts from bottom to top, centred on (x, y)
+    def via(self, bottom, top, x, y, columns=2, rows=1, top_columns=None, top_rows=None):
+        # Stack cuts from bottom to top, centred on (x, y). Two cuts a level by default, so that one open cut
+        # never opens a joint.
+        top_columns = top_columns or max(1, columns // 4)
+        top_rows = top_rows or max(1, rows // 4)
         self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                                 "vt1_columns": max(1, columns // 4), "vt1_rows": max(1, rows // 4)}, x, y)
+                                 "vt1_columns": top_columns, "vt1_rows": top_rows}, x, y)
 
         # widen the inner landings of a single stack to the layers' minimum area
         stack = STACK[STACK.index(bottom) + 1:STACK.index(top)]
@@ -118,11 +121,12 @@ class Row:
         self.channel, self.gates = channel, gates
         self.tracks = {}
         self.bottom = y
-        self.track_y = {net: y + 1.0 + index * PITCH for index, net in enumerate(channel)}
+        self.shields = []
+        self.track_y = self.levels(channel, y + 1.0)
         self.base = y + 1.0 + len(channel) * PITCH + 0.8
         self.tall = max(device.height for device in devices)
         top_of_devices = self.base + self.tall
-        self.gate_y = {net: top_of_devices + 1.3 + index * PITCH for index, net in enumerate(gates)}
+        self.gate_y = self.levels(gates, top_of_devices + 1.3)
         self.tie_y = top_of_devices + 1.3 + len(gates) * PITCH + 0.4
         self.top = self.tie_y + 1.0
         self.left = x
@@ -133,6 +137,17 @@ class Row:
         self.right = cursor - GAP
         self.tie = tie
         self.wire()
+
+    def levels(self, nets, start):
+        # A net listed a second time is a shield, a track of its own across the whole row
+        found = {}
+        for index, net in enumerate(nets):
+            y = start + index * PITCH
+            if net in found:
+                self.shields.append((net, y))
+            else:
+                found[net] = y
+        return found
 
     def add(self, net, y, x):
         self.tracks.setdefault((net, y), []).append(x)
@@ -157,6 +172,11 @@ class Row:
                 drawing.rect("m1", centre - 0.08, top + 0.37, centre + 0.08, y)
                 drawing.via("Metal1", "Metal2", centre, y)
                 self.add(device.gate, y, centre)
+
+        # run each shield along the row
+        for net, y in self.shields:
+            self.add(net, y, self.left)
+            self.add(net, y, self.right)
 
         # cover the row with one implant, oxide and well shape
         low, high = self.base - 0.7, self.base + self.tall + 0.7
@@ -189,12 +209,25 @@ class Wiring:
         rows = {}
         for net, y in self.tracks:
             rows.setdefault(net, set()).add(y)
-        shared = [net for net in rows if len(rows[net]) > 1 and net not in local]
+        # VOUT also runs down to Cc's bottom plate, so it gets a spine on a single track
+        shared = [net for net in rows if (len(rows[net]) > 1 or net == "VOUT") and net not in local]
         nets = [net for net in order if net in shared or net in PORT_SPINES] + sorted(set(shared) - set(order))
-        self.spines = {net: 0.6 + index * SPINE_PITCH for index, net in enumerate(nets)}
+        self.spines, self.shields = {}, []
+        for index, net in enumerate(nets):
+            x = 0.6 + index * SPINE_PITCH
+            if net in self.spines:
+                self.shields.append((net, x))
+            else:
+                self.spines[net] = x
+        # take the tap nearest the median that keeps a spine pitch from the local spines already placed
+        placed = []
         for net in local:
             xs = sorted(x for (name, _), found in self.tracks.items() if name == net for x in found)
-            self.spines[net] = xs[len(xs) // 2]
+            median = xs[len(xs) // 2]
+            free = [x for x in xs if all(abs(x - other) >= SPINE_PITCH for other in placed)]
+            assert free, net
+            self.spines[net] = min(free, key=lambda x: abs(x - median))
+            placed.append(self.spines[net])
         return 0.6 + len(nets) * SPINE_PITCH
 
     def draw(self, top):
@@ -210,6 +243,15 @@ class Wiring:
             high = max(high, low + 0.2)
             drawing.rect("m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
         self.reach = reach
+
+        # tap a shield spine off every track of its net that it crosses
+        for net, x in self.shields:
+            levels = [y for (name, y), xs in self.tracks.items()
+                      if name == net and min(xs + [self.spines[net]]) < x < max(xs + [self.spines[net]])]
+            for y in levels:
+                drawing.via("Metal2", "Metal3", x, y)
+            drawing.rect("m3", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+
         for net, (low, high) in reach.items():
             x = self.spines[net]
             if net in PORT_SPINES:
@@ -222,16 +264,24 @@ class Wiring:
 
 PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
 
-# switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond
-SPINE_ORDER = ["EN", "ENB", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG", "DROP", "VIN",
-               "MIRROR", "FB", "VREF", "VOUT", "GATE"]
+# switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
+# between FB and VREF
+SPINE_ORDER = ["ENB", "EN", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
+               "DROP", "VIN", "SENSE", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
+
+# Nets wired among their own devices. While VIN ramps with EN tied to it, ENIB rises with VIN before the long
+# NMOS can hold it and ENI stays low, so the EN pull-ups hold the pass gate early. Every fF of ENIB or ENI wire
+# to the wrong rail delays that and raises the power-up current, so both nets stay short.
+# LIMIT stays local too, because its capacitance sets how fast the limit catches a short.
+LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI", "LIMIT"]
 
 
 # core floor plan, bottom to top
-ROWS_LEFT = 19.0
+ROWS_LEFT = 22.0
 CC_SIDE = 61.6
 SEGMENT = 7.0
 SEGMENT_PITCH = 2.0
+SEGMENTS = 26
 
 
 def miller_capacitor(drawing):
@@ -240,28 +290,30 @@ def miller_capacitor(drawing):
 
 
 def resistor_array(drawing, wiring, y):
-    """Rb (seven segments) and Rz (five) in one row of equal rppd segments, a dummy at each end."""
+    """Rb (seven segments), Rz (five) and the sense resistor (twelve) in one row of equal rppd segments, a dummy
+    at each end."""
     tracks = {}
     bottom_head, top_head = y - 0.28, y + SEGMENT + 0.28
-    positions = [ROWS_LEFT + index * SEGMENT_PITCH for index in range(14)]
+    positions = [ROWS_LEFT + index * SEGMENT_PITCH for index in range(SEGMENTS)]
     for x in positions:
         drawing.place("rppd", {"w": "1u", "l": f"{SEGMENT}u", "b": "0"}, x, y)
 
     # join segments in series, alternating ends
     def jumper(first, second, head):
         drawing.rect("m1", positions[first] + 0.02, head - 0.15, positions[second] + 0.98, head + 0.15)
-    for first in (1, 3, 5, 8, 10):
+    for first in (1, 3, 5, 8, 10) + tuple(range(14, 24, 2)):
         jumper(first, first + 1, bottom_head)
-    for first in (2, 4, 6, 9, 11):
+    for first in (2, 4, 6, 9, 11) + tuple(range(13, 24, 2)):
         jumper(first, first + 1, top_head)
 
     # take each terminal to a track
-    below, above = y - 1.6, {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
-    def down(index, net, level):
+    below = {"VSS": y - 1.6, "SENSE": y - 2.2}
+    above = {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
+    def down(index, net):
         x = positions[index] + 0.5
-        drawing.rect("m1", x - 0.08, level, x + 0.08, bottom_head)
-        drawing.via("Metal1", "Metal2", x, level)
-        tracks.setdefault((net, level), []).append(x)
+        drawing.rect("m1", x - 0.08, below[net], x + 0.08, bottom_head)
+        drawing.via("Metal1", "Metal2", x, below[net])
+        tracks.setdefault((net, below[net]), []).append(x)
     def up(index, net):
         x = positions[index] + 0.5
         drawing.rect("m1", x - 0.08, top_head, x + 0.08, above[net])
@@ -269,62 +321,186 @@ def resistor_array(drawing, wiring, y):
         tracks.setdefault((net, above[net]), []).append(x)
     up(1, "SRC")
     up(8, "GATE")
-    down(7, "VSS", below)
-    for index in (0, 13):
-        down(index, "VSS", below)
+    down(7, "VSS")
+    down(13, "VSS")
+    down(24, "SENSE")
+    for index in (0, SEGMENTS - 1):
+        down(index, "VSS")
         up(index, "VSS")
 
     # bring the Rz end down to Cc's top plate on TopMetal1
     x = positions[12] + 0.5
     level = CC_SIDE + 2.0
     drawing.rect("m1", x - 0.15, level, x + 0.15, bottom_head)
-    drawing.via("Metal1", "TopMetal1", x, level)
-    drawing.rect("tm1", x - 1.0, CC_SIDE - 4.0, x + 1.0, level + 0.82)
+    drawing.via("Metal1", "TopMetal1", x, level, 2, 1, 2, 1)
+    drawing.rect("tm1", x - 1.05, CC_SIDE - 4.0, x + 1.05, level + 0.82)
     wiring.collect(tracks)
     return above["VSS"] + 0.6
 
 
-def pass_row(drawing, wiring, x, y, right):
-    """The 40-finger pass device with its source and drain buses on Metal2 over the fingers."""
-    device = Device("pass", "p", 400, 0.5, ["VIN" if index % 2 == 0 else "VOUT" for index in range(41)], "GATE", ng=40)
-    device.draw(drawing, x, y)
+# pass device, two rows of 50 fingers of 4 um, and the width of its strips
+PASS_FINGERS = 50
+PASS_FINGER = 4.0
+PASS_WIDTH = 0.68 + PASS_FINGERS * 0.5 + (PASS_FINGERS - 1) * 0.38
+ROW_SPACING = 6.0
+STRIP = 0.64
+STACK_STRIP = 0.62
+
+# room between the spines and the pass device for the current limit's sense PMOS
+RESERVE = 4.0
+
+
+def pass_rows(drawing, wiring, x, y, right):
+    """Pass device in two rows between TopMetal1 straps: VOUT, the lower row, VIN, the upper row and VOUT again."""
     tracks = {}
+    rows = []
+    for index, (base, comb) in enumerate(((y, y - 0.48), (y + ROW_SPACING, y + ROW_SPACING + 4.48))):
+        device = Device(f"pass_{'ab'[index]}", "p", PASS_FINGERS * PASS_FINGER, 0.5,
+                        ["VIN" if strip % 2 == 0 else "VOUT" for strip in range(PASS_FINGERS + 1)], "GATE",
+                        ng=PASS_FINGERS)
+        device.draw(drawing, x, base)
+        rows.append(device)
 
-    # sources up to the VIN bus, drains to the VOUT bus
-    for index, (strip, net) in enumerate(device.strips):
-        centre = y + (7.5 if net == "VIN" else 2.5)
-        drawing.via("Metal1", "Metal2", strip, centre, 1, 8)
-    drawing.rect("m2", x, y + 5.4, x + device.width, y + 9.8)
-    drawing.rect("m2", x, y + 0.2, x + device.width, y + 4.6)
+        # Stack every strip to Metal5 as a column of its own. A column merged with any other shape of its net
+        # would rate the whole polygon at the strip's width and stop the current of the other strips.
+        for strip, net in device.strips:
+            drawing.rect("m1", strip - STRIP / 2, base, strip + STRIP / 2, base + PASS_FINGER)
+            for layer in ("m2", "m3", "m4"):
+                drawing.rect(layer, strip - STACK_STRIP / 2, base, strip + STACK_STRIP / 2, base + PASS_FINGER)
+            drawing.via("Metal1", "Metal5", strip, base + PASS_FINGER / 2, 1, 6)
 
-    # comb the gate fingers together below the array
-    first, last = device.fingers[0][0], device.fingers[-1][1]
-    drawing.rect("poly", first, y - 0.78, last, y - 0.18)
-    drawing.rect("m1", first, y - 0.63, last, y - 0.33)
-    for index in range(0, 40, 2):
-        centre = (device.fingers[index][0] + device.fingers[index][1]) / 2
-        drawing.via("GatPoly", "Metal1", centre, y - 0.48)
-        if index % 4 == 0:
-            drawing.via("Metal1", "Metal2", centre, y - 0.48)
-            tracks.setdefault(("GATE", y - 0.48), []).append(centre)
+        # comb the gate fingers together on the side away from the other row
+        first, last = device.fingers[0][0], device.fingers[-1][1]
+        drawing.rect("poly", first, comb - 0.3, last, comb + 0.3)
+        drawing.rect("m1", first, comb - 0.15, last, comb + 0.15)
+        for finger in range(0, PASS_FINGERS, 2):
+            centre = (device.fingers[finger][0] + device.fingers[finger][1]) / 2
+            drawing.via("GatPoly", "Metal1", centre, comb)
+            if finger % 4 == 0:
+                drawing.via("Metal1", "Metal2", centre, comb)
+                tracks.setdefault(("GATE", comb), []).append(centre)
 
-    # stack both buses up to their straps
-    for share in (0.15, 0.5, 0.85):
-        centre = x + share * device.width
-        drawing.via("Metal2", "Metal4", centre, y + 7.6, 8, 8)
-        drawing.via("Metal2", "Metal5", centre, y + 2.4, 8, 8)
+    # Join the two rows' diffusion at their last VIN strip. The rule script takes the pass device to be the one
+    # PMOS diffusion with the most gate width, and with the rows apart it would rate the path on one row alone.
+    edge = x + PASS_WIDTH
+    drawing.rect("activ", edge - 0.22, y + PASS_FINGER - 0.1, edge, y + ROW_SPACING + 0.1)
+    drawing.rect("psd", edge - 0.6, y + PASS_FINGER - 0.4, edge + 0.3, y + ROW_SPACING + 0.4)
+
+    # Place the limit's sense device as one more finger left of the upper row, its active top and gate end level
+    # with the pass fingers' so that the comb reaches its gate as it reaches theirs.
+    upper = rows[1]
+    sense = Device("sense", "p", 1, 0.5, ["SENSE", "VIN"], "GATE")
+    sense_left = x - GAP - sense.width
+    sense.draw(drawing, sense_left, upper.y + PASS_FINGER - sense.height)
+    comb = upper.y + 4.48
+    drawing.rect("poly", sense.fingers[0][0], comb - 0.3, upper.fingers[0][0], comb + 0.3)
+    drawing.rect("psd", sense_left - 0.3, sense.y - 0.4, x + 0.3, sense.y + sense.height + 0.4)
+
+    # drop the sense drain to its track between the rows, and take the source up to the VIN plate
+    drain, source = sense.strips[0][0], sense.strips[1][0]
+    level = y + PASS_FINGER + 1.0
+    drawing.rect("m1", drain - 0.08, level, drain + 0.08, sense.y + 0.3)
+    drawing.via("Metal1", "Metal2", drain, level)
+    tracks.setdefault(("SENSE", level), []).append(drain)
+    tie = y + ROW_SPACING + PASS_FINGER + 1.3
+    drawing.rect("m1", source - 0.08, sense.y + 0.7, source + 0.08, tie + 0.5)
+    drawing.via("Metal1", "Metal4", source, tie + 0.5, 2, 1, 2, 1)
+
+    # one oxide shape over both rows and the sense device
+    drawing.rect("tgo", sense_left - 0.62, y - 0.62, x + PASS_WIDTH + 0.62, y + ROW_SPACING + PASS_FINGER + 0.62)
+
+    # Take each Metal5 column past its row where its strap needs it. One TopVia1 carries 1.4 mA, twice a strip.
+    straps = {"VOUT": [(y - 2.2, y + 0.8), (y + 7.2, y + 10.2)], "VIN": [(y + 2.5, y + 5.5)]}
+    cuts = {("VOUT", 0): y - 0.1, ("VIN", 0): y + 3.6, ("VIN", 1): y + 4.6, ("VOUT", 1): y + 8.6}
+    for index, device in enumerate(rows):
+        base = device.y
+        for strip, net in device.strips:
+            cut = cuts[(net, index)]
+            low, high = min(base, cut - 0.31), max(base + PASS_FINGER, cut + 0.31)
+            drawing.rect("m5", strip - STACK_STRIP / 2, low, strip + STACK_STRIP / 2, high)
+            drawing.via("Metal5", "TopMetal1", strip, cut, 1, 1, 1, 1)
+
+    # TopMetal1 straps, the two VOUT straps joined by a bar at the OTA side
+    bar = (x - 5.4, x - 2.4)
+    for low, high in straps["VOUT"]:
+        drawing.rect("tm1", bar[0], low, right, high)
+    drawing.rect("tm1", bar[0], straps["VOUT"][0][0], bar[1], straps["VOUT"][1][1])
+    drawing.rect("tm1", x - 0.7, straps["VIN"][0][0], right, straps["VIN"][0][1])
 
     # tie the well along the top of the array
-    tie = y + 10.0 + 0.9
-    drawing.place("ntap1", {"w": f"{device.width:.2f}u", "l": "1u"}, x, tie)
+    drawing.place("ntap1", {"w": f"{PASS_WIDTH:.2f}u", "l": "1u"}, x, tie)
     for share in (0.1, 0.3, 0.5, 0.7, 0.9):
-        drawing.via("Metal1", "Metal4", x + share * device.width, tie + 0.5, 4, 1)
+        drawing.via("Metal1", "Metal4", x + share * PASS_WIDTH, tie + 0.5, 4, 1)
 
-    # VIN strap on Metal4 and VOUT strap on Metal5
-    drawing.rect("m4", 0, y + 5.4, right, tie + 1.6)
-    drawing.rect("m5", x, y + 0.2, x + device.width, y + 4.6)
+    # VIN plate on Metal4 over the tie, taken down the right side into the VIN strap
+    top = tie + 1.6
+    drawing.rect("m4", 0, tie, right, top)
+    edge = x + PASS_WIDTH
+    drawing.rect("m4", edge + 0.6, y + 3.0, edge + 2.6, top)
+    drawing.via("Metal4", "TopMetal1", edge + 1.6, y + 4.0, 2, 2, 2, 2)
+
+    # Take VOUT down to Cc's bottom plate along the right edge. Over the resistor row the Metal5 would meet the
+    # landing of the Rz end, wherever that end is drawn.
+    drawing.via("Metal5", "TopMetal1", right - 1.5, y - 1.0, 2, 2, 2, 2)
+    drawing.rect("m5", right - 3.0, CC_SIDE - 2.0, right, y - 0.27)
+    drawing.rect("m5", CC_SIDE - 6.0, CC_SIDE - 2.0, right, CC_SIDE)
+
+    # pins where the straps end
+    drawing.label("tm1", "VIN", right - 3.0, straps["VIN"][0][0], right, straps["VIN"][0][1])
+    drawing.label("tm1", "VOUT", right - 3.0, straps["VOUT"][1][0], right, straps["VOUT"][1][1])
     wiring.collect(tracks)
-    return device, tie + 1.6
+    return tie, top
+
+
+def ready_capacitor(drawing, wiring, row):
+    """XCREADY over the switch row, its top plate on READYB beside the net's own spine and its bottom plate on the
+    row's VIN track."""
+    spine = wiring.spines["READYB"]
+    supply = row.track_y["VIN"]
+    side = 7.0
+    left, bottom = spine + 2.45, supply + 1.6
+    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
+
+    # top plate to the spine
+    level = bottom + side / 2
+    drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
+    drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
+    low, high = wiring.reach["READYB"]
+    drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
+
+    # bottom plate down to the VIN track, clear of every spine
+    x = left + side / 2
+    assert max(wiring.tracks[("VIN", supply)]) > x + 0.4, x
+    assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
+    drawing.via("Metal2", "Metal5", x, supply)
+    drawing.rect("m5", x - 0.4, supply - 0.2, x + 0.4, bottom)
+
+
+def hold_capacitor(drawing, wiring, row):
+    """XCHOLD over the pair row, its top plate strapped to READY's own spine and its bottom plate on the row's
+    uppermost VSS shield below it."""
+    spine = wiring.spines["READY"]
+    side = 16.0
+
+    # Keep the plate clear of READYB's spine, which must follow VIN on a ramp and would gain capacitance to VSS
+    # under it.
+    left, bottom = max(spine, wiring.spines["READYB"]) + 2.45, row.base - 0.6
+    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
+
+    # top plate to the spine
+    level = bottom + side / 2
+    drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
+    drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
+    low, high = wiring.reach["READY"]
+    drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
+
+    # bottom plate down to the shield, clear of every spine
+    shield = max(y for net, y in row.shields if net == "VSS" and y < bottom)
+    x = left + side / 2
+    assert row.left < x < row.right, x
+    assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
+    drawing.via("Metal2", "Metal5", x, shield)
+    drawing.rect("m5", x - 0.4, shield - 0.2, x + 0.4, bottom)
 
 
 def small(name, kind, w, l, drain, gate, source):
@@ -332,44 +508,62 @@ def small(name, kind, w, l, drain, gate, source):
 
 
 def units_row():
-    # NBIAS diode at the centre, Rb's four units around it, tail and bleed units outside
-    order = [("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
+    # NBIAS diode at the centre, Rb's four units around it, tail, bleed and limit tail units outside, then the
+    # shutdown switches of NBIAS and VOUT
+    order = [("ltail", "LTAIL"), ("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
              ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
              ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
              ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYLEG")]
     devices = [unit(*entry) for entry in order]
-    return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")]
+    switches = [small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+    return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")] + switches
+
+
+def limit_row():
+    # current-limit comparator between dummies, its sources facing, then the enable buffer's NMOS
+    comparator = [Device("cmps", "n", 4, 1, ["LIMIT", "LTAIL"], "SENSE"),
+                  Device("cmpr", "n", 4, 1, ["LTAIL", "VIN"], "VREF")]
+    enable = [small("mnin", "n", 1, 40, "ENIB", "EN", "VSS"), small("mneni", "n", 1, 0.5, "ENI", "ENIB", "VSS"),
+              small("mnenb", "n", 1, 0.5, "ENB", "ENI", "VSS")]
+    return [dummy("n", 4, 1, "VSS")] + comparator + [dummy("n", 4, 1, "VSS")] + enable
 
 
 def pair_row():
-    # input pair as an ABBA quad between dummies, then the bias and enable switches
+    # input pair as an ABBA quad between dummies, then the ready buffer's NMOS, drain first, and the bias switches
     pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
             Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
-    switches = [small("mninv", "n", 1, 0.5, "ENB", "EN", "VSS"), small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
-                small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"),
-                small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS"),
-                small("mnreadyinv", "n", 1, 0.5, "READY", "READYB", "VSS"),
-                small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS"),
-                small("headroom", "n", 1, 20, "READYB", "PGATE", "READYLEG")]
+    switches = [Device("mnreadyinv", "n", 1, 10, ["READY", "VSS"], "READYB"),
+                Device("headroom", "n", 1, 20, ["READYB", "READYLEG"], "PGATE"),
+                small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
+                small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS")]
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
 
 
+def enable_row():
+    # enable buffer's PMOS
+    return [small("mpin", "p", 1, 20, "ENIB", "EN", "VIN"), small("mpeni", "p", 2, 0.5, "ENI", "ENIB", "VIN"),
+            small("mpenb", "p", 2, 0.5, "ENB", "ENI", "VIN")]
+
+
 def switch_row():
-    # enable logic, start-up leg, ready detector and gate pull-ups
-    return [small("mpinv", "p", 2, 0.5, "ENB", "EN", "VIN"), small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
-            small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "EN", "VIN"),
+    # limit's gate pull-up above its comparator, then the start-up leg, ready detector and gate pull-ups
+    hold = Device("hold", "p", 36, 0.5, ["VIN", "GATE", "VIN", "GATE", "VIN"], "READY", ng=4)
+    limit_out = Device("mlout", "p", 16, 0.5, ["VIN", "GATE", "VIN"], "LIMIT", ng=2)
+    return [small("mldiode", "p", 1, 0.5, "LIMIT", "LIMIT", "VIN"), limit_out,
+            small("mpsw", "p", 1, 0.5, "STARTSUP", "ENB", "VIN"),
+            small("mpdrop", "p", 1, 2, "DROP", "DROP", "STARTSUP"), small("mpoff", "p", 1, 0.5, "PGATE", "ENI", "VIN"),
+            small("pullup", "p", 2, 0.5, "GATE", "ENI", "VIN"), hold,
             small("mpreadyinv", "p", 2, 0.5, "READY", "READYB", "VIN"),
-            small("pullup", "p", 2, 0.5, "GATE", "EN", "VIN"), small("ready_pullup", "p", 2, 0.5, "GATE", "READY", "VIN"),
-            small("mpreadyoff", "p", 1, 0.5, "READYB", "EN", "VIN"), small("mpready", "p", 1, 10, "READYB", "PGATE", "VIN"),
+            small("mpreadyoff", "p", 1, 0.5, "READYB", "ENI", "VIN"), Device("mpready", "p", 1, 10, ["READYB", "VIN"], "PGATE"),
             small("mpweak", "p", 1, 20, "KICK", "NBIAS", "DROP")]
 
 
 def mirror_row():
-    # OTA mirror interdigitated in halves, then the bias mirror, each between dummies
+    # OTA mirror as an ABBA quad, then the bias mirror, each between dummies
     halves = [Device("diode_a", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
               Device("mirror_a", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
-              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
-              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR")]
+              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
+              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR")]
     bias = [Device("mp1", "p", 6, 4, ["VIN", "PGATE"], "PGATE"), Device("mp2", "p", 6, 4, ["VIN", "NBIAS"], "PGATE")]
     return ([dummy("p", 2.5, 4, "VIN")] + halves + [dummy("p", 2.5, 4, "VIN")]
             + [dummy("p", 6, 4, "VIN")] + bias + [dummy("p", 6, 4, "VIN")])
@@ -382,46 +576,61 @@ def build(path):
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
     # NMOS rows
-    units = Row(drawing, units_row(), ROWS_LEFT, y, ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG"],
-                ["NBIAS", "VSS"], "VSS")
-    pair = Row(drawing, pair_row(), ROWS_LEFT, units.top + 0.5,
-               ["TAIL", "MIRROR", "GATE", "VOUT", "ENB", "READY", "READYB", "VSS", "KICK", "NBIAS", "PGATE", "READYLEG"],
-               ["FB", "VREF", "EN", "ENB", "READYB", "VSS", "KICK", "NBIAS", "PGATE"], "VSS")
+    # The units' VSS gate track runs between NBIAS and ENB.
+    units = Row(drawing, units_row(), ROWS_LEFT, y,
+                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS", "ENB"], "VSS")
+    # VSS shields keep the enable nets off LIMIT, SENSE and VREF, VREF and SENSE off each other, and ENI off the
+    # nets that rise with VIN
+    limit = Row(drawing, limit_row(), ROWS_LEFT, units.top + 0.5,
+                ["VSS", "LTAIL", "LIMIT", "VIN", "VSS", "ENI", "VSS", "ENB", "ENIB"],
+                ["VSS", "VREF", "VSS", "SENSE", "VSS", "ENI", "VSS", "EN", "ENIB"], "VSS")
+    # The pair's drain tracks lie between VSS shields, and VSS shields keep ENB and KICK off VREF and NBIAS.
+    pair = Row(drawing, pair_row(), ROWS_LEFT, limit.top + 0.5,
+               ["NBIAS", "PGATE", "READYLEG", "TAIL", "VSS", "MIRROR", "VSS", "GATE", "VSS", "READY", "READYB",
+                "KICK"],
+               ["FB", "VSS", "VREF", "VSS", "ENB", "READYB", "KICK", "VSS", "NBIAS", "PGATE"], "VSS")
 
     # PMOS rows and the pass device in one n-well
     well_bottom = pair.top + 2.0
+    # READYB's gate track lies beside the VIN tie, which helps it follow a supply ramp with the ready capacitor.
     switches = Row(drawing, switch_row(), ROWS_LEFT, well_bottom + 0.5,
-                   ["KICK", "VIN", "DROP", "STARTSUP", "PGATE", "ENB", "READY", "GATE", "READYB"],
-                   ["NBIAS", "PGATE", "DROP", "EN", "ENB", "READYB", "READY"], "VIN")
-    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, switches.top + 0.5, ["VIN", "MIRROR", "GATE", "PGATE", "NBIAS"],
-                  ["MIRROR", "VIN", "PGATE"], "VIN")
-    right = max(row.right for row in (units, pair, switches, mirrors)) + 1.0
-    right = max(right, CC_SIDE + 0.6)
-    pass_left = right - 1.0 - 35.5
-    device, top = pass_row(drawing, wiring, pass_left, mirrors.top + 2.0, right)
-    drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, device.y + 10.0 + 0.9 + 1.25)
-    for row in (units, pair, switches, mirrors):
+                   ["READY", "READYB", "KICK", "VIN", "GATE", "STARTSUP", "DROP", "PGATE", "LIMIT"],
+                   ["NBIAS", "PGATE", "LIMIT", "DROP", "ENI", "VIN", "ENB", "READY", "READYB"], "VIN")
+
+    # Stack the enable buffer's PMOS over its NMOS, so that ENIB is a short local net. The row sits above the
+    # switch row so that READYB's spine does not cross it.
+    first = next(device for device in limit.devices if device.name == "mnin")
+    enable_devices = enable_row()
+    enable = Row(drawing, enable_devices, first.x + first.width - enable_devices[0].width, switches.top + 0.5,
+                 ["VIN", "ENI", "VIN", "ENIB", "ENB"], ["ENI", "VIN", "EN", "ENIB"], "VIN")
+    mirrors = Row(drawing, mirror_row(), ROWS_LEFT, enable.top + 0.5,
+                  ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
+
+    # pass device at the right edge, its VOUT bar clear of the reserved room
+    rows = (units, limit, pair, enable, switches, mirrors)
+    rows_right = max(row.right for row in rows)
+    pass_left = max(rows_right + 1.0 - PASS_WIDTH - 3.2, ROWS_LEFT + RESERVE + 5.4)
+    right = max(pass_left + PASS_WIDTH + 3.2, CC_SIDE + 0.6)
+    tie, top = pass_rows(drawing, wiring, pass_left, mirrors.top + 2.0, right)
+    drawing.rect("nwell", ROWS_LEFT - 1.5, well_bottom, right, tie + 1.25)
+    for row in rows:
         wiring.collect(row.tracks)
 
     # tracks, spines and ports
-    spine_right = wiring.spine_order(SPINE_ORDER, ["KICK", "READYB", "READY"])
+    spine_right = wiring.spine_order(SPINE_ORDER, LOCAL_NETS)
     assert spine_right < ROWS_LEFT - 0.5, spine_right
     wiring.draw(top)
+    ready_capacitor(drawing, wiring, switches)
+    hold_capacitor(drawing, wiring, pair)
 
-    # join the VIN spine to its strap and the VOUT spine to Cc's bottom plate
+    # join the VIN spine to its plate and the VOUT spine to Cc's bottom plate
     vin = wiring.spines["VIN"]
-    drawing.via("Metal3", "Metal4", vin, device.y + 8.0, 1, 4)
-    drawing.rect("m3", vin - 0.15, wiring.reach["VIN"][1], vin + 0.15, device.y + 9.0)
+    drawing.rect("m3", vin - 0.15, wiring.reach["VIN"][1], vin + 0.15, tie + 1.4)
+    drawing.via("Metal3", "Metal4", vin, tie + 0.8, 1, 2)
     vout = wiring.spines["VOUT"]
     drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, wiring.reach["VOUT"][0])
     drawing.rect("m5", vout - 0.5, CC_SIDE, vout + 0.5, CC_SIDE + 2.0)
     drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
-
-    # VOUT strap from the pass drains down to Cc
-    strap = min(device.x + 24.0, CC_SIDE - 6.0)
-    drawing.rect("m5", strap, CC_SIDE - 2.0, strap + 4.0, device.y + 4.6)
-    drawing.label("m5", "VOUT", strap, device.y + 1.0, strap + 4.0, device.y + 4.0)
-    drawing.label("m4", "VIN", 1.0, top - 3.0, 4.0, top)
     drawing.layout.write(path)
     bbox = drawing.top.dbbox()
     print(f"rapldo_core: {bbox.width():.2f} x {bbox.height():.2f} um, written to {path}")
