@@ -47,5 +47,5 @@ XCREADY READYB VIN cap_cmim w=7u l=7u   $ 74 fF, several times the node's capaci
 XMPREADYINV READY READYB VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ small, drives one pull-up gate
 XMNREADYINV READY READYB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, bounds the current through the buffer while READYB falls slowly
 
-XCHOLD READY VSS cap_cmim w=16u l=16u
+XCHOLD READY VSS cap_cmim w=16u l=16u   $ 384 fF, keeps READY near 0 V against the hold's gate capacitance to VIN on a fast ramp
 .ends bias
