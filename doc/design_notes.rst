@@ -277,17 +277,154 @@ and leaves the slew sooner, because its tanh law for the input pair gives up cur
 The bias delay is taken as the later of READY at half of VIN and half of the final tail current, 105 ns at
 typical, where READY is the later one.
 
+Power-up that was not monotonic
+-------------------------------
+
+The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN and 1 mA of load. On the previous
+core (extracted) the output rose with VIN, fell back toward 0 V when the hold caught up, and only then regulated.
+The fall reached 649 mV at typical and 832 mV at slow_cold, the 0.5 us ramp peaked at 1453 mV at fast_hot and
+1364 mV at fast_cold, and the input drew up to 935 uA beyond the load while READY was low.
+
+READYB was the cause. Before the bias runs nothing drives it, and its capacitance to VSS kept it near 0 V while VIN
+ramped. Its inverter then drove READY up with VIN, the 2/0.5 um pull-up on READY let the gate go, the gate followed
+the discharged output through Cc, and the pass device conducted. A 7 x 7 um MIM capacitor from VIN to READYB (74 fF,
+several times the node's 11 fF of wiring) now makes READYB follow the ramp before the bias runs, and the detector's
+own pull-up holds it once the bias runs. The hold is a 36/0.5 um PMOS (W/L 72) in place of the 2/0.5 um pull-up,
+sized to charge the gate node (about 6.5 pF with Cc) at the 0.5 us ramp's 6 V/us from about 1 V of VIN.
+
+The first extraction of this fix missed power_up_internal_current, with 222 uA at typical on the 0.5 us ramp.
+READY itself floated up with VIN through the hold's gate capacitance until its buffer's NMOS could conduct, near
+0.8 V of VIN, and until then the pass device conducted into the output capacitor with its gate near 0.07 V. A
+16 x 16 um MIM capacitor from READY to VSS (384 fF) keeps READY below a fifth of VIN until the buffer takes over.
+With that capacitor alone the buffer's crowbar current became the largest term while READYB fell slowly at the
+release (211 uA at fast_cold, schematic), so the buffer's NMOS is now 1/10 um. Shorter local wires for ENIB, ENI
+and READYB in the layout helped as well.
+
+.. list-table:: Cost of the power-up hold (extracted)
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - wake_up, slow_cold
+     - 1.33 us
+     - {wake_sc}
+   * - quiescent, typical
+     - 56.4 uA
+     - {iq}
+   * - power_up_peak, worst corner
+     - 1258 mV
+     - {peak}
+
+The quiescent figure also carries the current limit's comparator and its sense branch (next note), and the EN
+buffer draws nothing with EN at a rail. The wake-up is slower because READYB must discharge the 74 fF capacitor
+through the detector's leg at every enable, and because the NBIAS and GATE nets carry more devices.
+
+EN at CMOS levels
+-----------------
+
+The enable_levels bench holds EN at 0.7 VIN and then at 0.3 VIN. On the previous core the EN inverter's PMOS
+conducted with EN below VIN and the shutdown switches turned on: at 0.7 VIN the regulator switched off altogether
+(the output shifted by 1133 to 1684 mV at three corners and 11 mV at slow_cold), and at 0.3 VIN the input drew 4 to
+43 uA (extracted). An enable buffer now drives every switch. Its first stage has long devices (PMOS 1/20 um, NMOS
+1/40 um), so it draws at most {en_low} at fast_hot with EN at 0.3 VIN, and two small inverters give full-rail ENI
+and ENB. The output shift at 0.7 VIN is now {en_high} (extracted).
+
+Current limit
+-------------
+
+A 1 Ohm short drew 56.7 mA at typical and 90 mA at fast_cold on the previous core. The limit senses a 1/400 copy of
+the pass device (one 1/0.5 um finger beside the pass rows, gate on GATE) in a 22.6 kOhm rppd resistor and compares
+that voltage with VREF in an NMOS pair biased by one NBIAS unit. Above the threshold the comparator's sense side
+feeds a PMOS diode, which a 16/0.5 um PMOS mirrors onto GATE. The threshold is VREF over the resistor, so it spreads
+with the rppd corners (10%) instead of with the bias current (2:1). The mirror gives four times the OTA's tail
+current, so the limit holds the gate against the fully switched OTA.
+
+Three changes came from the runs. A 13-segment resistor left an output error of 32.8 mV at 14 mA at the
+fast_hot_wcs crossing (schematic), where the high rppd lowers the threshold, so the resistor has 12 segments. The
+first cut of the mirror (2/1 and 16/1 um) let the short's input current reach 29.5 mA at fast_cold on the extracted
+core, because the gate falls by about 1 V through Cc when the output collapses and the heavy LIMIT node slewed for
+some 20 ns on the comparator's few uA before the mirror caught it. With 1/0.5 and 16/0.5 um devices and LIMIT wired
+among its own devices (11.7 fF), the worst short current is {short} (extracted). The pass path was
+redrawn for 30 mA (layout notes below).
+
+When a short is released the output rises at the limit current into 200 pF before the loop takes the gate back,
+so it overshoots: up to {release} at the four corners and 1444 mV at the slow_hot crossing (schematic). No row holds
+this, and the datasheet lists it under limits of use. The wake-up draws at most {inrush} from VIN, far below the
+limit's onset, so the limit never acts during a wake-up.
+
+Quiescent budget
+----------------
+
+The quiescent current at typical is {iq_light} at 0.1 mA and {iq} at 2 mA (extracted), against 70 uA. The limit's
+comparator takes one NBIAS unit (about 4.8 uA at typical), and its sense branch takes 1/400 of the load (5 uA at
+2 mA). The EN buffer and the hold draw nothing once the regulator is enabled. The margin left is about 3 uA.
+
+Layout repairs
+--------------
+
+The drawn core was reworked for the repairs that a reading of its extraction asked for. VSS shield tracks run
+between the EN and VREF gate tracks and between the FB and VREF spines, the rows' tracks are ordered so that no
+switching net (EN, ENIB, ENI, ENB, READY, READYB, KICK) runs beside VREF, FB, NBIAS, PGATE or SENSE, every signal
+joint on the loop has two cuts at every level, the OTA mirror is drawn ABBA between dummies, and the pair's drain
+tracks each sit between VSS shields.
+
+.. list-table:: Extracted couplings (capacitance only)
+   :header-rows: 1
+
+   * - Nets
+     - Before
+     - After
+   * - EN to VREF
+     - 2.78 fF
+     - {c_en_vref}
+   * - FB to VREF
+     - 6.07 fF
+     - {c_fb_vref}
+   * - GATE to PGATE
+     - 5.77 fF
+     - {c_gate_pgate}
+   * - GATE, all wiring
+     - 89.6 fF
+     - {c_gate}
+
+The pass device is now two rows of 50 fingers of 4 um. Each source and drain strip is 0.64 um of Metal1 and its
+own column of cuts (six at each via level) up to TopMetal1, where 3 um straps carry VIN between the rows and VOUT
+around them to pins at the right edge. The rule script rates that path at {capacity} (Metal1 strips), against the
+30 mA that the limit allows. The rule script first took the pass device as the single diffusion with the most
+gate width, which counted one of the two rows. It now takes every PMOS diffusion whose strips reach both pins,
+and a known-answer test with two rows guards it. The two rows' diffusions are also joined at one source strip.
+The core grew from 78.9 x 171.6 um to 81.6 x 214.2 um.
+
+OTA block bench with the real bias
+----------------------------------
+
+The OTA block bench fed its tail from a fixed 5 uA source, which made the headroom figure optimistic at slow_hot,
+where the real bias gives more current. It now takes NBIAS from a bias block behind the enable buffer. The headroom
+at slow_hot fell from 100.2 to 59.5 mV (schematic), and the worst over the sign-off corners is 131 mV at slow_cold.
+The gain is at least 46.0 dB (fast_hot). Its operating points needed .nodeset hints for the servo loops at
+slow_cold, and the bench now stops when NBIAS, the tail current or a servo is off its target.
+
+Power-up bench and the 200 us ramp
+----------------------------------
+
+The power-up dip extractor takes the final value over the last fifth of each trace. At the slow_hot crossing the
+regulator starts only near 182 us of the 200 us ramp, so a trace that ended 8 us after the ramp averaged the
+output before the start and the extractor refused it. Each ramp now runs for 1.25 times the ramp plus 10 us, so its
+last fifth starts after VIN has settled.
+
 Open points
 -----------
 
 These were seen in the runs above and are not failures of a row yet.
 
-- Fast supply ramps. With a 0.5 us ramp at fast_hot (a copy of the function bench's power-up, run once outside CI)
-  the rail reaches 1.53 V. The 2/0.5 um pull-up cannot follow the gate's coupling to the output at that rate, and
-  READY is not yet defined below about 1 V. The row power_up_peak holds the function bench's 5 us ramp only.
-- Below about 1.7 V of VIN the ready detector's pull-up can't hold READYB up against the function bench's ramp, so
-  the output follows VIN less about 0.7 V, to 0.89 V at typical, before the hold takes over (function bench,
-  extracted). The row power_up_peak holds the peak that follows, 1244 to 1258 mV at the four corners.
+- The output overshoots when a short is released, to {release} at the four corners (overload bench, extracted)
+  and 1444 mV at the slow_hot crossing (schematic), for a few tens of ns. No row holds it.
+- The hold's early action on a fast ramp depends on capacitive division at READYB and READY, so the wire load of
+  those two nets and of ENIB must stay small in any layout change (power_up_internal_current moved by tens of uA
+  with a few fF on these nets).
+- The current limit's mirror gives four times the OTA tail. A larger tail, as the fast range plans, needs a larger
+  mirror or a second comparator unit, or the limit can't hold the gate against the fully switched OTA.
 - The stability bench's operating points at slow_cold fall back to ngspice's transient operating point at some
   loads. Each still passes the checks on NBIAS and VOUT, and signoff prints a note for it.
 - Light-load offset at fast_hot. The output sits 13 to 14 mV high at 0.1 mA (function and regulation benches), against

@@ -7,7 +7,7 @@ error amplifier block bench
 * hold GATE at a target below VIN
 * The servo sets FB at DC only, because the 1 F filter opens the loop above a few uHz.
 .subckt servo gate vin fb target=1.0
-bset set 0 v = 1.2 - 0.5*tanh(2000*(v(gate) - v(vin) + target))
+bset set 0 v = 1.2 - 0.5*tanh(200*(v(gate) - v(vin) + target))
 rfilter set fb 1meg
 cfilter fb 0 1
 .ends
@@ -99,6 +99,7 @@ xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced ota
 * back to a transient operating point that leaves the 1 F filters uncharged.
 .nodeset v(fb_dc_gain)=1.2 v(fb_high)=1.2 v(fb_low)=1.2 v(fb_dc_balanced)=1.2
 .nodeset v(gate_gain)={vdd-1.0} v(gate_high)={vdd-0.9} v(gate_low)={vdd-2.0} v(gate_balanced)={vdd-1.0}
+.nodeset v(nbias)=0.7 v(xbias.pgate)={vdd-1.2} v(ready)={vdd} v(xbias.readyb)=0
 
 .control
 echo "running operating point"
