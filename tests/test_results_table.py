@@ -148,6 +148,14 @@ def test_bench_restriction(tmp_path):
     assert set(cells) == {"Row", "margin"}
 
 
+def test_schematic_benches(tmp_path):
+    print("a block bench named as schematic reads schematic, the others keep the file's netlist")
+    write_project(tmp_path, ["margin,fast_hot,58,deg,configured", "peak,typical,1240,mV,configured"])
+    cells = lines_of(table(tmp_path, "--schematic-benches", "stability"))
+    assert cells["margin"][-1] == "schematic"
+    assert cells["peak"][-1] == "extracted"
+
+
 def test_header_only_file(tmp_path):
     print("a file with the header alone: every row not measured")
     write_project(tmp_path, [])

@@ -175,7 +175,7 @@ def select_rows(config, rows=None, benches=None):
     return chosen
 
 
-def table_lines(config, values, rows, corners):
+def table_lines(config, values, rows, corners, schematic=()):
     header = ["Row", "Limit"] + corners + ["Worst corner", "Netlist"]
     lines = []
     for row in rows:
@@ -195,7 +195,8 @@ def table_lines(config, values, rows, corners):
 
         # Name the worst corner and the netlist
         if found:
-            line += [worst(row, found).corner, netlist_text(config, {value.netlist for value in found})]
+            source = "schematic" if bench_of(row) in schematic else netlist_text(config, {value.netlist for value in found})
+            line += [worst(row, found).corner, source]
         else:
             line += [NOT_MEASURED, NOT_MEASURED]
         lines.append(line)
@@ -234,6 +235,8 @@ def main(argv=None):
     parser.add_argument("--benches", action="append", help="only the rows of these benches")
     parser.add_argument("--corners", action="append", help="only these corner columns")
     parser.add_argument("--root", default=".", help="the project's root, against which includes are read")
+    parser.add_argument("--schematic-benches", action="append",
+                        help="benches whose decks load a block's own netlist, so their rows are schematic")
     parser.add_argument("--output", help="write here in place of the standard output")
     parser.add_argument("folder", help="the output folder of signoff sim or signoff run")
     arguments = parser.parse_args(argv)
@@ -251,7 +254,7 @@ def main(argv=None):
         print(f"read {sum(map(len, values.values()))} values of {len(values)} rows from {path}", file=sys.stderr)
 
         # Build and write the table
-        header, lines = table_lines(config, values, rows, corners)
+        header, lines = table_lines(config, values, rows, corners, set(names(arguments.schematic_benches)))
         text = (render_rst if arguments.format == "rst" else render_markdown)(header, lines)
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
