@@ -280,6 +280,10 @@ typical, where READY is the later one.
 Power-up that was not monotonic
 -------------------------------
 
+In the notes from here on, the figures of the previous core come from the new powerup, enable_levels and overload
+benches run once on it with `signoff sim` (extracted), and the present design's figures from `signoff run
+signoff/rapldo.toml` of 2026-12-25 (16:30 UTC, extracted) unless another run is named.
+
 The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN and 1 mA of load. On the previous
 core (extracted) the output rose with VIN, fell back toward 0 V when the hold caught up, and only then regulated.
 The fall reached 649 mV at typical and 832 mV at slow_cold, the 0.5 us ramp peaked at 1453 mV at fast_hot and
@@ -288,7 +292,7 @@ The fall reached 649 mV at typical and 832 mV at slow_cold, the 0.5 us ramp peak
 READYB was the cause. Before the bias runs nothing drives it, and its capacitance to VSS kept it near 0 V while VIN
 ramped. Its inverter then drove READY up with VIN, the 2/0.5 um pull-up on READY let the gate go, the gate followed
 the discharged output through Cc, and the pass device conducted. A 7 x 7 um MIM capacitor from VIN to READYB (74 fF,
-several times the node's 11 fF of wiring) now makes READYB follow the ramp before the bias runs, and the detector's
+several times the node's 15 fF of wiring) now makes READYB follow the ramp before the bias runs, and the detector's
 own pull-up holds it once the bias runs. The hold is a 36/0.5 um PMOS (W/L 72) in place of the 2/0.5 um pull-up,
 sized to charge the gate node (about 6.5 pF with Cc) at the 0.5 us ramp's 6 V/us from about 1 V of VIN.
 
@@ -308,13 +312,13 @@ and READYB in the layout helped as well.
      - After
    * - wake_up, slow_cold
      - 1.33 us
-     - {wake_sc}
+     - 1.48 us
    * - quiescent, typical
      - 56.4 uA
-     - {iq}
+     - 66.7 uA
    * - power_up_peak, worst corner
      - 1258 mV
-     - {peak}
+     - 1257 mV
 
 The quiescent figure also carries the current limit's comparator and its sense branch (next note), and the EN
 buffer draws nothing with EN at a rail. The wake-up is slower because READYB must discharge the 74 fF capacitor
@@ -327,8 +331,8 @@ The enable_levels bench holds EN at 0.7 VIN and then at 0.3 VIN. On the previous
 conducted with EN below VIN and the shutdown switches turned on: at 0.7 VIN the regulator switched off altogether
 (the output shifted by 1133 to 1684 mV at three corners and 11 mV at slow_cold), and at 0.3 VIN the input drew 4 to
 43 uA (extracted). An enable buffer now drives every switch. Its first stage has long devices (PMOS 1/20 um, NMOS
-1/40 um), so it draws at most {en_low} at fast_hot with EN at 0.3 VIN, and two small inverters give full-rail ENI
-and ENB. The output shift at 0.7 VIN is now {en_high} (extracted).
+1/40 um), so it draws at most 0.25 uA at fast_hot with EN at 0.3 VIN, and two small inverters give full-rail ENI
+and ENB. The output shift at 0.7 VIN is now 0.002 mV (extracted).
 
 Current limit
 -------------
@@ -345,18 +349,18 @@ fast_hot_wcs crossing (schematic), where the high rppd lowers the threshold, so 
 first cut of the mirror (2/1 and 16/1 um) let the short's input current reach 29.5 mA at fast_cold on the extracted
 core, because the gate falls by about 1 V through Cc when the output collapses and the heavy LIMIT node slewed for
 some 20 ns on the comparator's few uA before the mirror caught it. With 1/0.5 and 16/0.5 um devices and LIMIT wired
-among its own devices (11.7 fF), the worst short current is {short} (extracted). The pass path was
+among its own devices (11.7 fF), the worst short current is 23.9 mA at fast_cold (extracted). The pass path was
 redrawn for 30 mA (layout notes below).
 
 When a short is released the output rises at the limit current into 200 pF before the loop takes the gate back,
-so it overshoots: up to {release} at the four corners and 1444 mV at the slow_hot crossing (schematic). No row holds
-this, and the datasheet lists it under limits of use. The wake-up draws at most {inrush} from VIN, far below the
+so it overshoots: up to 1357 mV at fast_hot at the four corners and 1444 mV at the slow_hot crossing (schematic). No row holds
+this, and the datasheet lists it under limits of use. The wake-up draws at most 1.64 mA from VIN, far below the
 limit's onset, so the limit never acts during a wake-up.
 
 Quiescent budget
 ----------------
 
-The quiescent current at typical is {iq_light} at 0.1 mA and {iq} at 2 mA (extracted), against 70 uA. The limit's
+The quiescent current at typical is 61.5 uA at 0.1 mA and 66.7 uA at 2 mA (extracted), against 70 uA. The limit's
 comparator takes one NBIAS unit (about 4.8 uA at typical), and its sense branch takes 1/400 of the load (5 uA at
 2 mA). The EN buffer and the hold draw nothing once the regulator is enabled. The margin left is about 3 uA.
 
@@ -377,20 +381,20 @@ tracks each sit between VSS shields.
      - After
    * - EN to VREF
      - 2.78 fF
-     - {c_en_vref}
+     - 0.08 fF
    * - FB to VREF
      - 6.07 fF
-     - {c_fb_vref}
+     - 1.84 fF
    * - GATE to PGATE
      - 5.77 fF
-     - {c_gate_pgate}
+     - 0.98 fF
    * - GATE, all wiring
      - 89.6 fF
-     - {c_gate}
+     - 130.0 fF
 
 The pass device is now two rows of 50 fingers of 4 um. Each source and drain strip is 0.64 um of Metal1 and its
 own column of cuts (six at each via level) up to TopMetal1, where 3 um straps carry VIN between the rows and VOUT
-around them to pins at the right edge. The rule script rates that path at {capacity} (Metal1 strips), against the
+around them to pins at the right edge. The rule script rates that path at 32.0 mA (Metal1 strips), against the
 30 mA that the limit allows. The rule script first took the pass device as the single diffusion with the most
 gate width, which counted one of the two rows. It now takes every PMOS diffusion whose strips reach both pins,
 and a known-answer test with two rows guards it. The two rows' diffusions are also joined at one source strip.
@@ -418,7 +422,7 @@ Open points
 
 These were seen in the runs above and are not failures of a row yet.
 
-- The output overshoots when a short is released, to {release} at the four corners (overload bench, extracted)
+- The output overshoots when a short is released, to 1357 mV at fast_hot at the four corners (overload bench, extracted)
   and 1444 mV at the slow_hot crossing (schematic), for a few tens of ns. No row holds it.
 - The hold's early action on a fast ramp depends on capacitive division at READYB and READY, so the wire load of
   those two nets and of ENIB must stay small in any layout change (power_up_internal_current moved by tens of uA
