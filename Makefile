@@ -61,7 +61,8 @@ crossings: gds
 	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/date
 	$(MAKE) --no-print-directory -j2 crossing-runs
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) --crossings "$(CROSSINGS)" \
-		--benches "$(CROSSING_BENCHES)" build/crossings doc/crossings_table.rst
+		--benches "$(CROSSING_BENCHES)" --schematic-benches "bias_block ota_block output_stage_block" \
+		build/crossings doc/crossings_table.rst
 
 crossing-runs: $(CROSSING_RUNS)
 

@@ -68,7 +68,8 @@ configuration there. You run every crossing with::
    make crossings
 
 The target runs the benches below at each crossing, one ``signoff sim`` for one bench at one crossing, at most two
-at once. On the extracted core it took about 27 minutes, most of it in the 30 mismatch samples of each regulation run.
+at once. On the extracted core the 55 runs took about 20 minutes, most of it in the 30 mismatch samples of each
+regulation run.
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +77,25 @@ at once. On the extracted core it took about 27 minutes, most of it in the 30 mi
    * - Benches
      - Rows
    * - bias_block, ota_block, output_stage_block
-     - the block rows (start-up, supply ramp, off current, gain, headroom, leakage)
+     - the block rows (start-up, supply ramp, ready delay and level, off current, gain, headroom, leakage)
    * - function, wake, stability, psrr
-     - function, function_typical, wake_up, bias_startup, phase_margin, psrr_100k, psrr_dc_stretch
+     - function, function_typical, power_up_peak, wake_up, bias_startup, phase_margin, psrr_100k, psrr_dc_stretch
    * - regulation
-     - output_error, output_error_high and output_error_low, each with 30 mismatch samples
+     - output_error, output_error_high, output_error_low and output_error_fast_cold, each with 30 mismatch samples
+   * - powerup, enable_levels, overload
+     - power_up_peak_ramps, power_up_dip, power_up_internal_current, en_high_level, en_low_level, heavy_load,
+       short_circuit, short_recovery
 
-Note that ``--corner`` replaces the corner list of each row, so rows held only at typical (function_typical) are
-judged at the crossings too. The loadstep, quiescent and shutdown benches are not run at the crossings, and the
-model bench does not exist yet. The table lists their rows as not run.
+Note that ``--corner`` replaces the corner list of each row, so rows held only at typical (function_typical) or at
+one corner (output_error_fast_cold) are judged at the crossings too. The loadstep, quiescent, shutdown and model
+benches are not run at the crossings, and the table lists their rows as not run.
 
-Each run leaves its log in build/crossings/BENCH.CROSSING.log with its exit code beside it, and its decks and
-ngspice logs in build/crossings/BENCH.CROSSING/. tools/crossings_table.py then writes the table below
-(doc/crossings_table.rst) with every figure that each bench printed and the verdict on each row. A missed row is
-recorded in the table and does not stop the target. A run that fails to simulate (an ngspice error, a row that was
-not measured, a line of the log that the script cannot read) is marked FAILED with its reason. The other runs still
-finish, and ``make crossings`` then exits non-zero.
+Each run leaves its log in build/crossings/BENCH.CROSSING.log with its exit code beside it, and its decks, ngspice
+logs and spec/values.csv and spec/table.md in build/crossings/BENCH.CROSSING/. tools/crossings_table.py then
+writes the table below (doc/crossings_table.rst) from those two files of each run, with the verdict on each row and
+its worst value. A missed row is recorded in the table and does not stop the target. A run that fails to simulate
+(an ngspice error, a row that was not measured, a missing or garbled file) is marked FAILED with its reason. The
+other runs still finish, and ``make crossings`` then exits non-zero.
 
 To run one bench at one crossing while you work on it, use for example::
 
@@ -101,8 +105,11 @@ Results
 -------
 
 The whole-regulator benches simulate the extracted core (capacitance only), and the block benches simulate each
-block's schematic. In the run recorded below, all 40 runs simulated and every row was met at every crossing. The
-figures with the least margin were these.
+block's schematic. The run recorded below was made on 2026-12-25 on the design with the power-up hold, the EN
+buffer and the current limit. In its first pass the overload bench at fast_hot_low gave no heavy_load figure,
+because signoff took its 1.17 mV for a figure without its unit's prefix. The bench now lists error_14ma_mv as
+printed in mV, and that one run was repeated; the table holds the repeated run. All 55 runs then simulated and
+every row was met at every crossing. The figures with the least margin were these.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +120,12 @@ figures with the least margin were these.
      - Figure there
    * - wake_up
      - at most 3 us
-     - fast_cold
-     - 0.96 us
+     - slow_cold_bcs
+     - 1.07 us
    * - phase_margin, least over 0.1 to 2 mA
      - at least 45 deg
      - slow_hot
-     - 56.5 deg
+     - 56.3 deg
    * - psrr_100k
      - at least 25 dB
      - fast_hot_wcs
@@ -126,46 +133,52 @@ figures with the least margin were these.
    * - output_error, mean plus 3 sigma
      - at most 40 mV
      - fast_hot_low
-     - 19.1 mV
-   * - power_up_peak
+     - 19.2 mV
+   * - power_up_peak and power_up_peak_ramps
      - at most 1320 mV
      - fast_hot_wcs
-     - 1262 mV
+     - 1261 and 1246 mV
+   * - power_up_internal_current
+     - at most 200 uA
+     - fast_cold
+     - 143 uA
+   * - heavy_load
+     - at most 40 mV
+     - fast_hot_wcs
+     - 8.0 mV
+   * - short_circuit
+     - at most 30 mA
+     - slow_cold_bcs
+     - 25.3 mA
    * - ota_block_headroom
      - at least 0 mV
-     - slow_cold_bcs
-     - 98.6 mV
+     - slow_hot
+     - 59.5 mV
    * - bias_block_ready_supply
      - at most 2.6 V
      - slow_hot
-     - 2.43 V
+     - 2.54 V
    * - psrr_dc_stretch
      - at least 50 dB (stretch)
      - slow_hot
-     - 55.3 dB
+     - 55.2 dB
 
-The first run on the extracted core, with the ready detector's pull-up gated by NBIAS, found one failure. At
-fast_cold the regulator never started in 3 of the regulation bench's 30 mismatch samples (output_error 2107 mV),
-because the pull-up's current grew with VIN until it held READYB high against the detector's leg. The pull-up is
-now ratioed to the bias PMOS (design notes, section on the fast_cold crossing), and fast_cold has become a corner
-of signoff/rapldo.toml with its own row output_error_fast_cold, so CI holds that case at every landing.
+The OTA block bench now takes its bias from a bias block, so its headroom at slow_hot (59.5 mV) follows the real
+bias current there. The earlier runs fed it from a fixed 5 uA source and gave 100 mV.
+
+heavy_load is largest at fast_hot_wcs, where the high rppd lowers the current limit's threshold to its lowest,
+and short_circuit at slow_cold_bcs, where the low rppd raises it. Both stay inside their limits by a wide margin.
+
+READY comes up at 2.54 V of VIN at slow_hot in the bias block bench, 0.16 V below the lowest input. The ready
+detector gave 2.43 V there before it gained its two capacitors and the longer pull-down of its buffer. At
+fast_cold the beta multiplier itself starts only near 2.07 V, and READY follows at once.
 
 The lowest phase margin is at slow_hot and 0.1 mA, below that of fast_hot. At 105 C the gm/ID of the pass device
-at 0.1 mA falls to about 12 per volt (17 at -40 C), so the light-load output pole is low, and the low Rz (bcs)
-leaves the left-half-plane zero further above the crossover. fast_hot_wcs keeps 63.2 degrees because its high Rz
-moves the zero down.
+at 0.1 mA falls, so the light-load output pole is low, and the low Rz (bcs) leaves the left-half-plane zero further
+above the crossover.
 
-Supply rejection at 100 kHz is lowest at fast_hot_wcs and fast_cold (27.5 and 27.8 dB), the two crossings with
-the passives at wcs. A high Rb lowers the bias current and gm1, and a high Cc lowers gm1/(2 pi Cc) further, so the
-crossover at 1 mA falls and the rejection with it.
-
-READY comes up at 1.95 V of VIN at fast_cold, where the beta multiplier itself starts only near 1.95 V, and at
-2.43 V at slow_hot, 0.27 V below the lowest input. The power-up peak stays between 1235 and 1262 mV at every
-crossing.
-
-The OTA and output stage block benches are fed from a fixed 5 uA bias source, so their figures follow the
-transistor corner but not the resistor corner. At slow_hot the bias block gives 6.40 uA per unit, 28% above the
-bench's source, so ota_block_headroom (100 mV there) overstates the margin of the tail at that crossing. A copy of
-the OTA bench fed with 6.69 uA (the first cut's unit current there) gave 58.7 mV, still positive.
+Supply rejection at 100 kHz is lowest at fast_hot_wcs and fast_cold, the two crossings with the passives at wcs.
+A high Rb lowers the bias current and gm1, and a high Cc lowers gm1/(2 pi Cc) further, so the crossover at 1 mA
+falls and the rejection with it.
 
 .. include:: crossings_table.rst

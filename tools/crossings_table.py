@@ -151,6 +151,8 @@ def main():
     parser.add_argument("--config", required=True)
     parser.add_argument("--crossings", required=True)
     parser.add_argument("--benches", required=True)
+    parser.add_argument("--schematic-benches", default="",
+                        help="benches whose decks load a block's own netlist, so their runs are schematic")
     parser.add_argument("folder")
     parser.add_argument("output")
     arguments = parser.parse_args()
@@ -183,6 +185,8 @@ def main():
     for bench in benches:
         for corner in crossings:
             run = read_run(arguments.folder, bench, corner, config)
+            if bench in arguments.schematic_benches.split() and not run.failure:
+                run.netlists = {"schematic"}
             runs[bench, corner] = run
             print(f"read {bench} at {corner}: {run_state(run, config)}")
 

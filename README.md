@@ -70,80 +70,107 @@ that the output can take back from the load (datasheet, Limits of use).
 
 The core is drawn by layout/rapldo_core.py, a klayout.db script that places the PDK's PCells one at a time and
 wires them explicitly. `make gds` writes build/gds/rapldo_core.gds, and `make layout_picture` redraws the picture
-above. The core measures 78.9 x 171.6 um (13,543 um2, the figure rapldo_core.area_um2 of the sign-off run).
+above. The core measures 81.6 x 214.2 um (17,474 um2, the figure rapldo_core.area_um2 of the sign-off run).
 
 From the bottom up, Cc (61.6 um a side) has its Metal5 bottom plate on VOUT and its TopMetal1 top plate taken up
-to the end of Rz. Above it, Rb and Rz share one row of fourteen equal rppd segments with a dummy at each end. The
-10/1 um units of NBIAS, the beta multiplier, the tail, the bleed and the ready detector form one row with a dummy at
-each end, and the input pair sits in the next row as an ABBA quad between dummies, beside the small switches. The
-PMOS rows and the pass device share one n-well tied to VIN. The OTA mirror is interdigitated in halves between
-dummies, and the 40-finger pass device carries its source and drain buses on Metal2 over its fingers, stacked up
-to the VIN strap (Metal4, 7 um wide) and the VOUT strap (Metal5, 4 um wide), with 64 cuts at each of three places
-per bus. Every NMOS row has a substrate tie strip along its whole length. Drains and sources drop to Metal2
-tracks below each row, gates rise to tracks above it, and Metal3 spines at the left edge join the rows. KICK,
-READY and READYB are wired among their own devices instead, because their wire load slows the bias start-up and the
-power-up hold (design notes). FB has its own wire to its pin. The pins EN, VSS, VREF and FB are labelled on Metal3
-at the top edge, VIN on the Metal4 strap and VOUT on the Metal5 strap.
+to the end of Rz. Above it, Rb, Rz and the current limit's sense resistor share one row of equal 7 um rppd
+segments with a dummy at each end. The 10/1 um units of NBIAS, the beta multiplier, the tail, the bleed, the ready
+detector and the limit's comparator form one row with a dummy at each end, and the enable buffer's NMOS have a row
+of their own. The input pair sits in the next row as an ABBA quad between dummies, beside the limit's comparator
+pair and the small switches, and the 384 fF READY capacitor lies over it. The PMOS rows and the pass device share
+one n-well tied to VIN. The OTA mirror is drawn ABBA between dummies, and the 74 fF READYB capacitor lies over the
+switch row, which also holds the 36/0.5 um hold and the limit's mirror. The pass device is two rows of 50 fingers
+of 4 um, with the limit's sense finger beside them. Each source and drain strip is 0.64 um of Metal1 and its own
+column of cuts up to TopMetal1, where 3 um straps carry VIN between the rows and VOUT around them to the VIN and
+VOUT pins at the right edge. The rule script rates that path for 32 mA at 105 C.
+
+Every NMOS row has a substrate tie strip along its whole length. Drains and sources drop to Metal2 tracks below
+each row, gates rise to tracks above it, and Metal3 spines at the left edge join the rows, with VSS shields
+between the switching nets and VREF, FB, NBIAS, PGATE and SENSE, and between the FB and VREF spines. KICK, READY,
+READYB, ENIB, ENI, LTAIL and LIMIT are wired among their own devices instead, because their wire load slows the
+bias start-up, the power-up hold and the current limit (design notes). Every signal joint on the loop has two
+cuts at each level. FB has its own wire to its pin. The pins EN, VSS, VREF and FB are labelled on Metal3 at the
+top edge.
 
 ## Results
 
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
-by `signoff run signoff/rapldo.toml` on 2026-12-25 at the specification's corners typical (tt, 3.0 V, 27 C),
-slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives bcs), and at the project's own
-corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in CI (design notes). The run
-ended in SIGNOFF PASS. The model's figures come from the model bench of the same run, which takes the model's
-parameters from block runs of the extracted core at each corner.
+by `signoff run signoff/rapldo.toml` on 2026-12-25 (report written at 16:30 UTC) at the specification's corners
+typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives
+bcs), and at the project's own corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in
+CI (design notes). The run ended in SIGNOFF PASS. The model's figures come from the model bench of the same run,
+which takes the model's parameters from block runs of the extracted core at each corner, so its rows compare the
+model with the extracted core. The tables were written by tools/results_table.py from the run's spec/values.csv.
+Each cell holds the worst value at that corner, in the row's unit, and "not specified" marks a corner that the row
+does not hold.
 
-| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Source |
-|---|---|---|---|---|---|---|
-| function: worst settled output error | at most 40 mV | 3.4 mV | 2.6 mV | 12.7 mV | 2.4 mV | extracted |
-| output_error: mean plus 3 sigma, 30 samples | at most 40 mV | 8.4 mV | 7.3 mV | 19.9 mV | 7.2 mV (own row) | extracted |
-| output_error_high / output_error_low (signed) | at most 40 mV | 9.2 / 4.2 mV | 8.4 / 4.8 mV | 19.9 / 3.1 mV | | extracted |
-| wake_up: EN to 2% at 1 mA | at most 3 us | 0.81 us | 1.33 us | 0.52 us | 0.96 us | extracted |
-| bias_startup: EN to 90% of the tail current | at most 1 us | 0.073 us | 0.161 us | 0.052 us | 0.040 us | extracted |
-| undershoot: 0.1 to 1 mA in 1 us | at most 300 mV (stretch 150) | 21.3 mV | 22.4 mV | 25.7 mV | 19.1 mV | extracted |
-| phase_margin: least over 0.1, 0.3, 1, 2 mA | at least 45 deg | 61.1 deg | 66.4 deg | 60.3 deg | 67.1 deg | extracted |
-| psrr_100k: at 1 mA | at least 25 dB | 28.7 dB | 26.7 dB | 30.4 dB | 27.8 dB | extracted |
-| psrr_dc_stretch: at 1 mA | at least 50 dB (stretch) | 67.7 dB | 68.0 dB | 72.4 dB | 82.0 dB | extracted |
-| quiescent: load excluded | at most 70 uA | 56.4 uA | | | | extracted |
-| shutdown: EN low | at most 2 uA | | | 0.012 uA | | extracted |
-| power_up_peak: highest output of the function bench | at most 1320 mV | 1245 mV | 1244 mV | 1258 mV | 1248 mV | extracted |
-| model_agreement: model wake-up against the transistors', Icarus and Verilator | at most 15% | 9.3% | 5.6% | 13.1% | 12.5% | model and extracted |
-| model_wake_up (own row): the model's wake-up at 1 mA | at most 3 us | 0.89 us | 1.40 us | 0.59 us | 1.08 us | model |
-| model_simulators (own row): Icarus against Verilator | at most 0.01 ns | 0 ns | 0 ns | 0 ns | 0 ns | model |
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_typical | at most 40 mV | 3.41 | not specified | not specified | not specified | typical | extracted |
+| function | at most 40 mV | 3.41 | 2.55 | 13.03 | 2.4 | fast_hot | extracted |
+| output_error | at most 40 mV | 8.848 | 7.994 | 19.99 | not specified | fast_hot | extracted |
+| wake_up | at most 3 us | 0.9282 | 1.478 | 0.6195 | 1.053 | slow_cold | extracted |
+| bias_startup | at most 1 us | 0.08665 | 0.1377 | 0.07103 | 0.05176 | slow_cold | extracted |
+| undershoot | at most 300 mV | 21.25 | 22.3 | 25.93 | 19.05 | fast_hot | extracted |
+| undershoot_stretch | at most 150 mV, stretch | 21.25 | 22.3 | 25.93 | 19.05 | fast_hot | extracted |
+| phase_margin | at least 45 deg | 60.98 | 66.31 | 60.1 | 67.07 | fast_hot | extracted |
+| psrr_100k | at least 25 dB | 28.72 | 26.73 | 30.38 | 27.81 | slow_cold | extracted |
+| psrr_dc_stretch | at least 50 dB, stretch | 67.61 | 67.95 | 73.33 | 81.94 | typical | extracted |
+| quiescent | at most 70 uA | 66.75 | not specified | not specified | not specified | typical | extracted |
+| shutdown | at most 2 uA | not specified | not specified | 0.01314 | not specified | fast_hot | extracted |
+| model_agreement | at most 15 % | 5.17 | not specified | not specified | not specified | typical | extracted |
+| model_wake_up | at most 3 us | 0.9762 | 1.53 | 0.6611 | 1.133 | slow_cold | extracted |
+| model_simulators | at most 0.01 ns | 0 | 0 | 0 | 0 | typical | extracted |
+| output_error_high | at most 40 mV | 9.872 | 9.049 | 19.99 | not specified | fast_hot | extracted |
+| output_error_low | at most 40 mV | 4.621 | 5.33 | 3.454 | not specified | slow_cold | extracted |
+| output_error_fast_cold | at most 40 mV | not specified | not specified | not specified | 7.841 | fast_cold | extracted |
+| power_up_peak | at most 1320 mV | 1242 | 1243 | 1257 | 1246 | fast_hot | extracted |
+
+The rows of the hardening (power-up at any ramp, EN at CMOS levels, the current limit) are the project's own.
+
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
+|---|---|---|---|---|---|---|---|
+| power_up_peak_ramps | at most 1320 mV | 1235 | 1203 | 1235 | 1243 | fast_cold | extracted |
+| power_up_dip | at most 50 mV | 0 | 0 | 0 | 0 | typical | extracted |
+| power_up_internal_current | at most 200 uA | 70.32 | 65.3 | 113.8 | 143 | fast_cold | extracted |
+| en_high_level | at most 5 mV | 0 | 0 | 0.002 | 0 | fast_hot | extracted |
+| en_low_level | at most 2 uA | 0.1032 | 0.02334 | 0.2489 | 0.2011 | fast_hot | extracted |
+| heavy_load | at most 40 mV | 1.377 | 2.315 | 0.722 | 1.294 | slow_cold | extracted |
+| short_circuit | at most 30 mA | 22.88 | 23.08 | 23.02 | 23.93 | fast_cold | extracted |
+| short_recovery | at most 3 us | 0.0552 | 0.2037 | 0.098 | 0.2323 | fast_cold | extracted |
 
 The block rows of signoff/rapldo.toml stay on the schematic, because each block bench loads one block's netlist
 alone and the layout is drawn only for the whole core. They come from the same run.
 
-| Block row | Limit | typical | slow_cold | fast_hot | fast_cold | Source |
-|---|---|---|---|---|---|---|
-| bias_block_startup: EN to 90% of the tail mirror current | at most 0.4 us | 0.040 us | 0.066 us | 0.031 us | 0.023 us | schematic |
-| bias_block_supply_ramp: unit current after a 10 us VIN ramp with EN tied to VIN | at least 2 uA | 4.79 uA | 3.42 uA | 6.77 uA | 3.77 uA | schematic |
-| bias_block_ready: EN to READY | at most 0.4 us | 0.061 us | 0.095 us | 0.049 us | 0.035 us | schematic |
-| bias_block_ready_supply: VIN at which READY comes up | at most 2.6 V | 2.17 V | 2.24 V | 2.17 V | 1.95 V | schematic |
-| bias_block_off: input current with EN low | at most 0.1 uA | 0.0001 uA | 0.0001 uA | 0.0005 uA | 0.0001 uA | schematic |
-| ota_block_gain: DC gain | at least 40 dB | 46.9 dB | 46.4 dB | 47.0 dB | 47.4 dB | schematic |
-| ota_block_headroom: tail margin, pair fully switched at 1.16 V | at least 0 mV | 139 mV | 99 mV | 182 mV | 182 mV | schematic |
-| output_stage_block_leakage: input current with EN low | at most 1 uA | 0.00005 uA | 0.00000 uA | 0.014 uA | 0.0004 uA | schematic |
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
+|---|---|---|---|---|---|---|---|
+| bias_block_startup | at most 0.4 us | 0.0394 | 0.06538 | 0.03067 | 0.02221 | slow_cold | schematic |
+| bias_block_supply_ramp | at least 2 uA | 4.793 | 3.415 | 6.772 | 3.769 | slow_cold | schematic |
+| bias_block_ready | at most 0.4 us | 0.13 | 0.2212 | 0.09942 | 0.07381 | slow_cold | schematic |
+| bias_block_ready_supply | at most 2.6 V | 2.299 | 2.294 | 2.28 | 2.074 | typical | schematic |
+| bias_block_off | at most 0.1 uA | 7.45e-05 | 6.044e-05 | 0.00063 | 6.599e-05 | fast_hot | schematic |
+| ota_block_gain | at least 40 dB | 46.89 | 46.64 | 46.01 | 47.59 | fast_hot | schematic |
+| ota_block_headroom | at least 0 mV | 138.6 | 131.1 | 135.3 | 205.3 | slow_cold | schematic |
+| output_stage_block_leakage | at most 1 uA | 4.686e-05 | 8.954e-09 | 0.01489 | 0.0003825 | fast_hot | schematic |
 
 The drawn core has its own configuration, signoff/rapldo_core.toml, which runs the PDK's DRC deck, LVS, the
-extraction and three rows on the core alone. Its run on 2026-12-25 (`signoff run signoff/rapldo_core.toml`)
-ended in SIGNOFF PASS, with 552 fF of extracted wiring capacitance.
+extraction and four rows on the core alone. Its run on 2026-12-25 (`signoff run signoff/rapldo_core.toml`, right
+after the run above) ended in SIGNOFF PASS, with 1195 fF of extracted wiring capacitance.
 
-| Row (rapldo_core) | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| core_wake_up: the core with 200 pF and 1.2 kOhm | at most 3 us | 0.81 us | 1.33 us | 0.52 us | extracted |
-| lu_b_margin: 20 um less the farthest N+ point from a tie | at least 0 um | 4.90 um | | | drawn layout (tools/layout_rules.py) |
-| wide_space_margin: least space beside a wide line less its rule | at least 0 um | 0.29 um | | | drawn layout (tools/layout_rules.py) |
+| Row | Limit | typical | slow_cold | fast_hot | Worst corner | Netlist |
+|---|---|---|---|---|---|---|
+| core_wake_up | at most 3 us | 0.9282 | 1.478 | 0.6195 | slow_cold | extracted |
+
+The rule script (tools/layout_rules.py) gives lu_b_margin 6.50 um, wide_space_margin 0.02 um and
+pass_path_capacity 32.0 mA on the drawn layout in the same run (limits: at least 0 um, 0 um and 30 mA).
 
 ![function bench at typical](doc/function_typical.png)
 
 The plot comes from `make function` (the function bench at typical, extracted core). VIN ramps to 3.0 V with EN
-high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. Until VIN reaches about 1.7 V
-the ready detector's pull-up is too weak to hold READYB up against the ramp, so the gate's coupling to the output
-lets the output follow VIN less about 0.7 V, to 0.89 V at typical. The hold then pulls the gate to VIN and the
-output falls back until READY comes up (2.1 V of VIN here) and the loop takes over. The function bench prints the
-highest output as vout_max_mv, which the row power_up_peak holds at 1320 mV or less.
+high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. While VIN ramps, the hold keeps
+the gate at VIN and the output stays within 40 mV of 0 V until READY comes up (at 2.3 V of VIN in the bias block bench), and the
+loop brings the output up once. The function bench prints the highest output as vout_max_mv, 1242 mV here, which
+the row power_up_peak holds at 1320 mV or less.
 
 The range crossings (doc/crossings.rst) were run outside CI with `make crossings` on the same design. Rows not
 met, and parts not built yet, are listed in signoff/pending, which CI prints.
@@ -160,9 +187,10 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | `make gds` | draws the core into build/gds/rapldo_core.gds |
 | `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
-| `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo_core, then rapldo) |
+| `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo, then rapldo_core) |
 | `make datasheet_plots` | draws the datasheet's curves (doc/datasheet_*.png) from the traces of the last `signoff run signoff/rapldo.toml` |
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
+| `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
 220 s and 175 s in two runs on 8 cores (2026-12-25, with the model and its bench). In the first the rapldo
