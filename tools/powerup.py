@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from wakeup import TraceError, read_trace
+from wakeup import TraceError, read_trace, settled_band
 
 
 def power_up_dip(time, supply, output, threshold=0.3, band=0.02, window=0.2, expect=None, tolerance=0.1):
@@ -15,17 +15,9 @@ def power_up_dip(time, supply, output, threshold=0.3, band=0.02, window=0.2, exp
     the final value. The running peak is capped at the band's lower edge.
     """
     # Take the final value over the last part of the trace
-    span = time[-1] - time[0]
-    if span <= 0:
+    if time[-1] - time[0] <= 0:
         raise TraceError("trace has no length in time")
-    window_start = time[-1] - window * span
-    tail = [value for moment, value in zip(time, output) if moment >= window_start]
-    final = sum(tail) / len(tail)
-    if expect is not None and abs(final - expect) > tolerance * abs(expect):
-        raise TraceError(f"output settles at {final:.4g} V, not within {tolerance:.0%} of the expected {expect:g} V")
-    width = band * abs(final)
-    if width <= 0:
-        raise TraceError("final output is zero, so the band has no width")
+    final, width, window_start = settled_band(time, output, time[0], band, window, expect, tolerance)
 
     # Open the window where the output first reaches the threshold
     start = next((index for index, value in enumerate(output) if value >= threshold), None)

@@ -55,6 +55,19 @@ def crossing(time, values, level, start):
     return None
 
 
+def settled_band(time, output, start, band, window, expect=None, tolerance=0.1):
+    """Final value over the last share window of the trace after start, the band's half width and the window's start."""
+    window_start = time[-1] - window * (time[-1] - start)
+    tail = [value for moment, value in zip(time, output) if moment >= window_start]
+    final = sum(tail) / len(tail)
+    if expect is not None and abs(final - expect) > tolerance * abs(expect):
+        raise TraceError(f"output settles at {final:.4g} V, not within {tolerance:.0%} of the expected {expect:g} V")
+    width = band * abs(final)
+    if width <= 0:
+        raise TraceError("final output is zero, so the band has no width")
+    return final, width, window_start
+
+
 def wake_time(time, enable, output, band=0.02, window=0.2, expect=None, tolerance=0.1):
     """Seconds from the enable's first rising 50% crossing to the output's last entry into the band."""
     low, high = min(enable), max(enable)
@@ -65,17 +78,9 @@ def wake_time(time, enable, output, band=0.02, window=0.2, expect=None, toleranc
         raise TraceError("enable has no rising edge")
 
     # Take the final value over the last part of the run after the edge
-    span = time[-1] - edge
-    if span <= 0:
+    if time[-1] - edge <= 0:
         raise TraceError("trace ends at the enable edge")
-    window_start = time[-1] - window * span
-    tail = [value for moment, value in zip(time, output) if moment >= window_start]
-    final = sum(tail) / len(tail)
-    if expect is not None and abs(final - expect) > tolerance * abs(expect):
-        raise TraceError(f"output settles at {final:.4g} V, not within {tolerance:.0%} of the expected {expect:g} V")
-    width = band * abs(final)
-    if width <= 0:
-        raise TraceError("final output is zero, so the band has no width")
+    final, width, window_start = settled_band(time, output, edge, band, window, expect, tolerance)
 
     # Find the last sample outside the band, then interpolate the entry after it
     outside = [index for index, value in enumerate(output) if abs(value - final) > width]
