@@ -301,11 +301,11 @@ def label(drawing, layer, text, x, y):
     drawing.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def pass_device(drawing, nwell=True, source_columns=None):
-    # One 20 um finger with 16 um wide source (left) and drain (right) strips
-    drawing.box(ACTIV, SOURCE[0], 0, DRAIN[2], 20)
-    drawing.box(PSD, SOURCE[0] - 0.5, -0.5, DRAIN[2] + 0.5, 20.5)
-    drawing.box(GATPOLY_LAYER, 0, -0.5, 0.5, 20.5)
+def pass_device(drawing, nwell=True, source_columns=None, offset=0.0):
+    # One 20 um finger with 16 um wide source (left) and drain (right) strips, offset upwards
+    drawing.box(ACTIV, SOURCE[0], offset, DRAIN[2], offset + 20)
+    drawing.box(PSD, SOURCE[0] - 0.5, offset - 0.5, DRAIN[2] + 0.5, offset + 20.5)
+    drawing.box(GATPOLY_LAYER, 0, offset - 0.5, 0.5, offset + 20.5)
     if nwell:
         drawing.box(NWELL, -40, -20, 40, 60)
 
@@ -314,7 +314,7 @@ def pass_device(drawing, nwell=True, source_columns=None):
                "drain": [1.0 + step for step in range(15)]}
     for x in columns["source"] + columns["drain"]:
         for row in range(39):
-            y = 0.3 + 0.5 * row
+            y = offset + 0.3 + 0.5 * row
             drawing.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
@@ -448,13 +448,7 @@ def test_rows_of_the_pass_device_add(tmp_path):
     drawing = Drawing()
     gap = 25.0
     for offset in (0.0, gap):
-        drawing.box(ACTIV, SOURCE[0], offset, DRAIN[2], offset + 20)
-        drawing.box(PSD, SOURCE[0] - 0.5, offset - 0.5, DRAIN[2] + 0.5, offset + 20.5)
-        drawing.box(GATPOLY_LAYER, 0, offset - 0.5, 0.5, offset + 20.5)
-        for x in [-15.5 + step for step in range(15)] + [1.0 + step for step in range(15)]:
-            for row in range(39):
-                y = offset + 0.3 + 0.5 * row
-                drawing.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        pass_device(drawing, nwell=False, offset=offset)
         tower(drawing, (SOURCE[0], offset, SOURCE[2], offset + 20), "Metal4")
         tower(drawing, (DRAIN[0], offset, DRAIN[2], offset + 20), "Metal5")
     drawing.box(NWELL, -40, -20, 40, gap + 40)
