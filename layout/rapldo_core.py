@@ -452,55 +452,48 @@ def pass_rows(drawing, wiring, x, y, right):
     return tie, top
 
 
-def ready_capacitor(drawing, wiring, row):
-    """XCREADY over the switch row, its top plate on READYB beside the net's own spine and its bottom plate on the
-    row's VIN track."""
-    spine = wiring.spines["READYB"]
-    supply = row.track_y["VIN"]
-    side = 7.0
-    left, bottom = spine + 2.45, supply + 1.6
+def plate_capacitor(drawing, wiring, net, side, left, bottom, landing):
+    """One cmim with its top plate strapped on TopMetal1 to the net's spine and its bottom plate dropped to a
+    Metal2 track at height landing."""
+    spine = wiring.spines[net]
     drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
 
     # top plate to the spine
     level = bottom + side / 2
     drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
     drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
-    low, high = wiring.reach["READYB"]
+    low, high = wiring.reach[net]
     drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
 
-    # bottom plate down to the VIN track, clear of every spine
+    # bottom plate down to the track, clear of every spine
     x = left + side / 2
-    assert max(wiring.tracks[("VIN", supply)]) > x + 0.4, x
     assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
-    drawing.via("Metal2", "Metal5", x, supply)
-    drawing.rect("m5", x - 0.4, supply - 0.2, x + 0.4, bottom)
+    drawing.via("Metal2", "Metal5", x, landing)
+    drawing.rect("m5", x - 0.4, landing - 0.2, x + 0.4, bottom)
+    return x
+
+
+def ready_capacitor(drawing, wiring, row):
+    """XCREADY over the switch row, its top plate on READYB beside the net's own spine and its bottom plate on the
+    row's VIN track."""
+    supply = row.track_y["VIN"]
+    side = 7.0
+    left, bottom = wiring.spines["READYB"] + 2.45, supply + 1.6
+    assert max(wiring.tracks[("VIN", supply)]) > left + side / 2 + 0.4, left
+    plate_capacitor(drawing, wiring, "READYB", side, left, bottom, supply)
 
 
 def hold_capacitor(drawing, wiring, row):
     """XCHOLD over the pair row, its top plate strapped to READY's own spine and its bottom plate on the row's
     uppermost VSS shield below it."""
-    spine = wiring.spines["READY"]
     side = 16.0
 
     # Keep the plate clear of READYB's spine, which must follow VIN on a ramp and would gain capacitance to VSS
     # under it.
-    left, bottom = max(spine, wiring.spines["READYB"]) + 2.45, row.base - 0.6
-    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
-
-    # top plate to the spine
-    level = bottom + side / 2
-    drawing.via("Metal3", "TopMetal1", spine, level, 2, 1, 2, 1)
-    drawing.rect("tm1", spine - 1.05, level - 0.82, left + 1.0, level + 0.82)
-    low, high = wiring.reach["READY"]
-    drawing.rect("m3", spine - 0.15, min(low, level) - 0.15, spine + 0.15, max(high, level) + 0.15)
-
-    # bottom plate down to the shield, clear of every spine
+    left, bottom = max(wiring.spines["READY"], wiring.spines["READYB"]) + 2.45, row.base - 0.6
+    assert row.left < left + side / 2 < row.right, left
     shield = max(y for net, y in row.shields if net == "VSS" and y < bottom)
-    x = left + side / 2
-    assert row.left < x < row.right, x
-    assert all(abs(x - other) > SPINE_PITCH for other in wiring.spines.values()), x
-    drawing.via("Metal2", "Metal5", x, shield)
-    drawing.rect("m5", x - 0.4, shield - 0.2, x + 0.4, bottom)
+    plate_capacitor(drawing, wiring, "READY", side, left, bottom, shield)
 
 
 def small(name, kind, w, l, drain, gate, source):
