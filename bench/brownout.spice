@@ -4,6 +4,7 @@ rapldo falling supply with EN tied to VIN
 * VIN settles, then falls to 1.5 V in 200 us, 1 mA load
 vsupply supply 0 pwl(0 0 5u {vdd} 20u {vdd} 220u 1.5)
 venable enable 0 pwl(0 0 5u {vdd} 20u {vdd} 220u 1.5)
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 rload vout 0 1.2k
 

@@ -4,6 +4,7 @@ rapldo EN at CMOS levels
 * EN at VIN, then 0.7 VIN, back to VIN, and 0.3 VIN from 24 us
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd} 6u {vdd} 6.01u {0.7*vdd} 17u {0.7*vdd} 17.01u {vdd}
+vfast fastsource 0 {fast*vdd}
 + 24u {vdd} 24.01u {0.3*vdd})
 vsense vout fb 0
 

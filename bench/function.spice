@@ -4,6 +4,7 @@ rapldo whole-regulator function
 * supply ramp, EN follows VIN, disable at 29 us, enable at 33 us
 vsupply supply 0 pwl(0 0 5u {vdd})
 venable enable 0 pwl(0 0 5u {vdd} 29u {vdd} 29.01u 0 33u 0 33.01u {vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 
 * load: 0.1 mA resistor, plus 1.9 mA while enabled (13 to 21 us)

@@ -3,6 +3,7 @@ rapldo heavy load, output short and recovery
 
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 
 * load: 1 mA resistor, plus 13 mA from 4 to 10 us

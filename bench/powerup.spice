@@ -4,6 +4,7 @@ rapldo power-up with EN tied to VIN at three ramps
 * supply ramp from 0 V, EN follows VIN, 1 mA load at 1.2 V
 vsupply supply 0 pwl(0 0 0.5u {vdd})
 venable enable 0 pwl(0 0 0.5u {vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 rload vout 0 1.2k
 

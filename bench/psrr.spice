@@ -1,10 +1,12 @@
 rapldo supply rejection at 1 mA
 .include bench/fixture.spice
+.param load=1m
 
 vsupply supply 0 dc {vdd} ac 1
 venable enable 0 {vdd}
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
-iload vout 0 1m
+iload vout 0 {load}
 
 .include bench/enabled_hints.spice
 

@@ -3,6 +3,7 @@ rapldo quiescent current
 
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 
 * load: 0.1 mA resistor, plus 1.9 mA from 10 us

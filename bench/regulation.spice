@@ -1,13 +1,15 @@
 rapldo regulation at 0.1, 1 and 2 mA
 .include bench/fixture.spice
+.param middle=0.9m heavy=1.9m
 
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 
-* load: 0.1 mA resistor, then sinks of 0.9 and 1.9 mA while enabled
+* load: 0.1 mA resistor, then sinks of 0.9 and 1.9 mA while enabled (0.9 and 9.9 mA in the fast range)
 rload vout 0 12k
-iload vout 0 pwl(0 0 6u 0 7u 0.9m 13u 0.9m 14u 1.9m)
+iload vout 0 pwl(0 0 6u 0 7u {middle} 13u {middle} 14u {heavy})
 
 .control
 save v(vout)

@@ -4,6 +4,7 @@ rapldo shutdown current
 * enable for 10 us, then hold EN low
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd} 10u {vdd} 10.01u 0)
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 rload vout 0 12k
 

@@ -1,8 +1,9 @@
-rapldo loop gain at 0.1, 0.3, 1 and 2 mA
+rapldo loop gain at 0.1, 0.3, 1 and 2 mA, or 0.1, 0.3, 1, 3 and 10 mA with FAST high
 .include bench/fixture.spice
 
 vsupply supply 0 {vdd}
 venable enable 0 {vdd}
+vfast fastsource 0 {fast*vdd}
 iload vout 0 0.1m
 
 * Tian probe between the load and FB
@@ -11,9 +12,19 @@ iinject 0 vout dc 0 ac 0
 
 .include bench/enabled_hints.spice
 
+.csparam fast_range={fast}
+
 .control
-foreach load 0.1m 0.3m 1m 2m
+* loads of the range that FAST selects
+if fast_range > 0.5
+  set loads = ( 0.1m 0.3m 1m 3m 10m )
+else
+  set loads = ( 0.1m 0.3m 1m 2m )
+end
+
+foreach load $loads
   alter iload dc = $load
+  let load_now = @iload[dc]
 
   * stop if the operating point lost the bias or the output
   op
@@ -52,6 +63,11 @@ foreach load 0.1m 0.3m 1m 2m
   let fu_mhz = f_cross / 1e6
   let dc_gain_db = loop_db[0]
   echo "pm_deg = $&pm_deg"
+  if load_now < 0.5m
+    echo "pm_light_deg = $&pm_deg"
+  else
+    echo "pm_heavy_deg = $&pm_deg"
+  end
   echo "fu_mhz = $&fu_mhz"
   echo "loop_dc_db = $&dc_gain_db"
 

@@ -1,10 +1,12 @@
 rapldo wake-up from enable at 1 mA
 .include bench/fixture.spice
+.param load=1.2k
 
 vsupply supply 0 {vdd}
 venable enable 0 pulse(0 {vdd} 2u 10n 10n 20u 40u)
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
-rload vout 0 1.2k
+rload vout 0 {load}
 
 * bias probe: a unit mirror that copies NBIAS
 bprobe probe_gate 0 v=v(xdut.xcore.nbias)

@@ -1,5 +1,5 @@
 * output stage
-.subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS READY
+.subckt output_stage VIN VSS GATE VOUT EN ENB NBIAS READY FASTI FASTB
 
 * pass device
 Xpass VOUT GATE VIN VIN sg13_hv_pmos w=400u l=0.5u ng=100 $ 2 mA at Vsg 1.1 V slow_cold, moderate inversion at 0.1 mA
@@ -14,6 +14,11 @@ Xrz2 RZ1 RZ2 VSS rppd w=1u l=7u b=0
 Xrz3 RZ2 RZ3 VSS rppd w=1u l=7u b=0
 Xrz4 RZ3 RZ4 VSS rppd w=1u l=7u b=0
 Xrz5 RZ4 VOUT_TAP VSS rppd w=1u l=7u b=0
+
+* nulling resistor of the fast range
+* FAST raises gm1 about twice, so the zero must follow the crossover up. The switch shorts three segments.
+Xrzfastn RZ2 FASTI VOUT_TAP VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ conducts best where the gate sits low
+Xrzfastp RZ2 FASTB VOUT_TAP VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=3.4p ad=6.8p ps=21.36u pd=40.72u $ conducts best where the gate sits high
 
 * gate pull-ups while disabled or before the bias runs
 Xpullup GATE EN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate to VIN in under 0.1 us, few fF on the gate

@@ -23,6 +23,12 @@ renable vin enpin 1k
 xenable vin 0 enpin en enb enable
 xbias vin 0 en enb nbias ready bias
 
+* FAST through its own buffer, low unless a row sets it
+.param fast=0
+vfast fastpin_source 0 {fast*vdd}
+rfast fastpin_source fastpin 1k
+xfastbuffer vin 0 fastpin fasti fastb enable
+
 * bias block loads of the core: output-stage switch gates and the bleed mirror
 xenbload 0 enb 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreadyload vin ready vin vin sg13_hv_pmos w=36u l=0.5u ng=4 as=6.12p ad=6.12p ps=49.36u pd=49.36u
@@ -42,33 +48,33 @@ vref_gm ref_source_gm 0 dc 1.2 ac 0.5 180
 rref_gm ref_source_gm vref_gm 10k
 vgate_gm vin gate_gm 1.0
 cload_gm gate_gm 0 1p
-xgm vin 0 fb_gm vref_gm nbias gate_gm ota
+xgm vin 0 fb_gm vref_gm nbias gate_gm fasti ota
 
 * measure gain at VIN - 1.0 V
 rref_gain reference vref_gain 10k
 xservo_gain gate_gain vin fb_dc_gain servo target=1.0
 vfb_gain fb_gain fb_dc_gain dc 0 ac 1
 cload_gain gate_gain 0 1p
-xgain vin 0 fb_gain vref_gain nbias gate_gain ota
+xgain vin 0 fb_gain vref_gain nbias gate_gain fasti ota
 
 * measure offset at VIN - 0.9 V
 rref_high reference vref_high 10k
 xservo_high gate_high vin fb_high servo target=0.9
 cload_high gate_high 0 1p
-xhigh vin 0 fb_high vref_high nbias gate_high ota
+xhigh vin 0 fb_high vref_high nbias gate_high fasti ota
 
 * measure offset at VIN - 2.0 V
 rref_low reference vref_low 10k
 xservo_low gate_low vin fb_low servo target=2.0
 cload_low gate_low 0 1p
-xlow vin 0 fb_low vref_low nbias gate_low ota
+xlow vin 0 fb_low vref_low nbias gate_low fasti ota
 
 * switch fully, wake-up direction
 vfb_sink fb_sink 0 0
 rref_sink reference vref_sink 10k
 vgate_sink vin gate_sink 0.5
 cload_sink gate_sink 0 1p
-xsink vin 0 fb_sink vref_sink nbias gate_sink ota
+xsink vin 0 fb_sink vref_sink nbias gate_sink fasti ota
 
 * switch fully, opposite direction
 vfb_source fb_source 0 1.2
@@ -76,7 +82,7 @@ vref_source ref_source_source 0 0
 rref_source ref_source_source vref_source 10k
 vgate_source vin gate_source 0.5
 cload_source gate_source 0 1p
-xsource vin 0 fb_source vref_source nbias gate_source ota
+xsource vin 0 fb_source vref_source nbias gate_source fasti ota
 
 * switch fully at the lowest output
 vfb_head fb_head 0 0
@@ -84,7 +90,7 @@ vref_head ref_source_head 0 1.16
 rref_head ref_source_head vref_head 10k
 vgate_head vin gate_head 0.5
 cload_head gate_head 0 1p
-xhead vin 0 fb_head vref_head nbias gate_head ota
+xhead vin 0 fb_head vref_head nbias gate_head fasti ota
 
 * balance at the lowest output
 vcommon common 0 1.16
@@ -92,7 +98,7 @@ rref_balanced common vref_balanced 10k
 xservo_balanced gate_balanced vin fb_dc_balanced servo target=1.0
 bfb_balanced fb_balanced 0 v = v(fb_dc_balanced) - 0.04
 cload_balanced gate_balanced 0 1p
-xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced ota
+xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced fasti ota
 
 * start the servos at their targets
 * Without this the operating point fails at slow_cold once the bias block is in the circuit, and ngspice falls
@@ -100,6 +106,8 @@ xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced ota
 .nodeset v(fb_dc_gain)=1.2 v(fb_high)=1.2 v(fb_low)=1.2 v(fb_dc_balanced)=1.2
 .nodeset v(gate_gain)={vdd-1.0} v(gate_high)={vdd-0.9} v(gate_low)={vdd-2.0} v(gate_balanced)={vdd-1.0}
 .nodeset v(nbias)=0.7 v(xbias.pgate)={vdd-1.2} v(ready)={vdd} v(xbias.readyb)=0
+
+.csparam fast_range={fast}
 
 .control
 echo "running operating point"
@@ -126,6 +134,8 @@ end
 
 let vdsat_head = @n.xhead.xtail1.nsg13_hv_nmos[vdss]
 let vdsat_balanced = @n.xbalanced.xtail1.nsg13_hv_nmos[vdss]
+let vdsat_fast_head = @n.xhead.xfast1.nsg13_hv_nmos[vdss]
+let vdsat_fast_balanced = @n.xbalanced.xfast1.nsg13_hv_nmos[vdss]
 let offset_high = 1000*(v(fb_high) - v(vref_high))
 let offset_low = 1000*(v(fb_low) - v(vref_low))
 let vsg_mirror = 1000*(v(vin) - v(xgain.mirror))
@@ -149,6 +159,14 @@ let i_source = -1e6*i(vgate_source)[last]
 let overdrive = 1000*i_sink/ac1.gm1
 let margin_head = 1000*(v(xhead.tail)[last] - op1.vdsat_head)
 let margin_balanced = 1000*(v(xbalanced.tail)[last] - op1.vdsat_balanced)
+
+* with FAST high the switched units sit one switch drop below the tail
+if fast_range > 0.5
+  let margin_fast_head = 1000*(v(xhead.fasttail)[last] - op1.vdsat_fast_head)
+  let margin_fast_balanced = 1000*(v(xbalanced.fasttail)[last] - op1.vdsat_fast_balanced)
+  let margin_head = min(margin_head, margin_fast_head)
+  let margin_balanced = min(margin_balanced, margin_fast_balanced)
+end
 let vdsat_mv = 1000*op1.vdsat_head
 let nbias_mv = 1000*v(nbias)[last]
 

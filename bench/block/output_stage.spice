@@ -10,6 +10,10 @@ Ren EN_SRC EN 1k
 Venb ENB_SRC 0 PWL(0 0 2u 0 2.01u {vdd})
 Renb ENB_SRC ENB 1k
 
+* FAST low
+Vfasti FASTI 0 0
+Vfastb FASTB 0 {vdd}
+
 * bias-ready, falls 50 ns after EN as the stopped bias releases its detector
 Vready READY_SRC 0 PWL(0 {vdd} 2.05u {vdd} 2.06u 0)
 Rready READY_SRC READY 1k
@@ -33,7 +37,7 @@ Cbreak INJECT SENSE 1
 Vloop INJECT 0 DC 0 AC 1
 
 * device under test and load
-Xdut VIN 0 GATE VOUT EN ENB NBIAS READY output_stage
+Xdut VIN 0 GATE VOUT EN ENB NBIAS READY FASTI FASTB output_stage
 Xcload VOUT 0 cap_cmim w=365u l=365u
 Iload VOUT 0 DC 1m
 Rload VOUT 0 1e12
