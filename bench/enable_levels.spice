@@ -4,8 +4,8 @@ rapldo EN at CMOS levels
 * EN at VIN, then 0.7 VIN, back to VIN, and 0.3 VIN from 24 us
 vsupply supply 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.51u {vdd} 6u {vdd} 6.01u {0.7*vdd} 17u {0.7*vdd} 17.01u {vdd}
-vfast fastsource 0 {fast*vdd}
 + 24u {vdd} 24.01u {0.3*vdd})
+vfast fastsource 0 {fast*vdd}
 vsense vout fb 0
 
 * load: 0.1 mA resistor, plus 0.9 mA from 12 to 23 us while enabled
