@@ -106,10 +106,16 @@ xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced fasti ota
 .nodeset v(fb_dc_gain)=1.2 v(fb_high)=1.2 v(fb_low)=1.2 v(fb_dc_balanced)=1.2
 .nodeset v(gate_gain)={vdd-1.0} v(gate_high)={vdd-0.9} v(gate_low)={vdd-2.0} v(gate_balanced)={vdd-1.0}
 .nodeset v(nbias)=0.7 v(xbias.pgate)={vdd-1.2} v(ready)={vdd} v(xbias.readyb)=0
+.nodeset v(fasti)={fast*vdd} v(fastb)={vdd-fast*vdd}
+.nodeset v(xgain.tail)=0.4 v(xhigh.tail)=0.4 v(xlow.tail)=0.4 v(xbalanced.tail)=0.35
+.nodeset v(xgain.mirror)={vdd-1.1} v(xhigh.mirror)={vdd-1.1} v(xlow.mirror)={vdd-1.1} v(xbalanced.mirror)={vdd-1.1}
 
 .csparam fast_range={fast}
 
 .control
+* Give every node 1 TOhm to ground, because with the 32/2 um pair the operating point at slow_cold fails every
+* stepping method without it and falls back to a transient one with the servos discharged.
+option rshunt=1e12
 echo "running operating point"
 op
 
