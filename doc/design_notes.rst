@@ -417,6 +417,48 @@ regulator starts only near 182 us of the 200 us ramp, so a trace that ended 8 us
 output before the start and the extractor refused it. Each ramp now runs for 1.25 times the ramp plus 10 us, so its
 last fifth starts after VIN has settled.
 
+Fast range: pair headroom at slow_hot
+-------------------------------------
+
+FAST high switches six more 10/1 um units into the tail through a 40/0.5 um NMOS in their drains, so the tail is
+2.5 times its normal value (about 50 uA at typical). With the 16/2 um pair and eight extra units (k = 3), the tail
+units left saturation with the pair fully switched at a 1.16 V common mode: the headroom at the slow_hot crossing
+was -76 mV, and 15 mV at typical (OTA block bench, schematic). The pair is now four 8/2 um devices a side, drawn
+ABBAABBA. With k = 3 that pair still kept only 5.9 mV at slow_hot, so k is 2.5, which keeps 29.9 mV at slow_hot and
+113 mV at slow_cold with FAST high. The switched units sit one switch drop below the tail, and the bench takes the
+smaller of the two margins. The cost of the smaller k is wake-up: 0.80 us at 5 mA and 0.86 us into 10 mA at
+slow_cold (wake bench, schematic) against 0.72 us with k = 3, inside the 1.0 us of fast_wake_up.
+
+Fast range: mirror
+------------------
+
+At 2.5 times the tail, the 5/4 um mirror would run out of saturation at light load, as its diode already needs
+1.57 V at fast_hot. A mirror drawn three times wider (15/4 um) kept it saturated but tripled the mirror node's
+capacitance and cost 6 degrees at fast_hot and 0.1 mA with FAST low (stability bench, schematic). The mirror is
+10/2 um a side, the first mirror's gate area at four times its W/L, which keeps both the saturation and the mirror
+pole. It also removes most of the light-load offset that the open points below described for the first mirror.
+
+Fast range: the zero follows the crossover
+------------------------------------------
+
+The beta multiplier makes gm1 Rz a constant over the corners, but FAST changes gm1 alone. With the 32/2 um pair and
+the larger tail, gm1 is about 256 uS at typical, so gm1 Rz reaches 2.4. Above the Rz zero the loop gain then
+flattens above 0 dB, and at 10 mA the crossover ran out to 27 MHz, near the gate node's pole, with 38 degrees of
+margin (stability bench, schematic). A transmission gate across three of Rz's five segments (a 10/0.5 um NMOS on
+FASTI and a 20/0.5 um PMOS on FASTB) lowers Rz to about 3.8 kOhm with FAST high, so the zero moves up with the
+crossover. The margin over 1, 3 and 10 mA is then at least 66 degrees, and at 0.1 and 0.3 mA with FAST high at
+least 40 degrees. The switch's terminals are both Rz nodes near the Cc plate, away from GATE, and with FAST low its
+junctions add little there: the margin at fast_hot and 0.1 mA is 54.9 degrees (schematic).
+
+The OTA block bench's operating point at slow_cold
+--------------------------------------------------
+
+With the 32/2 um pair, the OTA block bench's operating point at slow_cold failed gmin and source stepping even with
+the servo hints, and the transient operating point left the 1 F servo filters at 0 V, so every servo read about
+1.7 V off its target and the bench stopped. A shunt of 1 TOhm from every node to ground (option rshunt) lets it
+converge directly at every corner in both FAST states. It draws 1 pA per volt, far below any current the bench
+measures.
+
 Open points
 -----------
 
@@ -427,8 +469,9 @@ These were seen in the runs above and are not failures of a row yet.
 - The hold's early action on a fast ramp depends on capacitive division at READYB and READY, so the wire load of
   those two nets and of ENIB must stay small in any layout change (power_up_internal_current moved by tens of uA
   with a few fF on these nets).
-- The current limit's mirror gives four times the OTA tail. A larger tail, as the fast range plans, needs a larger
-  mirror or a second comparator unit, or the limit can't hold the gate against the fully switched OTA.
+- The current limit's mirror gives four times the OTA's normal tail and 1.6 times its fast tail. With FAST high a
+  short draws up to 25.9 mA at fast_cold against 22.4 mA with FAST low (overload bench, schematic), because the
+  comparator must switch further to hold the gate against the fully switched OTA.
 - The stability bench's operating points at slow_cold fall back to ngspice's transient operating point at some
   loads. Each still passes the checks on NBIAS and VOUT, and signoff prints a note for it.
 - Light-load offset at fast_hot. The output sits 13 to 14 mV high at 0.1 mA (function and regulation benches), against

@@ -159,16 +159,19 @@ case, its severity, the fix or the reason for none, and the run or test that cov
        slow_hot (100 mV against 58.7 mV with the real bias current). With a larger tail for a fast range, the PMOS
        mirror runs out of headroom first.
      - serious
-     - The OTA block bench takes NBIAS from a real bias block. The fast range is not built yet.
-     - OTA block bench at every corner (row ota_block_headroom) and at the slow_hot crossing (59.5 mV); fast range
-       is listed in signoff/pending (row fast_range)
+     - The OTA block bench takes NBIAS from a real bias block and FAST from its own buffer. The mirror is 10/2 um
+       a side (four times the W/L of the first 5/4 um, the same gate area), so it stays saturated with 2.5 times
+       the tail, and the pair is 32/2 um a side (ABBAABBA) for headroom at slow_hot.
+     - OTA block bench in both FAST states at every corner (rows ota_block_headroom and ota_block_gain) and at
+       the slow_hot crossing; regulation bench with FAST high over 0.1 to 10 mA with mismatch (row
+       fast_output_error); mode_change bench (row mode_change)
    * - 21
      - A current-limit threshold mirrored from NBIAS spreads 2:1 over the corners, which does not fit between an
        onset of 14 mA and a short of 30 mA.
      - serious
      - The threshold is VREF across an rppd resistor, which spreads by the resistor's 10%.
-     - overload bench at every corner and crossing (rows heavy_load and short_circuit); the FAST-high cases wait
-       for the fast range (signoff/pending, row fast_range)
+     - overload bench at every corner and crossing in both FAST states (rows heavy_load, short_circuit and
+       short_recovery); wake bench with FAST high into 120 Ohm (rows fast_heavy_wake and fast_heavy_inrush)
    * - 22
      - The pass path was sized for 10 mA at most while the limit allows 30 mA.
      - serious
@@ -178,8 +181,8 @@ case, its severity, the fix or the reason for none, and the run or test that cov
    * - 23
      - Switching the extra tail units of a fast range at their gates would share charge with NBIAS.
      - serious
-     - Not built yet. The fast range will switch the units in their drains.
-     - signoff/pending, row fast_range
+     - The six fast-range units keep their gates on NBIAS and are switched in their drains by a 40/0.5 um NMOS.
+     - mode_change bench, FAST toggled with 10 ns edges at 1 and 2 mA (row mode_change)
    * - 24
      - A dip window closed at the first entry into the band reads 0 mV for an output that overshoots and collapses,
        and a clamp on VOUT released by READY passes the peak and dip rows while the pass device conducts into it.
