@@ -52,7 +52,7 @@ datasheet_plots: setup
 # The table script exits non-zero if any run failed to simulate.
 CROSSINGS_CONFIG = crossings/rapldo_crossings.toml
 CROSSINGS = slow_hot fast_cold fast_hot_low slow_cold_bcs fast_hot_wcs
-CROSSING_BENCHES = bias_block ota_block output_stage_block function wake powerup overload enable_levels stability psrr regulation
+CROSSING_BENCHES = bias_block ota_block output_stage_block function wake powerup overload enable_levels stability psrr regulation loadstep mode_change
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).rc))
 
 crossings: gds

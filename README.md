@@ -3,7 +3,9 @@
 rapldo is a capacitor-less 1.2 V low-dropout regulator, delivered as hard IP on IHP SG13G2 for an always-on domain
 that is switched on and off many times a second. It turns a 2.7 to 3.3 V input into 1.2 V for loads of 0.1 to 2 mA,
 and its main figure is wake-up: from enable to a rail within 2% of its final value in 3 us or less at every corner
-from -40 to 105 C. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor.
+from -40 to 105 C. A FAST pin selects a second load range of 1 to 10 mA, in which the OTA runs with 2.5 times its
+tail current and the rail wakes within 1 us. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim
+capacitor.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row with its worst corner and source, the main
 curves, the limits of use and the real-number model.
@@ -12,7 +14,9 @@ The regulator is a Miller-compensated two-stage loop. A constant-gm bias feeds a
 VREF with the output and drives the gate of a PMOS pass device. A Miller capacitor Cc with a series nulling resistor
 Rz runs from the output to that gate. During wake-up the input pair is fully switched, so the gate slews at
 I_tail/(Cc + C_gate) while the loop crosses over near gm1/(2 pi Cc). Slew over crossover is therefore the pair's
-overdrive, which is made as large as the pair's headroom at slow and cold allows.
+overdrive, which is made as large as the pair's headroom at slow and cold allows. FAST high switches six more bias
+units into the tail and shorts three of Rz's five segments, so the gate slews 2.5 times faster and the Miller zero
+follows the higher crossover.
 
 ```
               VIN
@@ -28,9 +32,12 @@ overdrive, which is made as large as the pair's headroom at slow and cold allows
   |        | ENB, READY  |        |       |                 |   =====  200 pF
   |        |-------------|--------|------>|                 |     |
   +---+----+             |        |       +--------+--------+     |
-    ENI, ENB             |        |                |              |
+    ENI, ENB    FASTI, FASTB: tail switch in the OTA, Rz switch      |
   +---+----+             |        |                |              |
 EN| enable |             |        |                |              |
+->| buffer |             |        |                |              |
+  +--------+             |        |                |              |
+FAST| FAST |             |        |                |              |
 ->| buffer |             |        |                |              |
   +---+----+             |        |                |              |
       +------------------+--------|----------------+--------------+
@@ -43,6 +50,7 @@ EN| enable |             |        |                |              |
 | VIN | supply | 2.7 to 3.3 V | input and analog supply |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | CMOS, VIN domain: high at 0.7 VIN or more, low at 0.3 VIN or less | high enables; low stops the bias, pulls the gate to VIN and VOUT to 0 V; may be tied to VIN (the gate is held at VIN from the first volt of VIN until the bias reports ready) |
+| FAST | input | CMOS, VIN domain, as EN | high selects the fast range (1 to 10 mA, 2.5 times the tail current); low is the specification's range (0.1 to 2 mA). May be switched while the regulator runs; take the load below 2 mA before taking FAST low |
 | VREF | input | 1.200 V | reference from the chip |
 | FB | input | VOUT | feedback sense, tied to VOUT at the load |
 | VOUT | output | 1.2 V | 0.1 to 2 mA; the current limit holds a short below 30 mA |
@@ -55,10 +63,10 @@ that the output can take back from the load (datasheet, Limits of use).
 
 | Block | Netlist | Contents |
 |---|---|---|
-| enable buffer | netlist/enable.spice | a first stage of long devices, which draws under 1 uA with EN between the rails, and two inverters that give full-rail ENI and ENB to every switch |
+| enable buffer | netlist/enable.spice | a first stage of long devices, which draws under 1 uA with EN between the rails, and two inverters that give full-rail ENI and ENB to every switch; a second instance buffers FAST into FASTI and FASTB |
 | bias | netlist/bias.spice | NMOS 1:4 beta multiplier with Rb (seven 7 um rppd segments), PMOS mirror, start-up leg, shutdown switches, bias-ready detector (a bias unit and a long NMOS on the PMOS mirror's gate against a PMOS ratioed to that mirror, and a MIM capacitor from VIN that makes READYB follow a supply ramp) with its buffer and a MIM capacitor that holds READY low |
-| OTA | netlist/ota.spice | NMOS pair in an ABBA quad (16/2 um per side), PMOS mirror load, tail of four bias units |
-| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device (100 fingers of 4 um), 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm), gate pull-up on EN, 36/0.5 um gate hold on READY, output bleed, VOUT pull-down |
+| OTA | netlist/ota.spice | NMOS pair of eight 8/2 um devices drawn ABBAABBA (32/2 um per side), 10/2 um PMOS mirror load, tail of four bias units and six more switched in by FAST through a 40/0.5 um NMOS in their drains |
+| output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device (100 fingers of 4 um), 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm, three of them shorted by a transmission gate with FAST high), gate pull-up on EN, 36/0.5 um gate hold on READY, output bleed, VOUT pull-down |
 | current limit | netlist/current_limit.spice | a 1/400 copy of the pass device into a 22.6 kOhm rppd resistor, an NMOS comparator against VREF, and a PMOS mirror that pulls the gate toward VIN |
 | core | netlist/rapldo_core.spice | enable buffer, bias, OTA, output stage and current limit, the drawn block (layout/rapldo_core.py) |
 | top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor, which is not drawn |
