@@ -89,6 +89,11 @@ Pins
      - CMOS, VIN domain: high at 0.7 VIN or more, low at 0.3 VIN or less
      - high enables the regulator. Low stops the bias, pulls the gate to VIN and the output to 0 V. May be tied to
        VIN.
+   * - FAST
+     - input
+     - CMOS, VIN domain, as EN
+     - high selects the fast range (1 to 10 mA) with 2.5 times the OTA's tail current. Low is the
+       specification's range. May be switched while the regulator runs.
    * - VREF
      - input
      - 1.200 V
@@ -100,7 +105,7 @@ Pins
    * - VOUT
      - output
      - 1.2 V
-     - regulated output, 0.1 to 2 mA, current-limited below 30 mA
+     - regulated output, 0.1 to 2 mA (1 to 10 mA with FAST high), current-limited below 30 mA
 
 Operating conditions
 --------------------
@@ -115,7 +120,7 @@ Operating conditions
    * - Temperature
      - -40 to 105 C
    * - Load current
-     - 0.1 to 2 mA
+     - 0.1 to 2 mA with FAST low, 1 to 10 mA with FAST high
    * - Reference VREF
      - 1.200 V (every bench feeds it through 10 kOhm)
    * - Output capacitor
