@@ -262,18 +262,20 @@ class Wiring:
             drawing.label("m3", net, x - 0.15, top - 1.0, x + 0.15, top)
 
 
-PORT_SPINES = ["VSS", "EN", "VREF", "FB"]
+PORT_SPINES = ["VSS", "EN", "FAST", "VREF", "FB"]
 
 # switching nets at the edge, bias nets between the VSS and VIN spines, the loop's nets beyond with a VSS shield
 # between FB and VREF
-SPINE_ORDER = ["ENB", "EN", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
+SPINE_ORDER = ["ENB", "EN", "FAST", "READY", "READYB", "VSS", "NBIAS", "PGATE", "SRC", "TAIL", "READYLEG",
                "DROP", "VIN", "SENSE", "MIRROR", "FB", "VSS", "VREF", "VOUT", "GATE"]
 
 # Nets wired among their own devices. While VIN ramps with EN tied to it, ENIB rises with VIN before the long
 # NMOS can hold it and ENI stays low, so the EN pull-ups hold the pass gate early. Every fF of ENIB or ENI wire
 # to the wrong rail delays that and raises the power-up current, so both nets stay short.
 # LIMIT stays local too, because its capacitance sets how fast the limit catches a short.
-LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI", "LIMIT"]
+# The FAST buffer's nets and the Rz switch's terminals stay among their own rows, off the bias and loop spines.
+LOCAL_NETS = ["READYB", "READY", "KICK", "LTAIL", "ENIB", "ENI", "LIMIT", "RZ2", "VOUT_TAP", "FASTB", "FASTIB",
+              "FASTI"]
 
 
 # core floor plan, bottom to top
@@ -308,7 +310,7 @@ def resistor_array(drawing, wiring, y):
 
     # take each terminal to a track
     below = {"VSS": y - 1.6, "SENSE": y - 2.2}
-    above = {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4}
+    above = {"SRC": y + SEGMENT + 1.2, "GATE": y + SEGMENT + 1.8, "VSS": y + SEGMENT + 2.4, "RZ2": y + SEGMENT + 3.0}
     def down(index, net):
         x = positions[index] + 0.5
         drawing.rect("m1", x - 0.08, below[net], x + 0.08, bottom_head)
@@ -321,6 +323,7 @@ def resistor_array(drawing, wiring, y):
         tracks.setdefault((net, above[net]), []).append(x)
     up(1, "SRC")
     up(8, "GATE")
+    up(9, "RZ2")
     down(7, "VSS")
     down(13, "VSS")
     down(24, "SENSE")
@@ -334,8 +337,9 @@ def resistor_array(drawing, wiring, y):
     drawing.rect("m1", x - 0.15, level, x + 0.15, bottom_head)
     drawing.via("Metal1", "TopMetal1", x, level, 2, 1, 2, 1)
     drawing.rect("tm1", x - 1.05, CC_SIDE - 4.0, x + 1.05, level + 0.82)
+    tracks.setdefault(("VOUT_TAP", level), []).append(x)
     wiring.collect(tracks)
-    return above["VSS"] + 0.6
+    return above["RZ2"] + 0.6
 
 
 # pass device, two rows of 50 fingers of 4 um, and the width of its strips
@@ -501,14 +505,17 @@ def small(name, kind, w, l, drain, gate, source):
 
 
 def units_row():
-    # NBIAS diode at the centre, Rb's four units around it, tail, bleed and limit tail units outside, then the
-    # shutdown switches of NBIAS and VOUT
-    order = [("ltail", "LTAIL"), ("bleed1", "VOUT"), ("bleed2", "VOUT"), ("tail1", "TAIL"), ("tail2", "TAIL"),
+    # NBIAS diode at the centre, Rb's four units around it, tail units and the fast range's units interleaved,
+    # bleed and limit tail units outside, then the shutdown switches of NBIAS and VOUT and the fast tail switch
+    order = [("ltail", "LTAIL"), ("bleed1", "VOUT"), ("bleed2", "VOUT"), ("fast1", "FASTTAIL"), ("tail1", "TAIL"),
+             ("fast2", "FASTTAIL"), ("tail2", "TAIL"), ("fast3", "FASTTAIL"),
              ("n2a", "PGATE", "SRC"), ("n2b", "PGATE", "SRC"), ("n1", "NBIAS"), ("n2c", "PGATE", "SRC"),
-             ("n2d", "PGATE", "SRC"), ("tail3", "TAIL"), ("tail4", "TAIL"), ("bleed3", "VOUT"),
-             ("bleed4", "VOUT"), ("bleed5", "VOUT"), ("ready", "READYLEG")]
+             ("n2d", "PGATE", "SRC"), ("fast4", "FASTTAIL"), ("tail3", "TAIL"), ("fast5", "FASTTAIL"),
+             ("tail4", "TAIL"), ("fast6", "FASTTAIL"), ("bleed3", "VOUT"), ("bleed4", "VOUT"), ("bleed5", "VOUT"),
+             ("ready", "READYLEG")]
     devices = [unit(*entry) for entry in order]
-    switches = [small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS")]
+    switches = [small("mnoff", "n", 1, 0.5, "NBIAS", "ENB", "VSS"), small("pulldown", "n", 1, 5, "VOUT", "ENB", "VSS"),
+                Device("fastsw", "n", 40, 0.5, ["FASTTAIL", "TAIL", "FASTTAIL", "TAIL", "FASTTAIL"], "FASTI", ng=4)]
     return [dummy("n", 10, 1, "VSS")] + devices + [dummy("n", 10, 1, "VSS")] + switches
 
 
@@ -522,14 +529,31 @@ def limit_row():
 
 
 def pair_row():
-    # input pair as an ABBA quad between dummies, then the ready buffer's NMOS, drain first, and the bias switches
-    pair = [Device("fb_a", "n", 8, 2, ["TAIL", "MIRROR"], "FB"), Device("ref_a", "n", 8, 2, ["TAIL", "GATE"], "VREF"),
-            Device("ref_b", "n", 8, 2, ["TAIL", "GATE"], "VREF"), Device("fb_b", "n", 8, 2, ["TAIL", "MIRROR"], "FB")]
+    # input pair as ABBAABBA between dummies, then the ready buffer's NMOS, drain first, and the bias switches
+    sides = {"fb": ("MIRROR", "FB"), "ref": ("GATE", "VREF")}
+    order = ["fb_a", "ref_a", "ref_b", "fb_b", "fb_c", "ref_c", "ref_d", "fb_d"]
+    pair = [Device(name, "n", 8, 2, ["TAIL", sides[name[:-2]][0]], sides[name[:-2]][1]) for name in order]
     switches = [Device("mnreadyinv", "n", 1, 10, ["READY", "VSS"], "READYB"),
                 Device("headroom", "n", 1, 20, ["READYB", "READYLEG"], "PGATE"),
                 small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
                 small("mstart", "n", 1, 1, "PGATE", "KICK", "NBIAS"), small("mnkoff", "n", 1, 0.5, "KICK", "ENB", "VSS")]
     return [dummy("n", 8, 2, "VSS")] + pair + [dummy("n", 8, 2, "VSS")] + switches
+
+
+def fast_row():
+    # Rz switch's NMOS over the segments that it shorts, then the FAST buffer's NMOS, long device first
+    switch = Device("rzfastn", "n", 10, 0.5, ["VOUT_TAP", "RZ2", "VOUT_TAP"], "FASTI", ng=2)
+    return [switch, Device("mnin_fast", "n", 1, 40, ["VSS", "FASTIB"], "FAST"),
+            small("mneni_fast", "n", 1, 0.5, "FASTI", "FASTIB", "VSS"),
+            small("mnenb_fast", "n", 1, 0.5, "FASTB", "FASTI", "VSS")]
+
+
+def fast_well_row():
+    # Rz switch's PMOS over its NMOS, then the FAST buffer's PMOS
+    switch = Device("rzfastp", "p", 20, 0.5, ["VOUT_TAP", "RZ2", "VOUT_TAP", "RZ2", "VOUT_TAP"], "FASTB", ng=4)
+    return [switch, Device("mpin_fast", "p", 1, 20, ["VIN", "FASTIB"], "FAST"),
+            small("mpeni_fast", "p", 2, 0.5, "FASTI", "FASTIB", "VIN"),
+            small("mpenb_fast", "p", 2, 0.5, "FASTB", "FASTI", "VIN")]
 
 
 def enable_row():
@@ -553,12 +577,12 @@ def switch_row():
 
 def mirror_row():
     # OTA mirror as an ABBA quad, then the bias mirror, each between dummies
-    halves = [Device("diode_a", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR"),
-              Device("mirror_a", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
-              Device("mirror_b", "p", 2.5, 4, ["VIN", "GATE"], "MIRROR"),
-              Device("diode_b", "p", 2.5, 4, ["VIN", "MIRROR"], "MIRROR")]
+    halves = [Device("diode_a", "p", 5, 2, ["VIN", "MIRROR"], "MIRROR"),
+              Device("mirror_a", "p", 5, 2, ["VIN", "GATE"], "MIRROR"),
+              Device("mirror_b", "p", 5, 2, ["VIN", "GATE"], "MIRROR"),
+              Device("diode_b", "p", 5, 2, ["VIN", "MIRROR"], "MIRROR")]
     bias = [Device("mp1", "p", 6, 4, ["VIN", "PGATE"], "PGATE"), Device("mp2", "p", 6, 4, ["VIN", "NBIAS"], "PGATE")]
-    return ([dummy("p", 2.5, 4, "VIN")] + halves + [dummy("p", 2.5, 4, "VIN")]
+    return ([dummy("p", 5, 2, "VIN")] + halves + [dummy("p", 5, 2, "VIN")]
             + [dummy("p", 6, 4, "VIN")] + bias + [dummy("p", 6, 4, "VIN")])
 
 
@@ -568,10 +592,19 @@ def build(path):
     miller_capacitor(drawing)
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
+    # Rz switch and FAST buffer between the resistor array and the units, the PMOS in a well of their own
+    fast = Row(drawing, fast_row(), ROWS_LEFT + 10 * SEGMENT_PITCH, y,
+               ["VOUT_TAP", "RZ2", "VSS", "FASTIB", "FASTI", "FASTB"], ["FASTI", "FASTIB", "FAST"], "VSS")
+    fast_well = fast.top + 2.0
+    fast_pmos = Row(drawing, fast_well_row(), fast.left, fast_well + 0.5,
+                    ["VOUT_TAP", "RZ2", "VIN", "FASTIB", "FASTI", "FASTB"], ["FASTB", "FASTI", "FASTIB", "FAST"], "VIN")
+    drawing.rect("nwell", fast_pmos.left - 1.5, fast_well, fast_pmos.right + 1.5, fast_pmos.top + 0.5)
+
     # NMOS rows
-    # The units' VSS gate track runs between NBIAS and ENB.
-    units = Row(drawing, units_row(), ROWS_LEFT, y,
-                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "VOUT", "READYLEG", "LTAIL"], ["NBIAS", "VSS", "ENB"], "VSS")
+    # The units' VSS gate track runs between NBIAS and ENB, and FASTI's track lies above ENB.
+    units = Row(drawing, units_row(), ROWS_LEFT, fast_pmos.top + 2.5,
+                ["VSS", "SRC", "PGATE", "NBIAS", "TAIL", "FASTTAIL", "VOUT", "READYLEG", "LTAIL"],
+                ["NBIAS", "VSS", "ENB", "FASTI"], "VSS")
     # VSS shields keep the enable nets off LIMIT, SENSE and VREF, VREF and SENSE off each other, and ENI off the
     # nets that rise with VIN
     limit = Row(drawing, limit_row(), ROWS_LEFT, units.top + 0.5,
@@ -600,7 +633,7 @@ def build(path):
                   ["GATE", "VIN", "MIRROR", "NBIAS", "PGATE"], ["MIRROR", "VIN", "PGATE"], "VIN")
 
     # pass device at the right edge, its VOUT bar clear of the reserved room
-    rows = (units, limit, pair, enable, switches, mirrors)
+    rows = (fast, fast_pmos, units, limit, pair, enable, switches, mirrors)
     rows_right = max(row.right for row in rows)
     pass_left = max(rows_right + 1.0 - PASS_WIDTH - 3.2, ROWS_LEFT + RESERVE + 5.4)
     right = max(pass_left + PASS_WIDTH + 3.2, CC_SIDE + 0.6)
