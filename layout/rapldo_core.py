@@ -331,7 +331,7 @@ def resistor_array(drawing, wiring, y):
         down(index, "VSS")
         up(index, "VSS")
 
-    # bring the Rz end down to Cc's top plate on TopMetal1
+    # bring the Rz end down to Cc's top plate on TopMetal1, with a tap there for the Rz switch
     x = positions[12] + 0.5
     level = CC_SIDE + 2.0
     drawing.rect("m1", x - 0.15, level, x + 0.15, bottom_head)
