@@ -530,9 +530,10 @@ def limit_row():
 
 def pair_row():
     # input pair as ABBAABBA between dummies, then the ready buffer's NMOS, drain first, and the bias switches
-    sides = {"fb": ("MIRROR", "FB"), "ref": ("GATE", "VREF")}
-    order = ["fb_a", "ref_a", "ref_b", "fb_b", "fb_c", "ref_c", "ref_d", "fb_d"]
-    pair = [Device(name, "n", 8, 2, ["TAIL", sides[name[:-2]][0]], sides[name[:-2]][1]) for name in order]
+    def input_device(name):
+        drain, gate = ("MIRROR", "FB") if name.startswith("fb") else ("GATE", "VREF")
+        return Device(name, "n", 8, 2, ["TAIL", drain], gate)
+    pair = [input_device(name) for name in ["fb_a", "ref_a", "ref_b", "fb_b", "fb_c", "ref_c", "ref_d", "fb_d"]]
     switches = [Device("mnreadyinv", "n", 1, 10, ["READY", "VSS"], "READYB"),
                 Device("headroom", "n", 1, 20, ["READYB", "READYLEG"], "PGATE"),
                 small("mnsense", "n", 2, 1, "KICK", "NBIAS", "VSS"),
@@ -595,10 +596,10 @@ def build(path):
     # Rz switch and FAST buffer between the resistor array and the units, the PMOS in a well of their own
     fast = Row(drawing, fast_row(), ROWS_LEFT + 10 * SEGMENT_PITCH, y,
                ["VOUT_TAP", "RZ2", "VSS", "FASTIB", "FASTI", "FASTB"], ["FASTI", "FASTIB", "FAST"], "VSS")
-    fast_well = fast.top + 2.0
-    fast_pmos = Row(drawing, fast_well_row(), fast.left, fast_well + 0.5,
+    fast_well_bottom = fast.top + 2.0
+    fast_pmos = Row(drawing, fast_well_row(), fast.left, fast_well_bottom + 0.5,
                     ["VOUT_TAP", "RZ2", "VIN", "FASTIB", "FASTI", "FASTB"], ["FASTB", "FASTI", "FASTIB", "FAST"], "VIN")
-    drawing.rect("nwell", fast_pmos.left - 1.5, fast_well, fast_pmos.right + 1.5, fast_pmos.top + 0.5)
+    drawing.rect("nwell", fast_pmos.left - 1.5, fast_well_bottom, fast_pmos.right + 1.5, fast_pmos.top + 0.5)
 
     # NMOS rows
     # The units' VSS gate track runs between NBIAS and ENB, and FASTI's track lies above ENB.
