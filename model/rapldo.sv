@@ -7,14 +7,18 @@ module rapldo #(
     input  real  vin,
     input  real  vref,
     input  logic en,
+    input  logic fast,
     input  real  i_load,
     output real  vout
 );
 
   // The loop crosses over near gm_ota/c_miller and the output pole sits near pass gm/c_out. r_zero puts the
   // Miller zero at 1/(c_miller*(1/gm - r_zero)), in the left half-plane once r_zero exceeds 1/gm of the pass device.
+  // FAST high takes i_tail_fast, gm_ota_fast and r_zero_fast in their place.
 
-  localparam int PARAM_COUNT = 22;
+  localparam int PASS_POINTS = 5;
+  localparam int FIXED_COUNT = 13;
+  localparam int PARAM_COUNT = FIXED_COUNT + 4 * PASS_POINTS;
   localparam real DT = STEP_PS * 1e-12;
   localparam real PI = 3.14159265358979;
   localparam real W100 = 2.0 * PI * 100e3;
@@ -24,15 +28,16 @@ module rapldo #(
   bit     seen   [PARAM_COUNT];
 
   real    t_bias, i_tail, gm_ota, c_miller, r_zero, c_gate, c_out, i_bleed, pass_vsd, psr_100k;
-  real    pass_load   [1:3];
-  real    pass_vsg    [1:3];
-  real    pass_gm     [1:3];
-  real    pass_gds    [1:3];
-  real    pass_point  [1:3];
-  real    pass_lambda [1:3];
+  real    i_tail_fast, gm_ota_fast, r_zero_fast;
+  real    pass_load   [1:PASS_POINTS];
+  real    pass_vsg    [1:PASS_POINTS];
+  real    pass_gm     [1:PASS_POINTS];
+  real    pass_gds    [1:PASS_POINTS];
+  real    pass_point  [1:PASS_POINTS];
+  real    pass_lambda [1:PASS_POINTS];
 
   // derived constants
-  real    w_u, feedthrough;
+  real    w_u, w_u_fast, feedthrough;
   longint bias_steps;
 
   // states
@@ -42,34 +47,35 @@ module rapldo #(
 
   // step variables
   bit     biased;
+  real    i_tail_now, gm_ota_now, r_zero_now, w_u_now;
   real    v_gate, v_sd, i_sink, i_miller, i_pass, i_bleed_now, f_pass;
   real    dv_sg, dv_out, dv_miller, dv_in_slow;
 
+  // Name the fixed parameters, then load, vsg, gm and gds of each pass point in turn
   function automatic string param_name(int index);
     case (index)
-      0:       return "t_bias";
-      1:       return "i_tail";
-      2:       return "gm_ota";
-      3:       return "c_miller";
-      4:       return "r_zero";
-      5:       return "c_gate";
-      6:       return "c_out";
-      7:       return "i_bleed";
-      8:       return "pass_vsd";
-      9:       return "pass_load_1";
-      10:      return "pass_vsg_1";
-      11:      return "pass_gm_1";
-      12:      return "pass_gds_1";
-      13:      return "pass_load_2";
-      14:      return "pass_vsg_2";
-      15:      return "pass_gm_2";
-      16:      return "pass_gds_2";
-      17:      return "pass_load_3";
-      18:      return "pass_vsg_3";
-      19:      return "pass_gm_3";
-      20:      return "pass_gds_3";
-      21:      return "psr_100k";
-      default: return "";
+      0:  return "t_bias";
+      1:  return "i_tail";
+      2:  return "gm_ota";
+      3:  return "c_miller";
+      4:  return "r_zero";
+      5:  return "c_gate";
+      6:  return "c_out";
+      7:  return "i_bleed";
+      8:  return "pass_vsd";
+      9:  return "psr_100k";
+      10: return "i_tail_fast";
+      11: return "gm_ota_fast";
+      12: return "r_zero_fast";
+      default: begin
+        if (index < FIXED_COUNT || index >= PARAM_COUNT) return "";
+        case ((index - FIXED_COUNT) % 4)
+          0:       return $sformatf("pass_load_%0d", (index - FIXED_COUNT) / 4 + 1);
+          1:       return $sformatf("pass_vsg_%0d", (index - FIXED_COUNT) / 4 + 1);
+          2:       return $sformatf("pass_gm_%0d", (index - FIXED_COUNT) / 4 + 1);
+          default: return $sformatf("pass_gds_%0d", (index - FIXED_COUNT) / 4 + 1);
+        endcase
+      end
     endcase
   endfunction
 
@@ -174,47 +180,51 @@ module rapldo #(
     if (!(value > 0.0)) $fatal(1, "rapldo: %s must be positive, not %g", name, value);
   endtask
 
-  // Check the step against the fastest time constant of the model, so that forward Euler stays accurate.
+  task automatic keep_faster(inout real fastest, inout string fastest_name, input string name, input real value);
+    if (value < fastest) begin
+      fastest = value;
+      fastest_name = name;
+    end
+  endtask
+
+  // Check the step against the fastest time constant of the model in either range, so that forward Euler stays
+  // accurate.
   task automatic check_step();
     real   gm_steepest = pass_gm[1];
     real   fastest;
     string fastest_name;
 
-    for (int k = 2; k <= 3; k++)
+    for (int k = 2; k <= PASS_POINTS; k++)
       if (pass_gm[k] > gm_steepest) gm_steepest = pass_gm[k];
-    for (int k = 1; k <= 2; k++)
+    for (int k = 1; k < PASS_POINTS; k++)
       if ((pass_point[k + 1] - pass_point[k]) / (pass_vsg[k + 1] - pass_vsg[k]) > gm_steepest)
         gm_steepest = (pass_point[k + 1] - pass_point[k]) / (pass_vsg[k + 1] - pass_vsg[k]);
 
-    fastest = r_zero * c_gate;
-    fastest_name = "r_zero*c_gate";
-    if (r_zero * c_miller < fastest) begin
-      fastest = r_zero * c_miller;
-      fastest_name = "r_zero*c_miller";
-    end
-    if (c_out / gm_steepest < fastest) begin
-      fastest = c_out / gm_steepest;
-      fastest_name = "c_out/(steepest pass gm)";
-    end
-    if (1.0 / w_u < fastest) begin
-      fastest = 1.0 / w_u;
-      fastest_name = "c_miller/gm_ota";
-    end
+    fastest = c_out / gm_steepest;
+    fastest_name = "c_out/(steepest pass gm)";
+    keep_faster(fastest, fastest_name, "r_zero*c_gate", r_zero * c_gate);
+    keep_faster(fastest, fastest_name, "r_zero*c_miller", r_zero * c_miller);
+    keep_faster(fastest, fastest_name, "c_miller/gm_ota", 1.0 / w_u);
+    keep_faster(fastest, fastest_name, "r_zero_fast*c_gate", r_zero_fast * c_gate);
+    keep_faster(fastest, fastest_name, "r_zero_fast*c_miller", r_zero_fast * c_miller);
+    keep_faster(fastest, fastest_name, "c_miller/gm_ota_fast", 1.0 / w_u_fast);
 
     if (DT > 0.1 * fastest)
       $fatal(1, "rapldo: step %g s is more than a tenth of the fastest time constant %s = %g s",
              DT, fastest_name, fastest);
   endtask
 
-  // Pass current through the three points: exponential below, Hermite between, straight above.
+  // Pass current through the measured points: exponential below, Hermite between, straight above.
   function automatic real pass_curve(real v);
     int  k;
     real h, s, s2, s3;
 
     if (v <= pass_vsg[1]) return pass_point[1] * $exp(pass_gm[1] / pass_point[1] * (v - pass_vsg[1]));
-    if (v >= pass_vsg[3]) return pass_point[3] + pass_gm[3] * (v - pass_vsg[3]);
+    if (v >= pass_vsg[PASS_POINTS])
+      return pass_point[PASS_POINTS] + pass_gm[PASS_POINTS] * (v - pass_vsg[PASS_POINTS]);
 
-    k = v < pass_vsg[2] ? 1 : 2;
+    k = 1;
+    while (v >= pass_vsg[k + 1]) k++;
     h = pass_vsg[k + 1] - pass_vsg[k];
     s = (v - pass_vsg[k]) / h;
     s2 = s * s;
@@ -228,8 +238,9 @@ module rapldo #(
     int k;
 
     if (f <= pass_point[1]) return pass_lambda[1];
-    if (f >= pass_point[3]) return pass_lambda[3];
-    k = f < pass_point[2] ? 1 : 2;
+    if (f >= pass_point[PASS_POINTS]) return pass_lambda[PASS_POINTS];
+    k = 1;
+    while (f >= pass_point[k + 1]) k++;
     return pass_lambda[k] + (pass_lambda[k + 1] - pass_lambda[k]) * (f - pass_point[k]) /
            (pass_point[k + 1] - pass_point[k]);
   endfunction
@@ -251,7 +262,10 @@ module rapldo #(
     i_bleed = value_of("i_bleed");
     pass_vsd = value_of("pass_vsd");
     psr_100k = value_of("psr_100k");
-    for (int k = 1; k <= 3; k++) begin
+    i_tail_fast = value_of("i_tail_fast");
+    gm_ota_fast = value_of("gm_ota_fast");
+    r_zero_fast = value_of("r_zero_fast");
+    for (int k = 1; k <= PASS_POINTS; k++) begin
       pass_load[k] = value_of($sformatf("pass_load_%0d", k));
       pass_vsg[k] = value_of($sformatf("pass_vsg_%0d", k));
       pass_gm[k] = value_of($sformatf("pass_gm_%0d", k));
@@ -263,24 +277,31 @@ module rapldo #(
     require_positive("gm_ota", gm_ota);
     require_positive("c_miller", c_miller);
     require_positive("r_zero", r_zero);
+    require_positive("i_tail_fast", i_tail_fast);
+    require_positive("gm_ota_fast", gm_ota_fast);
+    require_positive("r_zero_fast", r_zero_fast);
     require_positive("c_gate", c_gate);
     require_positive("c_out", c_out);
     if (t_bias < 0.0) $fatal(1, "rapldo: t_bias must not be negative, not %g", t_bias);
     if (i_bleed < 0.0) $fatal(1, "rapldo: i_bleed must not be negative, not %g", i_bleed);
     if (psr_100k < 0.0) $fatal(1, "rapldo: psr_100k must not be negative, not %g", psr_100k);
-    for (int k = 1; k <= 3; k++) begin
+    for (int k = 1; k <= PASS_POINTS; k++) begin
       require_positive($sformatf("pass_gm_%0d", k), pass_gm[k]);
       if (pass_gds[k] < 0.0) $fatal(1, "rapldo: pass_gds_%0d must not be negative, not %g", k, pass_gds[k]);
       pass_point[k] = pass_load[k] + i_bleed;
       require_positive($sformatf("pass_load_%0d + i_bleed", k), pass_point[k]);
       pass_lambda[k] = pass_gds[k] / pass_point[k];
     end
-    for (int k = 1; k <= 2; k++)
+    for (int k = 1; k < PASS_POINTS; k++)
       if (!(pass_vsg[k + 1] > pass_vsg[k] && pass_load[k + 1] > pass_load[k]))
         $fatal(1, "rapldo: pass points %0d and %0d are not in increasing order", k, k + 1);
 
     // derive the loop constants
     w_u = gm_ota / c_miller;
+    w_u_fast = gm_ota_fast / c_miller;
+
+    // Take the feed-through from the normal range, where psr_100k was measured. It is the coupling above either
+    // crossover, so FAST leaves it as it is.
     feedthrough = psr_100k * $sqrt(W100 ** 2 + w_u ** 2) / W100;
     bias_steps = longint'(t_bias / DT);
     check_step();
@@ -307,17 +328,23 @@ module rapldo #(
     steps_enabled = en === 1'b1 ? steps_enabled + 1 : 0;
     biased = steps_enabled > bias_steps;
 
+    // take the load range
+    i_tail_now = fast === 1'b1 ? i_tail_fast : i_tail;
+    gm_ota_now = fast === 1'b1 ? gm_ota_fast : gm_ota;
+    r_zero_now = fast === 1'b1 ? r_zero_fast : r_zero;
+    w_u_now = fast === 1'b1 ? w_u_fast : w_u;
+
     // branch currents
     v_gate = v_in_slow - v_sg;
     v_sd = v_in_slow - v_out;
-    i_sink = biased ? i_tail * $tanh(gm_ota * (vref - v_out) / i_tail) : 0.0;
-    i_miller = (v_gate - v_out - v_miller) / r_zero;
+    i_sink = biased ? i_tail_now * $tanh(gm_ota_now * (vref - v_out) / i_tail_now) : 0.0;
+    i_miller = (v_gate - v_out - v_miller) / r_zero_now;
     f_pass = pass_curve(v_sg);
     i_pass = f_pass * (1.0 + pass_lambda_at(f_pass) * (v_sd - pass_vsd));
     i_bleed_now = biased ? i_bleed : 0.0;
 
     // derivatives
-    dv_in_slow = w_u * (vin - v_in_slow);
+    dv_in_slow = w_u_now * (vin - v_in_slow);
     dv_sg = (i_sink + i_miller) / c_gate;
     // Let c_miller follow the slow supply with the gate, so that the supply reaches vout by the feed-through alone.
     dv_miller = i_miller / c_miller + dv_in_slow;

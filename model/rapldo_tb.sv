@@ -7,9 +7,10 @@ module rapldo_tb;
   localparam longint SAMPLE_PS = 1000;
 
   real    vin, vref, i_load, vout;
-  logic   en;
+  logic   en, fast;
 
   real    vin_level, rload, t_enable, t_stop, vin_step, t_vin_step;
+  int     fast_level;
   bit     has_step;
   string  trace_path;
   int     trace;
@@ -21,6 +22,7 @@ module rapldo_tb;
       .vin(vin),
       .vref(vref),
       .en(en),
+      .fast(fast),
       .i_load(i_load),
       .vout(vout)
   );
@@ -44,6 +46,7 @@ module rapldo_tb;
     t_stop = 10e-6;
     vin_step = 0.0;
     t_vin_step = 0.0;
+    fast_level = 0;
     if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "rapldo_tb: no trace file, give +trace=FILE");
     void'($value$plusargs("vin=%g", vin_level));
     void'($value$plusargs("vref=%g", vref));
@@ -51,14 +54,17 @@ module rapldo_tb;
     void'($value$plusargs("t_enable=%g", t_enable));
     void'($value$plusargs("t_stop=%g", t_stop));
     void'($value$plusargs("vin_step=%g", vin_step));
+    void'($value$plusargs("fast=%d", fast_level));
     has_step = $value$plusargs("t_vin_step=%g", t_vin_step) != 0;
     if (!(rload > 0.0)) $fatal(1, "rapldo_tb: +rload must be positive, not %g", rload);
     if (!(t_stop > 0.0)) $fatal(1, "rapldo_tb: +t_stop must be positive, not %g", t_stop);
     if (vin_step != 0.0 && !has_step) $fatal(1, "rapldo_tb: +vin_step needs +t_vin_step");
+    if (fast_level != 0 && fast_level != 1) $fatal(1, "rapldo_tb: +fast must be 0 or 1, not %0d", fast_level);
 
-    // start disabled
+    // start disabled in the chosen range
     vin = vin_level;
     en = 1'b0;
+    fast = fast_level == 1;
 
     // Change the inputs half a step off the model's grid, so that no simulator can order such a change against a
     // model step of the same instant.

@@ -18,6 +18,8 @@ STEP = 10e-12
 SIMULATORS = ["icarus", "verilator"]
 W100 = 2 * math.pi * 100e3
 SHORT_RUN = {"t_enable": 1e-6, "t_stop": 5e-6}
+RANGES = {"normal": 0, "fast": 1}
+FAST_NAMES = {"i_tail": "i_tail_fast", "gm_ota": "gm_ota_fast", "r_zero": "r_zero_fast"}
 
 
 def read_parameters(path):
@@ -32,6 +34,13 @@ def read_parameters(path):
 def write_parameters(path, values):
     path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
     return path
+
+
+def in_range(values, load_range):
+    """Parameters as the model uses them in a load range, the fast ones under the normal names."""
+    if load_range == "normal":
+        return values
+    return {**values, **{name: values[fast_name] for name, fast_name in FAST_NAMES.items()}}
 
 
 def build_command(simulator):
@@ -94,11 +103,12 @@ def slew_wake_time(values, vref=1.2, band=0.02):
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_wake_up_closed_form(built, simulator):
+@pytest.mark.parametrize("load_range", RANGES)
+def test_wake_up_closed_form(built, simulator, load_range):
     params = CASES / "model_slew.txt"
-    expected = slew_wake_time(read_parameters(params))
-    print(f"{simulator}: slew-limited wake-up, closed form {expected * 1e6:.4f} us")
-    time, enable, output = simulate(simulator, params, **SHORT_RUN)
+    expected = slew_wake_time(in_range(read_parameters(params), load_range))
+    print(f"{simulator}, {load_range} range: slew-limited wake-up, closed form {expected * 1e6:.4f} us")
+    time, enable, output = simulate(simulator, params, **SHORT_RUN, fast=RANGES[load_range])
     found = wakeup.wake_time(time, enable, output, expect=1.2)
     print(f"{simulator}: model {found * 1e6:.4f} us")
     assert found == pytest.approx(expected, rel=0.02)
@@ -106,14 +116,16 @@ def test_wake_up_closed_form(built, simulator):
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_double_tail_halves_slew(built, simulator, tmp_path):
+@pytest.mark.parametrize("load_range", RANGES)
+def test_double_tail_halves_slew(built, simulator, load_range, tmp_path):
     values = read_parameters(CASES / "model_slew.txt")
     release = 1e-6 + values["t_bias"]
+    tail = "i_tail" if load_range == "normal" else "i_tail_fast"
     spans = []
     for scale in (1, 2):
-        print(f"{simulator}: tail current times {scale}")
-        params = write_parameters(tmp_path / f"tail_{scale}.txt", {**values, "i_tail": scale * values["i_tail"]})
-        time, enable, output = simulate(simulator, params, **SHORT_RUN)
+        print(f"{simulator}: {tail} times {scale}")
+        params = write_parameters(tmp_path / f"tail_{scale}.txt", {**values, tail: scale * values[tail]})
+        time, enable, output = simulate(simulator, params, **SHORT_RUN, fast=RANGES[load_range])
         half = wakeup.crossing(time, output, 0.6, 1)
         assert half is not None
         spans.append(half - release)
@@ -154,23 +166,50 @@ def test_supply_step_decay(built, simulator):
         assert found == pytest.approx(expected, rel=0.1)
 
 
-# Typical parameters
+# Typical parameters, 1 mA in the normal range and 5 mA in the fast range
+TYPICAL_LOADS = {"normal": 1.2e3, "fast": 240}
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_typical_wakes_in_time(built, simulator):
-    print(f"{simulator}: typical parameters wake within 3 us and settle at 1.2 V")
-    time, enable, output = simulate(simulator, CASES / "model_typical.txt")
+@pytest.mark.parametrize("load_range", RANGES)
+def test_typical_wakes_in_time(built, simulator, load_range):
+    rload = TYPICAL_LOADS[load_range]
+    print(f"{simulator}, {load_range} range: typical parameters wake within 3 us into {rload:g} Ohm")
+    time, enable, output = simulate(simulator, CASES / "model_typical.txt", fast=RANGES[load_range], rload=rload)
     found = wakeup.wake_time(time, enable, output, expect=1.2, tolerance=0.01)
     print(f"{simulator}: {found * 1e6:.4f} us")
     assert 0.3e-6 < found < 3e-6
 
 
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_fast_range_wakes_sooner(built, simulator):
+    found = {}
+    for load_range, fast in RANGES.items():
+        time, enable, output = simulate(simulator, CASES / "model_typical.txt", fast=fast, rload=1.2e3)
+        found[load_range] = wakeup.wake_time(time, enable, output, expect=1.2)
+    print(f"{simulator}: typical at 1 mA, normal {found['normal'] * 1e6:.4f} us, fast {found['fast'] * 1e6:.4f} us")
+    assert found["fast"] < 0.9 * found["normal"]
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_fast_switches_only_its_parameters(built, simulator, tmp_path):
+    # Give the fast range the normal values, so that FAST high must leave the trace as it was
+    values = read_parameters(CASES / "model_typical.txt")
+    params = write_parameters(tmp_path / "same_ranges.txt",
+                              {**values, **{fast_name: values[name] for name, fast_name in FAST_NAMES.items()}})
+    traces = [simulate(simulator, params, **SHORT_RUN, fast=fast) for fast in RANGES.values()]
+    print(f"{simulator}: FAST high with the normal values against FAST low")
+    assert traces[0] == traces[1]
+
+
 def test_simulators_agree(built):
-    for name, settings in (("model_slew.txt", SHORT_RUN), ("model_typical.txt", {})):
+    for name, settings in (("model_slew.txt", SHORT_RUN), ("model_typical.txt", {"fast": 0, "rload": 1.2e3}),
+                           ("model_typical.txt", {"fast": 1, "rload": 240})):
         found = {}
         for simulator in SIMULATORS:
             time, enable, output = simulate(simulator, CASES / name, **settings)
             found[simulator] = wakeup.wake_time(time, enable, output)
-        print(f"{name}: " + ", ".join(f"{key} {value * 1e6:.6f} us" for key, value in found.items()))
+        print(f"{name} {settings}: " + ", ".join(f"{key} {value * 1e6:.6f} us" for key, value in found.items()))
         assert abs(found["icarus"] - found["verilator"]) <= STEP
 
 
@@ -191,6 +230,15 @@ FAULTS = {
     "trailing_junk": (lambda values: replace(values, "i_tail", "10e-6x"), ["i_tail", "10e-6x"]),
     "unknown_name": (lambda values: drop(values, "") + "c_load 1e-12\n", ["unknown parameter c_load"]),
     "coarse_step": (lambda values: replace(values, "r_zero", "1"), ["fastest time constant", "r_zero*c_gate"]),
+    "missing_fast_tail": (lambda values: drop(values, "i_tail_fast"), ["no value for i_tail_fast"]),
+    "missing_fast_gm": (lambda values: drop(values, "gm_ota_fast"), ["no value for gm_ota_fast"]),
+    "missing_fast_zero": (lambda values: drop(values, "r_zero_fast"), ["no value for r_zero_fast"]),
+    "zero_fast_tail": (lambda values: replace(values, "i_tail_fast", "0"), ["i_tail_fast must be positive"]),
+    "negative_fast_gm": (lambda values: replace(values, "gm_ota_fast", "-2e-4"), ["gm_ota_fast must be positive"]),
+    "zero_fast_zero": (lambda values: replace(values, "r_zero_fast", "0"), ["r_zero_fast must be positive"]),
+    "coarse_fast_step": (lambda values: replace(values, "r_zero_fast", "1"),
+                         ["fastest time constant", "r_zero_fast*c_gate"]),
+    "missing_pass_point": (lambda values: drop(values, "pass_gds_5"), ["no value for pass_gds_5"]),
 }
 
 
@@ -209,3 +257,14 @@ def test_parameter_fault_stops(built, simulator, fault, tmp_path):
     assert result.returncode != 0, log
     for word in words:
         assert word in log, log
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_fast_level_out_of_range_stops(built, simulator, tmp_path):
+    print(f"{simulator}: +fast=2 must stop the run")
+    result = subprocess.run(run_command(simulator) + [f"+params={CASES / 'model_slew.txt'}", "+fast=2",
+                                                      f"+trace={tmp_path / 'trace.txt'}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode != 0, log
+    assert "+fast must be 0 or 1" in log, log

@@ -1,4 +1,5 @@
 # Model bench helpers
+import math
 import os
 import sys
 
@@ -8,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import model_bench  # noqa: E402
 
 CORE = """* core
-.subckt rapldo_core VIN VSS EN VREF FB VOUT
+.subckt rapldo_core VIN VSS EN FAST VREF FB VOUT
 X1 VOUT gate VIN VIN sg13_hv_pmos w=10u l=0.5u
 X2 gate nbias VSS VSS sg13_hv_nmos w=10u l=1u
 X3 ready ready VSS VSS sg13_hv_nmos w=1u l=1u
@@ -16,8 +17,8 @@ X3 ready ready VSS VSS sg13_hv_nmos w=1u l=1u
 """
 
 TOP = """* top
-.subckt rapldo VIN VSS EN VREF FB VOUT
-xcore VIN VSS EN VREF FB VOUT rapldo_core
+.subckt rapldo VIN VSS EN FAST VREF FB VOUT
+xcore VIN VSS EN FAST VREF FB VOUT rapldo_core
 xcout1 VOUT VSS cap_cmim w=182.6u l=182.6u
 .ends rapldo
 """
@@ -59,7 +60,8 @@ def test_parse_figures_refuses_missing_or_garbled(log):
 def test_open_subckt_brings_nets_out():
     opened = model_bench.open_subckt(CORE, "rapldo_core", "rapldo_core_open", ["gate", "nbias", "ready"])
     head = opened.splitlines()[0].split()
-    assert head == [".subckt", "rapldo_core_open", "VIN", "VSS", "EN", "VREF", "FB", "VOUT", "gate", "nbias", "ready"]
+    assert head == [".subckt", "rapldo_core_open", "VIN", "VSS", "EN", "FAST", "VREF", "FB", "VOUT", "gate", "nbias",
+                    "ready"]
     assert "X2 gate nbias VSS VSS" in opened
 
 
@@ -76,7 +78,7 @@ def test_open_subckt_refuses_an_absent_cell():
 def test_open_subckt_points_the_instance_at_the_opened_child():
     opened = model_bench.open_subckt(TOP, "rapldo", "rapldo_open", ["gate"],
                                      instance=("xcore", "rapldo_core", "rapldo_core_open"))
-    assert "xcore VIN VSS EN VREF FB VOUT gate rapldo_core_open" in opened
+    assert "xcore VIN VSS EN FAST VREF FB VOUT gate rapldo_core_open" in opened
     assert opened.splitlines()[0].split()[-1] == "gate"
 
 
@@ -97,3 +99,65 @@ def test_flatten_writes_includes_in_place():
 def test_flatten_refuses_a_missing_file():
     with pytest.raises(model_bench.BenchError, match="cannot read"):
         model_bench.flatten("bench/absent.spice")
+
+
+# FAST tie
+@pytest.mark.parametrize("fast, rail", [(True, "vin"), (False, "0"), (1, "vin"), (0, "0")])
+def test_fast_tie_goes_to_the_rail_through_1k(fast, rail):
+    assert model_bench.fast_tie(fast).split() == ["rfast", "fast", rail, "1k"]
+
+
+# .param settings in a deck
+def test_set_params_replaces_one_of_several():
+    lines = ["* deck", ".param light=0 heavy=0.9m", ".param load=1.2k", "rload vout 0 {load}"]
+    found = model_bench.set_params(lines, {"heavy": "5m", "load": 240})
+    print("\n".join(found))
+    assert found == ["* deck", ".param light=0 heavy=5m", ".param load=240", "rload vout 0 {load}"]
+
+
+def test_set_params_keeps_expressions_in_braces():
+    found = model_bench.set_params([".PARAM fast = 0 swing={0.7*vdd}"], {"fast": 1})
+    assert found == [".param fast=1 swing={0.7*vdd}"]
+
+
+@pytest.mark.parametrize("lines", [["rload vout 0 {load}"], [".param load=1k", ".param load=2k"]])
+def test_set_params_refuses_a_name_not_set_once(lines):
+    with pytest.raises(model_bench.BenchError, match="load"):
+        model_bench.set_params(lines, {"load": 240})
+
+
+def test_wake_deck_takes_fast_and_load():
+    lines = model_bench.set_params(model_bench.flatten("bench/wake.spice"), {"fast": 1, "load": 240})
+    assert ".param fast=1" in lines
+    assert ".param load=240" in lines
+
+
+def test_wake_runs_load_the_output_with_1_and_5_ma():
+    loads = {name: 1.2 / load for name, (fast, load) in model_bench.WAKE_RUNS.items()}
+    assert loads == {"wake": pytest.approx(1e-3), "wake_fast": pytest.approx(5e-3)}
+    assert [fast for fast, load in model_bench.WAKE_RUNS.values()] == [0, 1]
+
+
+# Miller branch from its current at 1 MHz
+def branch_figures(resistance, capacitance):
+    current = 1 / complex(resistance, -1 / (2 * math.pi * 1e6 * capacitance))
+    return {"branch_real_1meg": current.real, "branch_imag_1meg": current.imag}
+
+
+@pytest.mark.parametrize("resistance", [9.2e3, 4.2e3, 0.0])
+def test_miller_branch_gives_back_r_and_c(resistance):
+    capacitance, found = model_bench.miller_branch(branch_figures(resistance, 5.7e-12))
+    print(f"{resistance:g} Ohm: {found:.6g} Ohm, {capacitance:.6g} F")
+    assert capacitance == pytest.approx(5.7e-12)
+    assert found == pytest.approx(resistance, abs=1e-6)
+
+
+def test_miller_branch_refuses_no_current():
+    with pytest.raises(model_bench.BenchError, match="no current"):
+        model_bench.miller_branch({"branch_real_1meg": 0.0, "branch_imag_1meg": 0.0})
+
+
+def test_miller_branch_refuses_an_inductive_branch():
+    current = 1 / complex(1e3, 2 * math.pi * 1e6 * 1e-6)
+    with pytest.raises(model_bench.BenchError, match="not capacitive"):
+        model_bench.miller_branch({"branch_real_1meg": current.real, "branch_imag_1meg": current.imag})

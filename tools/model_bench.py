@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # Model bench
-import cmath
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -12,9 +10,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wakeup  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOADS = ["0.1m", "1m", "2m"]
+# pass points of both load ranges
+LOADS = ["0.1m", "1m", "2m", "5m", "10m"]
 MIDDLE = 1
 OPEN_PORTS = ["gate", "nbias", "ready"]
+SIMULATORS = ("icarus", "verilator")
+
+# wake-up runs: FAST level and load in Ohm, 1 mA and 5 mA at 1.2 V
+WAKE_RUNS = {"wake": (0, 1200), "wake_fast": (1, 240)}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -87,6 +90,42 @@ def parse_figures(log, names):
     return found
 
 
+def fast_tie(fast):
+    """Resistor that ties the core's FAST pin high or low."""
+    return f"rfast fast {'vin' if fast else '0'} 1k"
+
+
+def set_params(lines, settings):
+    """Deck lines with the named .param values replaced, each name found exactly once."""
+    found = {name: 0 for name in settings}
+    out = []
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".param":
+            assignments = re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line.split(None, 1)[1] if len(words) > 1 else "")
+            if any(name in settings for name, _ in assignments):
+                for name, _ in assignments:
+                    if name in settings:
+                        found[name] += 1
+                line = ".param " + " ".join(f"{name}={settings.get(name, value)}" for name, value in assignments)
+        out.append(line)
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise BenchError(f"deck sets {', '.join(wrong)} in .param not exactly once")
+    return out
+
+
+def miller_branch(held):
+    """Miller capacitance and zero resistance from the branch current at 1 MHz with 1 V across it."""
+    branch = complex(held["branch_real_1meg"], held["branch_imag_1meg"])
+    if abs(branch) == 0:
+        raise BenchError("Miller branch carries no current")
+    impedance = 1 / branch
+    if not impedance.imag < 0:
+        raise BenchError(f"Miller branch is not capacitive at 1 MHz: {impedance:.4g} Ohm")
+    return -1 / (2 * math.pi * 1e6 * impedance.imag), impedance.real
+
+
 def worst_error(model_times, transistor_time):
     """Largest relative error of the model's wake-up times against the transistors', in percent."""
     if transistor_time <= 0:
@@ -120,11 +159,12 @@ class Bench:
                 raise BenchError(f"{name}.sp: {line.strip()}")
         return parse_figures(log, figures)
 
+    # Include the whole netlist as well, because the schematic core's blocks are subcircuits of their own
     def deck(self, title, body):
-        return (f"{title}\n.include {self.env['SIGNOFF_HEADER']}\n.include core_open.spice\n"
-                f"{body}\n.end\n")
+        return (f"{title}\n.include {self.env['SIGNOFF_HEADER']}\n.include {self.env['SIGNOFF_NETLIST']}\n"
+                f".include core_open.spice\n{body}\n.end\n")
 
-    # Write the extracted core and the top cell with gate, nbias and ready as ports
+    # Write the core and the top cell with gate, nbias and ready as ports
     def open_core(self):
         with open(self.env["SIGNOFF_NETLIST"]) as handle:
             core = open_subckt(handle.read(), "rapldo_core", "rapldo_core_open", OPEN_PORTS)
@@ -135,14 +175,17 @@ class Bench:
             handle.write(core + top)
 
     # Bias start-up from the enable edge
+    # The bias overshoots for a few hundred ns after READY lets the gate go. The model's step of the final tail
+    # current starts where it delivers the same charge by the end of the run, so that overshoot is not lost.
     def bias(self):
         body = """
 vsupply vin 0 {vdd}
 venable enable 0 pulse(0 {vdd} 0.2u 10n 10n 20u 40u)
 renable enable en 1k
+rfast fast 0 1k
 vreference vref 0 1.2
 voutput vout 0 0
-xdut vin 0 en vref vout vout gate nbias ready rapldo_open
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
 
 * unit mirror that copies NBIAS
 bprobe probe_gate 0 v=v(nbias)
@@ -158,14 +201,17 @@ meas tran t_ready when v(ready)=$&enable_half rise=1
 meas tran unit_final find i(vprobe) at=2.9u
 let unit_half = unit_final / 2
 meas tran t_unit_half when i(vprobe)=$&unit_half fall=1
+meas tran unit_charge integ i(vprobe) from=$&t_ready to=2.9u
 let ready_s = t_ready - t_enable
 let tail_s = t_unit_half - t_enable
+let start_s = 2.9e-6 - t_enable - unit_charge / unit_final
 echo "ready_s = $&ready_s"
 echo "tail_s = $&tail_s"
+echo "start_s = $&start_s"
 .endc"""
         figures = self.spice("block_bias", self.deck("model block run: bias start-up", body),
-                             ["ready_s", "tail_s"])
-        return max(figures["ready_s"], figures["tail_s"]), figures
+                             ["ready_s", "tail_s", "start_s"])
+        return figures["start_s"], figures
 
     # Closed loop at each load: gate voltage, and the supply path at 1 mA
     def closed_loop(self):
@@ -191,7 +237,8 @@ vsupply vin 0 dc {{vdd}} ac 1
 venable en 0 {{vdd}}
 vreference reference 0 1.2
 rreference reference vref 10k
-xdut vin 0 en vref vout vout gate nbias ready rapldo_open
+rfast fast 0 1k
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
 iload vout 0 1m
 .nodeset v(vout)=1.2 v(nbias)=0.7 v(gate)={{vdd-1.0}}
 
@@ -209,8 +256,8 @@ echo "psr_100k = $&path_real"
         names += [f"vout_{index}" for index in range(len(LOADS))] + ["psr_100k"]
         return self.spice("block_loop", self.deck("model block run: closed loop", body), names)
 
-    # Gate and output held: pass device, OTA and the node admittances
-    def held(self, gates):
+    # Gate and output held: pass device, OTA and the node admittances, in one range
+    def held(self, gates, fast):
         points = "\n".join(f"""
 alter vgate dc = {gate}
 alter vgate acmag = 1
@@ -234,7 +281,8 @@ vreference vref 0 1.2
 vgate gate 0 dc {middle} ac 0
 voutput vout 0 dc 1.2 ac 0
 vfeedback fb 0 dc 1.2 ac 0
-xdut vin 0 en vref fb vout gate nbias ready rapldo_open
+{fast_tie(fast)}
+xdut vin 0 en fast vref fb vout gate nbias ready rapldo_open
 .nodeset v(nbias)=0.7
 
 .control
@@ -288,7 +336,8 @@ echo "i_tail = $&tail"
             names += [f"pass_gm_{index}", f"pass_gds_{index}", f"pass_current_{index}"]
         names += ["i_bleed", "branch_real_100k", "branch_imag_100k", "branch_real_1meg", "branch_imag_1meg",
                   "output_imag_100k", "gate_imag_100k", "gm_ota", "i_tail"]
-        return self.spice("block_held", self.deck("model block run: gate and output held", body), names)
+        name, title = ("block_held_fast", "FAST high") if fast else ("block_held", "FAST low")
+        return self.spice(name, self.deck(f"model block run: gate and output held, {title}", body), names)
 
     # Turn the block runs into the model's parameters
     def parameters(self):
@@ -296,26 +345,27 @@ echo "i_tail = $&tail"
         t_bias, bias = self.bias()
         loop = self.closed_loop()
         gates = [loop[f"vgate_{index}"] for index in range(len(LOADS))]
-        held = self.held(gates)
+        held = self.held(gates, fast=False)
+        held_fast = self.held(gates, fast=True)
 
-        branch_1meg = complex(held["branch_real_1meg"], held["branch_imag_1meg"])
+        c_miller, r_zero = miller_branch(held)
+        c_miller_fast, r_zero_fast = miller_branch(held_fast)
         branch_100k = complex(held["branch_real_100k"], held["branch_imag_100k"])
-        if abs(branch_1meg) == 0:
-            raise BenchError("Miller branch carries no current")
-        impedance = 1 / branch_1meg
-        omega_1meg = 2 * math.pi * 1e6
         omega_100k = 2 * math.pi * 1e5
         values = {
             "t_bias": t_bias,
             "i_tail": held["i_tail"],
             "gm_ota": held["gm_ota"],
-            "c_miller": -1 / (omega_1meg * impedance.imag),
-            "r_zero": impedance.real,
+            "c_miller": c_miller,
+            "r_zero": r_zero,
             "c_gate": (held["gate_imag_100k"] - branch_100k.imag) / omega_100k,
             "c_out": (held["output_imag_100k"] - branch_100k.imag) / omega_100k,
             "i_bleed": held["i_bleed"],
             "pass_vsd": self.vdd - 1.2,
             "psr_100k": loop["psr_100k"],
+            "i_tail_fast": held_fast["i_tail"],
+            "gm_ota_fast": held_fast["gm_ota"],
+            "r_zero_fast": r_zero_fast,
         }
         for index, load in enumerate(LOADS):
             amps = float(load.replace("m", "e-3"))
@@ -329,12 +379,17 @@ echo "i_tail = $&tail"
                 raise BenchError(f"held gate at {load} gives {held[f'pass_current_{index}']:.4g} A")
 
         # Check signs and sizes before the model sees them
-        for name in ["t_bias", "i_tail", "gm_ota", "c_miller", "r_zero", "c_gate", "c_out", "i_bleed", "psr_100k"]:
+        for name in ["t_bias", "i_tail", "gm_ota", "c_miller", "r_zero", "c_gate", "c_out", "i_bleed", "psr_100k",
+                     "i_tail_fast", "gm_ota_fast", "r_zero_fast"]:
             if not values[name] > 0:
                 raise BenchError(f"parameter {name} = {values[name]:.4g} is not positive")
         for index in range(1, len(LOADS) + 1):
             if not values[f"pass_gm_{index}"] > 0:
                 raise BenchError(f"pass_gm_{index} is not positive")
+
+        # Check that FAST leaves the Miller capacitor alone, since the model has one for both ranges
+        if abs(c_miller_fast - c_miller) > 0.05 * c_miller:
+            raise BenchError(f"c_miller is {c_miller_fast:.4g} F with FAST high against {c_miller:.4g} F")
         return values, bias
 
     def write_parameters(self, values):
@@ -367,15 +422,15 @@ def flatten(path, seen=()):
     return out
 
 
-def transistor_wake(bench, trace):
-    # Run the wake bench's own deck on the extracted core
-    lines = flatten("bench/wake.spice")
+def transistor_wake(bench, name, fast, load):
+    # Run the wake bench's own deck on the core, with FAST and the load set
+    lines = set_params(flatten("bench/wake.spice"), {"fast": fast, "load": load})
     if lines and lines[-1].strip().lower() == ".end":
         lines = lines[:-1]
     text = "\n".join([lines[0], f".include {bench.env['SIGNOFF_HEADER']}",
                       f".include {bench.env['SIGNOFF_NETLIST']}"] + lines[1:] + [".end", ""])
-    bench.spice("transistor_wake", text, [])
-    os.replace(os.path.join(bench.folder, "wake.txt"), os.path.join(bench.folder, trace))
+    bench.spice(f"transistor_{name}", text, [])
+    os.replace(os.path.join(bench.folder, "wake.txt"), os.path.join(bench.folder, f"transistor_{name}.txt"))
 
 
 def run(command, folder, log_name):
@@ -403,16 +458,21 @@ def run_command(simulator, folder):
     return [os.path.join(folder, "verilator", "rapldo_tb")]
 
 
-def model_wake(bench, simulator, parameters, trace):
-    # Build the model with its testbench and run the wake-up at 1 mA
+def model_build(bench, simulator):
+    # Build the model with its testbench
+    run(build_command(simulator, bench.folder), bench.folder, f"{simulator}.log")
+
+
+def model_wake(bench, simulator, parameters, name, fast, load):
+    # Run the model's wake-up
     folder = bench.folder
-    arguments = [f"+params={parameters}", f"+trace={os.path.join(folder, trace)}", f"+vin={bench.vdd}",
-                 "+vref=1.2", "+rload=1200", "+t_enable=2e-6", "+t_stop=10e-6"]
+    arguments = [f"+params={parameters}", f"+trace={os.path.join(folder, f'{simulator}_{name}.txt')}",
+                 f"+vin={bench.vdd}", "+vref=1.2", f"+fast={fast}", f"+rload={load}", "+t_enable=2e-6",
+                 "+t_stop=10e-6"]
     log = f"{simulator}.log"
-    run(build_command(simulator, folder), folder, log)
     run(run_command(simulator, folder) + arguments, folder, log)
 
-    # Refuse a build that warned
+    # Refuse a build or run that warned
     with open(os.path.join(folder, log)) as handle:
         warnings = [line.strip() for line in handle if "warning" in line.lower()]
     if warnings:
@@ -424,17 +484,33 @@ def wake_of(path):
     return wakeup.wake_time(time, enable, output, expect=1.2)
 
 
+def print_wake(label, times):
+    # Wake-up times of one run and the model's errors
+    model_times = [times["icarus"], times["verilator"]]
+    print(f"t_{label}_transistor_us = {times['transistor'] * 1e6:.4f}")
+    print(f"t_{label}_icarus_us = {times['icarus'] * 1e6:.4f}")
+    print(f"t_{label}_verilator_us = {times['verilator'] * 1e6:.4f}")
+    print(f"t_{label}_model_us = {max(model_times) * 1e6:.4f}")
+    print(f"{label}_error_icarus_pct = {worst_error([times['icarus']], times['transistor']):.2f}")
+    print(f"{label}_error_verilator_pct = {worst_error([times['verilator']], times['transistor']):.2f}")
+    print(f"{label}_error_pct = {worst_error(model_times, times['transistor']):.2f}")
+
+
 def main():
     try:
         bench = Bench(environment())
         values, bias = bench.parameters()
         parameters = bench.write_parameters(values)
 
-        transistor_wake(bench, "transistor_wake.txt")
-        for simulator in ("icarus", "verilator"):
-            model_wake(bench, simulator, parameters, f"{simulator}_wake.txt")
-        times = {name: wake_of(os.path.join(bench.folder, f"{name}_wake.txt"))
-                 for name in ("transistor", "icarus", "verilator")}
+        for simulator in SIMULATORS:
+            model_build(bench, simulator)
+        times = {}
+        for name, (fast, load) in WAKE_RUNS.items():
+            transistor_wake(bench, name, fast, load)
+            for simulator in SIMULATORS:
+                model_wake(bench, simulator, parameters, name, fast, load)
+            times[name] = {source: wake_of(os.path.join(bench.folder, f"{source}_{name}.txt"))
+                           for source in ("transistor",) + SIMULATORS}
     except (BenchError, wakeup.TraceError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -448,17 +524,15 @@ def main():
     print(f"c_gate_pf = {values['c_gate'] * 1e12:.3f}")
     print(f"c_out_pf = {values['c_out'] * 1e12:.1f}")
     print(f"psr_100k_db = {-20 * math.log10(values['psr_100k']):.2f}")
+    print(f"i_tail_fast_ua = {values['i_tail_fast'] * 1e6:.3f}")
+    print(f"gm_ota_fast_us = {values['gm_ota_fast'] * 1e6:.2f}")
+    print(f"r_zero_fast_kohm = {values['r_zero_fast'] * 1e-3:.3f}")
 
-    # Wake-up times and the model's errors
-    model_times = [times["icarus"], times["verilator"]]
-    print(f"t_wake_transistor_us = {times['transistor'] * 1e6:.4f}")
-    print(f"t_wake_icarus_us = {times['icarus'] * 1e6:.4f}")
-    print(f"t_wake_verilator_us = {times['verilator'] * 1e6:.4f}")
-    print(f"t_wake_model_us = {max(model_times) * 1e6:.4f}")
-    print(f"wake_error_icarus_pct = {worst_error([times['icarus']], times['transistor']):.2f}")
-    print(f"wake_error_verilator_pct = {worst_error([times['verilator']], times['transistor']):.2f}")
-    print(f"wake_error_pct = {worst_error(model_times, times['transistor']):.2f}")
-    print(f"simulator_difference_ns = {abs(times['icarus'] - times['verilator']) * 1e9:.3f}")
+    # Wake-up at 1 mA in the normal range and at 5 mA in the fast range
+    print_wake("wake", times["wake"])
+    wake = times["wake"]
+    print(f"simulator_difference_ns = {abs(wake['icarus'] - wake['verilator']) * 1e9:.3f}")
+    print_wake("wake_fast", times["wake_fast"])
     return 0
 
 
