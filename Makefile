@@ -51,6 +51,7 @@ datasheet_plots: setup
 # Each run records its exit code and never stops make, so every run is made before the table is written.
 # The table script exits non-zero if any run failed to simulate.
 CROSSINGS_CONFIG = crossings/rapldo_crossings.toml
+CROSSINGS_JOBS ?= 2
 CROSSINGS = slow_hot fast_cold fast_hot_low slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES = bias_block ota_block output_stage_block function wake powerup overload enable_levels stability psrr regulation loadstep mode_change
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).rc))
@@ -59,7 +60,7 @@ crossings: gds
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/date
-	$(MAKE) --no-print-directory -j2 crossing-runs
+	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossing-runs
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) --crossings "$(CROSSINGS)" \
 		--benches "$(CROSSING_BENCHES)" --schematic-benches "bias_block ota_block output_stage_block" \
 		build/crossings doc/crossings_table.rst

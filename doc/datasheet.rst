@@ -3,15 +3,18 @@ rapldo datasheet
 
 rapldo is a capacitor-less 1.2 V low-dropout regulator for an always-on domain that is switched on and off many
 times a second. It is delivered as hard IP on IHP SG13G2 and turns a 2.7 to 3.3 V input into 1.2 V for loads of
-0.1 to 2 mA. Its main figure is wake-up: the rail is within 2% of its final value 1.48 us or less after EN rises,
-at every corner from -40 to 105 C, against a limit of 3 us.
+0.1 to 2 mA. Its main figure is wake-up: the rail is within 2% of its final value 1.45 us or less after EN rises,
+at every corner from -40 to 105 C, against a limit of 3 us. With the FAST pin high it carries 1 to 10 mA and wakes
+within 0.94 us.
 
 The regulator is a Miller-compensated two-stage loop. A constant-gm bias feeds a five-transistor OTA, which
 compares VREF with FB and drives the gate of a 400/0.5 um PMOS pass device. A 5.7 pF Miller capacitor with a
 9.4 kOhm nulling resistor runs from the output to that gate, and a 200 pF MIM capacitor, placed beside the drawn
 core, holds the output. A hold keeps the gate at VIN from the first volt of VIN until the bias reports ready, so
 that EN can be tied to VIN and the rail rises monotonically at any supply ramp. EN passes through a buffer, so it
-switches the regulator fully at CMOS levels, and a current limit holds a short of the output below 30 mA.
+switches the regulator fully at CMOS levels, and a current limit holds a short of the output below 30 mA. FAST
+switches six more bias units into the OTA's tail and shorts part of the nulling resistor, so the gate slews 2.5
+times faster and the Miller zero follows the higher crossover.
 
 Sources of the figures
 ----------------------
@@ -25,9 +28,9 @@ Every figure below names its source:
 - model: the real-number SystemVerilog model, with parameters from block runs of the extracted core at the same
   corner.
 
-Unless stated otherwise, the figures come from `signoff run signoff/rapldo.toml`, run on 2026-12-25 (report
-written at 16:30 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
-`signoff run signoff/rapldo_core.toml`, run right after it (16:30 UTC), which also ended in SIGNOFF PASS. The row
+Unless stated otherwise, the figures come from `signoff run signoff/rapldo.toml`, run on 2026-12-25 (finished
+at 20:01 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
+`signoff run signoff/rapldo_core.toml`, run right after it (20:02 UTC), which also ended in SIGNOFF PASS. The row
 tables were written by tools/results_table.py from the spec/values.csv of those runs, and the curves were drawn by
 `make datasheet_plots` (tools/plot_datasheet.py) from the traces of the first of them. In the tables each corner's
 cell holds the worst of its values, in the row's unit.
@@ -145,7 +148,7 @@ not held).
      - Netlist
    * - function_typical
      - at most 40 mV
-     - 3.41
+     - 1.46
      - not specified
      - not specified
      - not specified
@@ -153,79 +156,79 @@ not held).
      - extracted
    * - function
      - at most 40 mV
-     - 3.41
-     - 2.55
-     - 13.03
-     - 2.4
+     - 1.46
+     - 1.09
+     - 2.25
+     - 1.12
      - fast_hot
      - extracted
    * - output_error
      - at most 40 mV
-     - 8.848
-     - 7.994
-     - 19.99
+     - 4.921
+     - 4.586
+     - 6.075
      - not specified
      - fast_hot
      - extracted
    * - wake_up
      - at most 3 us
-     - 0.9282
-     - 1.478
-     - 0.6195
-     - 1.053
+     - 0.8982
+     - 1.445
+     - 0.5933
+     - 1.006
      - slow_cold
      - extracted
    * - bias_startup
      - at most 1 us
-     - 0.08665
-     - 0.1377
-     - 0.07103
-     - 0.05176
+     - 0.09098
+     - 0.1447
+     - 0.07432
+     - 0.05426
      - slow_cold
      - extracted
    * - undershoot
      - at most 300 mV
-     - 21.25
-     - 22.3
-     - 25.93
-     - 19.05
-     - fast_hot
+     - 16.98
+     - 17.91
+     - 16.71
+     - 15.22
+     - slow_cold
      - extracted
    * - undershoot_stretch
      - at most 150 mV, stretch
-     - 21.25
-     - 22.3
-     - 25.93
-     - 19.05
-     - fast_hot
+     - 16.98
+     - 17.91
+     - 16.71
+     - 15.22
+     - slow_cold
      - extracted
    * - phase_margin
      - at least 45 deg
-     - 60.98
-     - 66.31
-     - 60.1
-     - 67.07
+     - 60.52
+     - 65.67
+     - 55.22
+     - 66.41
      - fast_hot
      - extracted
    * - psrr_100k
      - at least 25 dB
-     - 28.72
-     - 26.73
-     - 30.38
-     - 27.81
+     - 31
+     - 29.02
+     - 32.83
+     - 30.1
      - slow_cold
      - extracted
    * - psrr_dc_stretch
      - at least 50 dB, stretch
-     - 67.61
-     - 67.95
-     - 73.33
-     - 81.94
-     - typical
+     - 110.5
+     - 87.5
+     - 96.41
+     - 85.96
+     - fast_cold
      - extracted
    * - quiescent
      - at most 70 uA
-     - 66.75
+     - 66.91
      - not specified
      - not specified
      - not specified
@@ -235,13 +238,13 @@ not held).
      - at most 2 uA
      - not specified
      - not specified
-     - 0.01314
+     - 0.0134
      - not specified
      - fast_hot
      - extracted
    * - model_agreement
      - at most 15 %
-     - 5.17
+     - 2.27
      - not specified
      - not specified
      - not specified
@@ -249,8 +252,8 @@ not held).
      - extracted
 
 The quiescent current is measured at typical only and the shutdown current at fast_hot only, as the
-specification's rows name them. The quiescent current is 61.5 uA at 0.1 mA and 66.7 uA at 2 mA of load, which
-includes the current limit's comparator and its sense branch.
+specification's rows name them. The quiescent current is 61.7 uA at 0.1 mA and 66.9 uA at 2 mA of load, which
+includes the current limit's comparator and its sense branch. Every row of the specification runs with FAST low.
 
 .. image:: datasheet_wake.png
    :alt: wake-up at the four corners with the 2% band
@@ -277,7 +280,7 @@ Power-up
 
 EN may be tied to VIN. From the first volt of VIN until the bias reports ready, a 36/0.5 um PMOS holds the gate at
 VIN, so the pass device stays off and the output stays near 0 V (at most 40 mV) while VIN ramps. READY comes up
-at 2.07 to 2.30 V of VIN (bias block bench, schematic), and the loop then brings the output up once, without a dip.
+at 2.08 to 2.30 V of VIN (bias block bench, schematic), and the loop then brings the output up once, without a dip.
 The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN and 1 mA of load.
 
 .. image:: datasheet_power_up.png
@@ -296,18 +299,18 @@ The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN an
      - Netlist
    * - power_up_peak
      - at most 1320 mV
-     - 1242
-     - 1243
-     - 1257
-     - 1246
+     - 1232
+     - 1234
+     - 1235
+     - 1234
      - fast_hot
      - extracted
    * - power_up_peak_ramps
      - at most 1320 mV
-     - 1235
-     - 1203
-     - 1235
-     - 1243
+     - 1226
+     - 1201
+     - 1224
+     - 1231
      - fast_cold
      - extracted
    * - power_up_dip
@@ -320,10 +323,10 @@ The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN an
      - extracted
    * - power_up_internal_current
      - at most 200 uA
-     - 70.32
-     - 65.3
-     - 113.8
-     - 143
+     - 71.01
+     - 67.54
+     - 117.5
+     - 143.8
      - fast_cold
      - extracted
 
@@ -375,9 +378,11 @@ VIN at 0.1 and 1 mA, and measures the input current with EN at 0.3 VIN.
 
 The current limit compares the voltage that a 1/400 copy of the pass device develops across 22.6 kOhm with VREF,
 and pulls the gate toward VIN above it. The overload bench loads the output with 14 mA and then shorts it to VSS
-through 1 Ohm for 10 us. The short's input current settles at 17.7 to 21.2 mA over the corners, and its peak in
-the first few tens of ns is the figure held by short_circuit. The wake-up's inrush into 200 pF stays below 2 mA,
-so the limit never acts during a wake-up.
+through 1 Ohm for 10 us, in both FAST states. The short's input current settles at 17.7 to 21.3 mA over the
+corners with FAST low and 19.2 to 24.2 mA with FAST high (i_short_settled_ma), and its peak in the first few tens
+of ns is the figure held by short_circuit. With FAST high the comparator must switch further to hold the gate
+against the larger tail, so the peak rises from 24.0 to 27.9 mA at fast_cold. A wake-up's inrush does not reach
+the limit's onset, even into 10 mA with FAST high (row fast_heavy_inrush below).
 
 .. list-table::
    :header-rows: 1
@@ -400,36 +405,186 @@ so the limit never acts during a wake-up.
      - extracted
    * - en_low_level
      - at most 2 uA
-     - 0.1032
-     - 0.02334
-     - 0.2489
-     - 0.2011
+     - 0.1033
+     - 0.02338
+     - 0.2491
+     - 0.2012
      - fast_hot
      - extracted
    * - heavy_load
      - at most 40 mV
-     - 1.377
-     - 2.315
-     - 0.722
-     - 1.294
+     - 2.993
+     - 3.53
+     - 2.901
+     - 2.422
      - slow_cold
      - extracted
    * - short_circuit
      - at most 30 mA
-     - 22.88
-     - 23.08
-     - 23.02
-     - 23.93
+     - 25.12
+     - 25.52
+     - 24.75
+     - 27.91
      - fast_cold
      - extracted
    * - short_recovery
      - at most 3 us
-     - 0.0552
-     - 0.2037
-     - 0.098
-     - 0.2323
+     - 0.0899
+     - 0.1646
+     - 0.0936
+     - 0.1928
      - fast_cold
      - extracted
+
+Fast range
+----------
+
+FAST high selects a second load range, 1 to 10 mA. It closes a 40/0.5 um NMOS that joins six more bias units to
+the OTA's tail, which then carries 2.5 times its normal current (46.7 against 19.0 uA at typical, model bench
+block runs, extracted). The units keep their gates on NBIAS and are switched in their drains, so a FAST edge
+takes no charge from the bias. The gate slews 2.5 times faster and gm1 rises by about 1.8 times. A transmission
+gate shorts three of Rz's five segments at the same time (4.25 against 9.26 kOhm at typical), so the Miller zero
+moves up with the crossover and the loop keeps its margin up to 10 mA. FAST takes the same CMOS levels as EN
+through a buffer of its own, and draws nothing while it rests at either rail.
+
+The fast range's rows are the project's own, and each runs with FAST high in the benches of the specification's
+rows: the regulation bench over 0.1, 1 and 10 mA with 30 mismatch samples, the wake bench into 240 Ohm (5 mA)
+and 120 Ohm (10 mA), the stability bench at 0.1, 0.3, 1, 3 and 10 mA, the supply-rejection bench at 5 mA, the
+load-step bench from 1 to 10 mA and back to 0.1 mA with 1 us edges, and the quiescent bench. fast_heavy_inrush
+shows that the wake-up into 10 mA draws less than the 14 mA at which heavy_load holds the output, so the current
+limit does not act during it. The mode_change bench toggles FAST with 10 ns edges at 1 and 2 mA, and then holds
+it at 0.7 VIN at 5 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - Worst corner
+     - Netlist
+   * - fast_output_error
+     - at most 40 mV
+     - 6.302
+     - 5.853
+     - 12.08
+     - 5.532
+     - fast_hot
+     - extracted
+   * - fast_wake_up
+     - at most 1 us
+     - 0.5505
+     - 0.8783
+     - 0.3859
+     - 0.5317
+     - slow_cold
+     - extracted
+   * - fast_heavy_wake
+     - at most 1 us
+     - 0.5949
+     - 0.9383
+     - 0.4197
+     - 0.5819
+     - slow_cold
+     - extracted
+   * - fast_heavy_inrush
+     - at most 14 mA
+     - 10.11
+     - 10.07
+     - 10.15
+     - 10.09
+     - fast_hot
+     - extracted
+   * - fast_phase_margin
+     - at least 45 deg
+     - 73.09
+     - 80.06
+     - 66.38
+     - 78.02
+     - fast_hot
+     - extracted
+   * - fast_light_load_margin
+     - at least 30 deg
+     - 41.63
+     - 46.51
+     - 40.17
+     - 45.85
+     - fast_hot
+     - extracted
+   * - fast_psrr_100k
+     - at least 30 dB
+     - 35.8
+     - 33.8
+     - 37.56
+     - 34.9
+     - slow_cold
+     - extracted
+   * - fast_undershoot
+     - at most 150 mV
+     - 28.85
+     - 31.11
+     - 28.32
+     - 26.75
+     - slow_cold
+     - extracted
+   * - fast_release
+     - at most 1320 mV
+     - 1264
+     - 1268
+     - 1265
+     - 1260
+     - slow_cold
+     - extracted
+   * - fast_quiescent
+     - at most 150 uA
+     - 95.12
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - mode_change
+     - at most 40 mV
+     - 13.35
+     - 9.78
+     - 15.7
+     - 15.68
+     - fast_hot
+     - extracted
+   * - fast_high_level
+     - at most 5 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - typical
+     - extracted
+   * - fast_model_agreement
+     - at most 15 %
+     - 1.61
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+
+The least margin is fast_heavy_wake at slow_cold, 0.94 us against 1.0 us. The light-load margin with FAST high
+(0.1 and 0.3 mA) is held to 30 degrees rather than 45, because the chip may leave FAST high while its load falls
+before it takes FAST low.
+
+.. image:: datasheet_fast_wake.png
+   :alt: wake-up with FAST low at 1 mA and FAST high at 5 mA, typical and slow_cold
+
+.. image:: datasheet_fast_loop.png
+   :alt: loop gain with FAST high at 1 and 10 mA, typical
+
+.. image:: datasheet_mode_change.png
+   :alt: FAST toggled at 1 and 2 mA, typical
+
+The output moves by at most 15.7 mV from 1.2 V around the FAST edges (fast_hot), against 40 mV.
 
 Shutdown
 --------
@@ -449,10 +604,12 @@ Limits of use
 - The regulator has no reference of its own. Every wake-up figure assumes that VREF is at 1.2 V when EN rises.
 - Supply ramps from 0.5 to 200 us are covered by the powerup bench. Faster ramps are not.
 - When a short is released, the output overshoots for a few tens of ns while the loop takes the gate back from
-  the limit: up to 1.36 V at fast_hot (overload bench of the run above, vout_release_max_mv) and 1.44 V at the
-  slow_hot crossing (schematic). No row holds this.
-- The limit lets a short draw up to 24 mA indefinitely (extracted), about 80 mW in the pass device at 3.3 V. The
-  pass path is drawn for 30 mA at 105 C.
+  the limit: up to 1.35 V with FAST low and 1.37 V with FAST high at fast_hot (overload bench of the run above,
+  vout_release_max_mv) and 1.44 V at the slow_hot crossing (schematic, before the fast range). No row holds this.
+- The limit lets a short draw up to 24 mA indefinitely (extracted, FAST high at fast_hot), about 80 mW in the pass
+  device at 3.3 V. The pass path is drawn for 30 mA at 105 C.
+- FAST may be switched while the regulator runs (row mode_change). Take the load below 2 mA before FAST goes
+  low, because the specification's range ends there.
 
 Own rows
 --------
@@ -473,10 +630,10 @@ above. The block rows load one block alone and are judged on the schematic.
      - Netlist
    * - model_wake_up
      - at most 3 us
-     - 0.9762
-     - 1.53
-     - 0.6611
-     - 1.133
+     - 0.9186
+     - 1.475
+     - 0.6044
+     - 1.032
      - slow_cold
      - extracted
    * - model_simulators
@@ -489,17 +646,17 @@ above. The block rows load one block alone and are judged on the schematic.
      - extracted
    * - output_error_high
      - at most 40 mV
-     - 9.872
-     - 9.049
-     - 19.99
+     - 6.126
+     - 5.755
+     - 6.972
      - not specified
      - fast_hot
      - extracted
    * - output_error_low
      - at most 40 mV
-     - 4.621
-     - 5.33
-     - 3.454
+     - 3.94
+     - 4.24
+     - 3.575
      - not specified
      - slow_cold
      - extracted
@@ -508,15 +665,15 @@ above. The block rows load one block alone and are judged on the schematic.
      - not specified
      - not specified
      - not specified
-     - 7.841
+     - 4.579
      - fast_cold
      - extracted
    * - bias_block_startup
      - at most 0.4 us
-     - 0.0394
-     - 0.06538
-     - 0.03067
-     - 0.02221
+     - 0.04067
+     - 0.06617
+     - 0.03202
+     - 0.02305
      - slow_cold
      - schematic
    * - bias_block_supply_ramp
@@ -529,48 +686,48 @@ above. The block rows load one block alone and are judged on the schematic.
      - schematic
    * - bias_block_ready
      - at most 0.4 us
-     - 0.13
-     - 0.2212
-     - 0.09942
-     - 0.07381
+     - 0.1348
+     - 0.2263
+     - 0.1046
+     - 0.0757
      - slow_cold
      - schematic
    * - bias_block_ready_supply
      - at most 2.6 V
      - 2.299
-     - 2.294
-     - 2.28
-     - 2.074
+     - 2.288
+     - 2.279
+     - 2.079
      - typical
      - schematic
    * - bias_block_off
      - at most 0.1 uA
      - 7.45e-05
-     - 6.044e-05
+     - 6.018e-05
      - 0.00063
      - 6.599e-05
      - fast_hot
      - schematic
    * - ota_block_gain
      - at least 40 dB
-     - 46.89
-     - 46.64
-     - 46.01
-     - 47.59
+     - 46.43
+     - 46.23
+     - 45.73
+     - 47.16
      - fast_hot
      - schematic
    * - ota_block_headroom
      - at least 0 mV
-     - 138.6
-     - 131.1
-     - 135.3
-     - 205.3
-     - slow_cold
+     - 115.8
+     - 113
+     - 105.5
+     - 187
+     - fast_hot
      - schematic
    * - output_stage_block_leakage
      - at most 1 uA
-     - 4.686e-05
-     - 8.954e-09
+     - 4.69e-05
+     - 1.208e-08
      - 0.01489
      - 0.0003825
      - fast_hot
@@ -590,9 +747,9 @@ The drawn core's own configuration (rapldo_core run) holds its wake-up on the ex
      - Netlist
    * - core_wake_up
      - at most 3 us
-     - 0.9282
-     - 1.478
-     - 0.6195
+     - 0.8982
+     - 1.445
+     - 0.5933
      - slow_cold
      - extracted
 
@@ -604,17 +761,18 @@ pass_path_capacity 32.0 mA (at least 30), the least current that the pass device
 Real-number model
 -----------------
 
-model/rapldo.sv models the top cell for chip-level simulation. VIN, VREF and VOUT are real voltages, EN is a
-logic input and the load current is a real input. The model integrates its node equations by forward Euler on a
-fixed 10 ps step in one always block, so Icarus Verilog and Verilator step through the same trace. It covers the
-enable and the bias start-up delay, the gate's slew at I_tail/(Cc + C_gate) while the input pair is fully
+model/rapldo.sv models the top cell for chip-level simulation. VIN, VREF and VOUT are real voltages, EN and FAST
+are logic inputs and the load current is a real input. The model integrates its node equations by forward Euler
+on a fixed 10 ps step in one always block, so Icarus Verilog and Verilator step through the same trace. It covers
+the enable and the bias start-up delay, the gate's slew at I_tail/(Cc + C_gate) while the input pair is fully
 switched, the loop's crossover (gm1/Cc), output pole and Miller zero at the present load, and supply rejection
-from VIN to VOUT. The pass device's current follows the three points measured at 0.1, 1 and 2 mA with their gm
-and output conductance.
+from VIN to VOUT. FAST selects the fast range's tail current, gm1 and Rz. The pass device's current follows five
+points measured at 0.1, 1, 2, 5 and 10 mA with their gm and output conductance.
 
 You pass the parameter file with `+params=FILE`. The model stops with a message if the file is missing, or if a
-value is missing, unknown, repeated or not a number. The testbench model/rapldo_tb.sv takes `+trace`, `+vin`,
-`+vref`, `+rload`, `+t_enable` and `+t_stop` and writes a trace that tools/wakeup.py reads.
+value is missing, unknown, repeated, not a number or outside its range. The testbench model/rapldo_tb.sv takes
+`+trace`, `+vin`, `+vref`, `+rload`, `+fast`, `+t_enable` and `+t_stop` and writes a trace that tools/wakeup.py
+reads.
 
 .. code-block:: sh
 
@@ -622,13 +780,17 @@ value is missing, unknown, repeated or not a number. The testbench model/rapldo_
    vvp -n build/model/rapldo_tb.vvp +params=model_params.txt +trace=wake.txt +vin=3.0
    verilator --binary --timing -Wall --top-module rapldo_tb --Mdir build/model/verilator -o rapldo_tb \
        model/rapldo.sv model/rapldo_tb.sv
-   build/model/verilator/rapldo_tb +params=model_params.txt +trace=wake.txt +vin=3.0
+   build/model/verilator/rapldo_tb +params=model_params.txt +trace=wake.txt +vin=3.0 +fast=1 +rload=240
 
 The model bench (tools/model_bench.py) writes the parameter file at each corner from block runs of the extracted
-core. It brings the core's gate node out, holds it and the output with sources, and reads the tail current, gm1,
-the Miller branch, the gate and output capacitances, the pass device at three loads, the bias delay (the later of
-READY and half the tail current) and the closed loop's supply path at 100 kHz. It then runs the model's wake-up
-in both simulators and the transistors' wake-up on the same corner.
+core. It brings the core's gate node out, holds it and the output with sources, and reads the tail current, gm1
+and the Miller branch with FAST low and with FAST high, the gate and output capacitances, the pass device at five
+loads, the bias delay and the closed loop's supply path at 100 kHz. The bias delay, counted from EN, is the
+moment from which a step of the final tail current would deliver the charge that the real tail delivers after
+READY, so the bias current's overshoot after READY is counted too. The bench then
+runs the model's wake-up in both simulators and the transistors' wake-up on the same corner, at 1 mA with FAST
+low and at 5 mA with FAST high. The parameters below are those of the run named above (its model_params.txt at
+each corner).
 
 .. list-table::
    :header-rows: 1
@@ -639,81 +801,108 @@ in both simulators and the transistors' wake-up on the same corner.
      - fast_hot
      - fast_cold
    * - Bias delay t_bias
-     - 190 ns
-     - 312 ns
-     - 150 ns
-     - 111 ns
-   * - Tail current i_tail
-     - 18.8 uA
-     - 13.2 uA
-     - 26.8 uA
-     - 14.9 uA
-   * - Input pair gm1
-     - 99.8 uS
-     - 86.9 uS
-     - 109.7 uS
-     - 98.5 uS
+     - 179 ns
+     - 315 ns
+     - 134 ns
+     - 60 ns
+   * - Tail current i_tail, FAST low
+     - 19.0 uA
+     - 13.4 uA
+     - 27.1 uA
+     - 15.1 uA
+   * - Tail current i_tail_fast, FAST high
+     - 46.7 uA
+     - 32.9 uA
+     - 66.6 uA
+     - 37.0 uA
+   * - Input pair gm1, FAST low
+     - 130.1 uS
+     - 113.4 uS
+     - 145.1 uS
+     - 128.5 uS
+   * - Input pair gm1, FAST high
+     - 229.5 uS
+     - 199.9 uS
+     - 253.4 uS
+     - 226.4 uS
    * - Miller capacitor Cc
      - 5.74 pF
      - 6.31 pF
-     - 5.17 pF
+     - 5.18 pF
      - 6.31 pF
-   * - Nulling resistor Rz
-     - 9.24 kOhm
-     - 10.07 kOhm
-     - 8.44 kOhm
-     - 10.07 kOhm
+   * - Nulling resistor Rz, FAST low
+     - 9.26 kOhm
+     - 10.09 kOhm
+     - 8.46 kOhm
+     - 10.08 kOhm
+   * - Nulling resistor Rz, FAST high
+     - 4.25 kOhm
+     - 4.87 kOhm
+     - 3.82 kOhm
+     - 4.40 kOhm
    * - Gate capacitance C_gate
-     - 0.628 pF
-     - 0.621 pF
-     - 0.640 pF
-     - 0.649 pF
+     - 0.673 pF
+     - 0.667 pF
+     - 0.680 pF
+     - 0.692 pF
    * - Output capacitance
      - 200.8 pF
      - 220.8 pF
      - 180.9 pF
      - 220.8 pF
+   * - Output bleed
+     - 26.7 uA
+     - 19.6 uA
+     - 37.0 uA
+     - 21.6 uA
    * - Supply rejection at 100 kHz
-     - 28.7 dB
-     - 26.7 dB
-     - 30.4 dB
-     - 27.8 dB
+     - 31.0 dB
+     - 29.0 dB
+     - 32.8 dB
+     - 30.1 dB
+
+The wake-up times below were taken by tools/wakeup.py from the traces that the model bench left in the run's
+folder at each corner. The two simulators give the same trace, so their wake-up times are equal at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Wake-up at 1 mA
+   * - Wake-up
      - typical
      - slow_cold
      - fast_hot
      - fast_cold
-   * - Transistors (extracted)
-     - 0.928 us
-     - 1.478 us
-     - 0.620 us
-     - 1.053 us
-   * - Model in Icarus and in Verilator
-     - 0.976 us
-     - 1.530 us
-     - 0.661 us
-     - 1.133 us
-   * - Model error
-     - 5.2%
-     - 3.5%
-     - 6.7%
-     - 7.7%
+   * - 1 mA, FAST low, transistors (extracted)
+     - 0.898 us
+     - 1.445 us
+     - 0.593 us
+     - 1.007 us
+   * - 1 mA, FAST low, model in Icarus and in Verilator
+     - 0.919 us
+     - 1.475 us
+     - 0.604 us
+     - 1.032 us
+   * - 5 mA, FAST high, transistors (extracted)
+     - 0.551 us
+     - 0.878 us
+     - 0.386 us
+     - 0.532 us
+   * - 5 mA, FAST high, model in Icarus and in Verilator
+     - 0.559 us
+     - 0.893 us
+     - 0.388 us
+     - 0.543 us
 
-The two simulators give the same trace, so their wake-up times are equal at every corner. The model is late at
-every corner, by 3.5 to 7.7%. Its bias delay is taken from the later of READY and half the tail current, and
-READY now comes later than before because READYB must discharge the capacitor that holds it up on a supply ramp.
+The model is late at every corner, by 1.9 to 2.5% with FAST low and 0.6 to 2.1% with FAST high. The rows
+model_agreement and fast_model_agreement hold it to 15% at typical (2.27% and 1.61%).
 
 .. image:: datasheet_model_wake.png
    :alt: model wake-up beside the transistors', typical corner
 
-The model is checked by its own tests (tests/test_model.py) against closed forms: the wake-up of a slew followed by
-single-pole settling within 2%, half the slew time for twice the tail current, and the peak and decay of a supply
-step. It does not model the output error (its loop has no finite DC gain), the power-up with EN tied to VIN, the
-output pull-down with EN low, EN at levels between the rails, the current limit or noise.
+The model is checked by its own tests (tests/test_model.py) against closed forms in both ranges: the wake-up of a
+slew followed by single-pole settling within 2%, half the slew time for twice the tail current, and the peak and
+decay of a supply step. It does not model the output error (its loop has no finite DC gain), the power-up with EN
+tied to VIN, the output pull-down with EN low, EN or FAST at levels between the rails, the current limit or noise.
 
 Layout
 ------
@@ -721,14 +910,14 @@ Layout
 .. image:: rapldo_core_layout.png
    :alt: drawn core
 
-The drawn core measures 81.6 x 214.2 um, 17,474 um2 (figure rapldo_core.area_um2 of the rapldo_core run). It
+The drawn core measures 94.7 x 251.4 um, 23,808 um2 (figure rapldo_core.area_um2 of the rapldo_core run). It
 passes the PDK's DRC deck and LVS. The 200 pF output capacitor is not part of this area. The layout is described
 in the README.
 
 Planted faults
 --------------
 
-The two sign-off runs apply four deliberate design slips to a copy of the project between them, and check that a
+The two sign-off runs apply five deliberate design slips to a copy of the project between them, and check that a
 row catches each one. In the runs named above every one was caught.
 
 .. list-table::
@@ -742,10 +931,13 @@ row catches each one. In the runs named above every one was caught.
      - lu_b_margin (rapldo_core run)
    * - one_segment_nulling_resistor
      - Rz taken as one rppd segment instead of five
-     - phase_margin (40.0 deg at typical in the fault run)
+     - phase_margin (32.9 deg at fast_hot in the fault run)
    * - single_tail_unit
      - the OTA tail mirrored from one bias unit instead of four
-     - model_wake_up (4.72 us at slow_cold in the fault run)
+     - model_wake_up (4.65 us at slow_cold in the fault run)
    * - open_sense_drain
      - the current limit's sense device drawn and netlisted with its drain left open
      - short_circuit (44.8 to 92.4 mA over the corners in the fault run)
+   * - fast_switch_drain_on_vss
+     - the FAST tail switch drawn and netlisted with its drain on VSS instead of the tail
+     - fast_wake_up (1.61 us at slow_cold in the fault run)

@@ -78,98 +78,124 @@ that the output can take back from the load (datasheet, Limits of use).
 
 The core is drawn by layout/rapldo_core.py, a klayout.db script that places the PDK's PCells one at a time and
 wires them explicitly. `make gds` writes build/gds/rapldo_core.gds, and `make layout_picture` redraws the picture
-above. The core measures 81.6 x 214.2 um (17,474 um2, the figure rapldo_core.area_um2 of the sign-off run).
+above. The core measures 94.7 x 251.4 um (23,808 um2, the figure rapldo_core.area_um2 of the sign-off run).
 
 From the bottom up, Cc (61.6 um a side) has its Metal5 bottom plate on VOUT and its TopMetal1 top plate taken up
 to the end of Rz. Above it, Rb, Rz and the current limit's sense resistor share one row of equal 7 um rppd
-segments with a dummy at each end. The 10/1 um units of NBIAS, the beta multiplier, the tail, the bleed, the ready
-detector and the limit's comparator form one row with a dummy at each end, and the enable buffer's NMOS have a row
-of their own. The input pair sits in the next row as an ABBA quad between dummies, beside the limit's comparator
+segments with a dummy at each end. Over the three Rz segments that it shorts sits the fast range's block: a row
+with the FAST buffer's NMOS and the Rz switch's NMOS, and above it a row with their PMOS in a small n-well of its
+own. The 10/1 um units of NBIAS, the beta multiplier, the tail, the six switched tail units (interleaved with the
+four fixed ones), the bleed, the ready detector and the limit's comparator form one row with a dummy at each end,
+with the 40/0.5 um FAST tail switch at its right end, and the enable buffer's NMOS have a row of their own. The
+input pair sits in the next row as eight devices drawn ABBAABBA between dummies, beside the limit's comparator
 pair and the small switches, and the 384 fF READY capacitor lies over it. The PMOS rows and the pass device share
-one n-well tied to VIN. The OTA mirror is drawn ABBA between dummies, and the 74 fF READYB capacitor lies over the
-switch row, which also holds the 36/0.5 um hold and the limit's mirror. The pass device is two rows of 50 fingers
-of 4 um, with the limit's sense finger beside them. Each source and drain strip is 0.64 um of Metal1 and its own
-column of cuts up to TopMetal1, where 3 um straps carry VIN between the rows and VOUT around them to the VIN and
-VOUT pins at the right edge. The rule script rates that path for 32 mA at 105 C.
+one n-well tied to VIN. The OTA mirror is drawn as an ABBA quad of 5/2 um halves between dummies, and the 74 fF
+READYB capacitor lies over the switch row, which also holds the 36/0.5 um hold and the limit's mirror. The pass
+device is two rows of 50 fingers of 4 um, with the limit's sense finger beside them. Each source and drain strip
+is 0.64 um of Metal1 and its own column of cuts up to TopMetal1, where 3 um straps carry VIN between the rows and
+VOUT around them to the VIN and VOUT pins at the right edge. The rule script rates that path for 32 mA at 105 C.
 
 Every NMOS row has a substrate tie strip along its whole length. Drains and sources drop to Metal2 tracks below
 each row, gates rise to tracks above it, and Metal3 spines at the left edge join the rows, with VSS shields
 between the switching nets and VREF, FB, NBIAS, PGATE and SENSE, and between the FB and VREF spines. KICK, READY,
-READYB, ENIB, ENI, LTAIL and LIMIT are wired among their own devices instead, because their wire load slows the
-bias start-up, the power-up hold and the current limit (design notes). Every signal joint on the loop has two
-cuts at each level. FB has its own wire to its pin. The pins EN, VSS, VREF and FB are labelled on Metal3 at the
-top edge.
+READYB, ENIB, ENI, LTAIL, LIMIT, FASTI, FASTB, RZ2 and the Rz switch's other terminal are wired among their own
+devices instead, because their wire load slows the bias start-up, the power-up hold and the current limit, or
+loads the loop (design notes). The extraction gives no capacitance at all between FASTI or FASTB and VREF, FB or
+NBIAS. Every signal joint on the loop has two cuts at each level. FB has its own wire to its pin. The pins EN,
+FAST, VSS, VREF and FB are labelled on Metal3 at the top edge.
 
 ## Results
 
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
-by `signoff run signoff/rapldo.toml` on 2026-12-25 (report written at 16:30 UTC) at the specification's corners
+by `signoff run signoff/rapldo.toml` on 2026-12-25 (run finished at 20:01 UTC) at the specification's corners
 typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives
 bcs), and at the project's own corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in
 CI (design notes). The run ended in SIGNOFF PASS. The model's figures come from the model bench of the same run,
 which takes the model's parameters from block runs of the extracted core at each corner, so its rows compare the
 model with the extracted core. The tables were written by tools/results_table.py from the run's spec/values.csv.
 Each cell holds the worst value at that corner, in the row's unit, and "not specified" marks a corner that the row
-does not hold.
+does not hold. Every row of the specification runs with FAST low.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 40 mV | 3.41 | not specified | not specified | not specified | typical | extracted |
-| function | at most 40 mV | 3.41 | 2.55 | 13.03 | 2.4 | fast_hot | extracted |
-| output_error | at most 40 mV | 8.848 | 7.994 | 19.99 | not specified | fast_hot | extracted |
-| wake_up | at most 3 us | 0.9282 | 1.478 | 0.6195 | 1.053 | slow_cold | extracted |
-| bias_startup | at most 1 us | 0.08665 | 0.1377 | 0.07103 | 0.05176 | slow_cold | extracted |
-| undershoot | at most 300 mV | 21.25 | 22.3 | 25.93 | 19.05 | fast_hot | extracted |
-| undershoot_stretch | at most 150 mV, stretch | 21.25 | 22.3 | 25.93 | 19.05 | fast_hot | extracted |
-| phase_margin | at least 45 deg | 60.98 | 66.31 | 60.1 | 67.07 | fast_hot | extracted |
-| psrr_100k | at least 25 dB | 28.72 | 26.73 | 30.38 | 27.81 | slow_cold | extracted |
-| psrr_dc_stretch | at least 50 dB, stretch | 67.61 | 67.95 | 73.33 | 81.94 | typical | extracted |
-| quiescent | at most 70 uA | 66.75 | not specified | not specified | not specified | typical | extracted |
-| shutdown | at most 2 uA | not specified | not specified | 0.01314 | not specified | fast_hot | extracted |
-| model_agreement | at most 15 % | 5.17 | not specified | not specified | not specified | typical | extracted |
-| model_wake_up | at most 3 us | 0.9762 | 1.53 | 0.6611 | 1.133 | slow_cold | extracted |
+| function_typical | at most 40 mV | 1.46 | not specified | not specified | not specified | typical | extracted |
+| function | at most 40 mV | 1.46 | 1.09 | 2.25 | 1.12 | fast_hot | extracted |
+| output_error | at most 40 mV | 4.921 | 4.586 | 6.075 | not specified | fast_hot | extracted |
+| wake_up | at most 3 us | 0.8982 | 1.445 | 0.5933 | 1.006 | slow_cold | extracted |
+| bias_startup | at most 1 us | 0.09098 | 0.1447 | 0.07432 | 0.05426 | slow_cold | extracted |
+| undershoot | at most 300 mV | 16.98 | 17.91 | 16.71 | 15.22 | slow_cold | extracted |
+| undershoot_stretch | at most 150 mV, stretch | 16.98 | 17.91 | 16.71 | 15.22 | slow_cold | extracted |
+| phase_margin | at least 45 deg | 60.52 | 65.67 | 55.22 | 66.41 | fast_hot | extracted |
+| psrr_100k | at least 25 dB | 31 | 29.02 | 32.83 | 30.1 | slow_cold | extracted |
+| psrr_dc_stretch | at least 50 dB, stretch | 110.5 | 87.5 | 96.41 | 85.96 | fast_cold | extracted |
+| quiescent | at most 70 uA | 66.91 | not specified | not specified | not specified | typical | extracted |
+| shutdown | at most 2 uA | not specified | not specified | 0.0134 | not specified | fast_hot | extracted |
+| model_agreement | at most 15 % | 2.27 | not specified | not specified | not specified | typical | extracted |
+| model_wake_up | at most 3 us | 0.9186 | 1.475 | 0.6044 | 1.032 | slow_cold | extracted |
 | model_simulators | at most 0.01 ns | 0 | 0 | 0 | 0 | typical | extracted |
-| output_error_high | at most 40 mV | 9.872 | 9.049 | 19.99 | not specified | fast_hot | extracted |
-| output_error_low | at most 40 mV | 4.621 | 5.33 | 3.454 | not specified | slow_cold | extracted |
-| output_error_fast_cold | at most 40 mV | not specified | not specified | not specified | 7.841 | fast_cold | extracted |
-| power_up_peak | at most 1320 mV | 1242 | 1243 | 1257 | 1246 | fast_hot | extracted |
+| output_error_high | at most 40 mV | 6.126 | 5.755 | 6.972 | not specified | fast_hot | extracted |
+| output_error_low | at most 40 mV | 3.94 | 4.24 | 3.575 | not specified | slow_cold | extracted |
+| output_error_fast_cold | at most 40 mV | not specified | not specified | not specified | 4.579 | fast_cold | extracted |
+| power_up_peak | at most 1320 mV | 1232 | 1234 | 1235 | 1234 | fast_hot | extracted |
 
 The rows of the hardening (power-up at any ramp, EN at CMOS levels, the current limit) are the project's own.
+heavy_load, short_circuit and short_recovery run in both FAST states, and each cell holds the worse of the two.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
 |---|---|---|---|---|---|---|---|
-| power_up_peak_ramps | at most 1320 mV | 1235 | 1203 | 1235 | 1243 | fast_cold | extracted |
+| power_up_peak_ramps | at most 1320 mV | 1226 | 1201 | 1224 | 1231 | fast_cold | extracted |
 | power_up_dip | at most 50 mV | 0 | 0 | 0 | 0 | typical | extracted |
-| power_up_internal_current | at most 200 uA | 70.32 | 65.3 | 113.8 | 143 | fast_cold | extracted |
+| power_up_internal_current | at most 200 uA | 71.01 | 67.54 | 117.5 | 143.8 | fast_cold | extracted |
 | en_high_level | at most 5 mV | 0 | 0 | 0.002 | 0 | fast_hot | extracted |
-| en_low_level | at most 2 uA | 0.1032 | 0.02334 | 0.2489 | 0.2011 | fast_hot | extracted |
-| heavy_load | at most 40 mV | 1.377 | 2.315 | 0.722 | 1.294 | slow_cold | extracted |
-| short_circuit | at most 30 mA | 22.88 | 23.08 | 23.02 | 23.93 | fast_cold | extracted |
-| short_recovery | at most 3 us | 0.0552 | 0.2037 | 0.098 | 0.2323 | fast_cold | extracted |
+| en_low_level | at most 2 uA | 0.1033 | 0.02338 | 0.2491 | 0.2012 | fast_hot | extracted |
+| heavy_load | at most 40 mV | 2.993 | 3.53 | 2.901 | 2.422 | slow_cold | extracted |
+| short_circuit | at most 30 mA | 25.12 | 25.52 | 24.75 | 27.91 | fast_cold | extracted |
+| short_recovery | at most 3 us | 0.0899 | 0.1646 | 0.0936 | 0.1928 | fast_cold | extracted |
+
+The fast range's rows are the project's own, and each runs with FAST high. With FAST high alone, the current limit
+holds a short to 24.7 to 27.9 mA (fast_cold), the error at 14 mA is at most 3.06 mV and the recovery at most
+0.09 us.
+
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
+|---|---|---|---|---|---|---|---|
+| fast_output_error | at most 40 mV | 6.302 | 5.853 | 12.08 | 5.532 | fast_hot | extracted |
+| fast_wake_up | at most 1 us | 0.5505 | 0.8783 | 0.3859 | 0.5317 | slow_cold | extracted |
+| fast_heavy_wake | at most 1 us | 0.5949 | 0.9383 | 0.4197 | 0.5819 | slow_cold | extracted |
+| fast_heavy_inrush | at most 14 mA | 10.11 | 10.07 | 10.15 | 10.09 | fast_hot | extracted |
+| fast_phase_margin | at least 45 deg | 73.09 | 80.06 | 66.38 | 78.02 | fast_hot | extracted |
+| fast_light_load_margin | at least 30 deg | 41.63 | 46.51 | 40.17 | 45.85 | fast_hot | extracted |
+| fast_psrr_100k | at least 30 dB | 35.8 | 33.8 | 37.56 | 34.9 | slow_cold | extracted |
+| fast_undershoot | at most 150 mV | 28.85 | 31.11 | 28.32 | 26.75 | slow_cold | extracted |
+| fast_release | at most 1320 mV | 1264 | 1268 | 1265 | 1260 | slow_cold | extracted |
+| fast_quiescent | at most 150 uA | 95.12 | not specified | not specified | not specified | typical | extracted |
+| mode_change | at most 40 mV | 13.35 | 9.78 | 15.7 | 15.68 | fast_hot | extracted |
+| fast_high_level | at most 5 mV | 0 | 0 | 0 | 0 | typical | extracted |
+| fast_model_agreement | at most 15 % | 1.61 | not specified | not specified | not specified | typical | extracted |
 
 The block rows of signoff/rapldo.toml stay on the schematic, because each block bench loads one block's netlist
-alone and the layout is drawn only for the whole core. They come from the same run.
+alone and the layout is drawn only for the whole core. They come from the same run, and the OTA rows run in both
+FAST states.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
 |---|---|---|---|---|---|---|---|
-| bias_block_startup | at most 0.4 us | 0.0394 | 0.06538 | 0.03067 | 0.02221 | slow_cold | schematic |
+| bias_block_startup | at most 0.4 us | 0.04067 | 0.06617 | 0.03202 | 0.02305 | slow_cold | schematic |
 | bias_block_supply_ramp | at least 2 uA | 4.793 | 3.415 | 6.772 | 3.769 | slow_cold | schematic |
-| bias_block_ready | at most 0.4 us | 0.13 | 0.2212 | 0.09942 | 0.07381 | slow_cold | schematic |
-| bias_block_ready_supply | at most 2.6 V | 2.299 | 2.294 | 2.28 | 2.074 | typical | schematic |
-| bias_block_off | at most 0.1 uA | 7.45e-05 | 6.044e-05 | 0.00063 | 6.599e-05 | fast_hot | schematic |
-| ota_block_gain | at least 40 dB | 46.89 | 46.64 | 46.01 | 47.59 | fast_hot | schematic |
-| ota_block_headroom | at least 0 mV | 138.6 | 131.1 | 135.3 | 205.3 | slow_cold | schematic |
-| output_stage_block_leakage | at most 1 uA | 4.686e-05 | 8.954e-09 | 0.01489 | 0.0003825 | fast_hot | schematic |
+| bias_block_ready | at most 0.4 us | 0.1348 | 0.2263 | 0.1046 | 0.0757 | slow_cold | schematic |
+| bias_block_ready_supply | at most 2.6 V | 2.299 | 2.288 | 2.279 | 2.079 | typical | schematic |
+| bias_block_off | at most 0.1 uA | 7.45e-05 | 6.018e-05 | 0.00063 | 6.599e-05 | fast_hot | schematic |
+| ota_block_gain | at least 40 dB | 46.43 | 46.23 | 45.73 | 47.16 | fast_hot | schematic |
+| ota_block_headroom | at least 0 mV | 115.8 | 113 | 105.5 | 187 | fast_hot | schematic |
+| output_stage_block_leakage | at most 1 uA | 4.69e-05 | 1.208e-08 | 0.01489 | 0.0003825 | fast_hot | schematic |
 
 The drawn core has its own configuration, signoff/rapldo_core.toml, which runs the PDK's DRC deck, LVS, the
 extraction and four rows on the core alone. Its run on 2026-12-25 (`signoff run signoff/rapldo_core.toml`, right
-after the run above) ended in SIGNOFF PASS, with 1195 fF of extracted wiring capacitance.
+after the run above) ended in SIGNOFF PASS, with 1399 fF of extracted wiring capacitance.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst corner | Netlist |
 |---|---|---|---|---|---|---|
-| core_wake_up | at most 3 us | 0.9282 | 1.478 | 0.6195 | slow_cold | extracted |
+| core_wake_up | at most 3 us | 0.8982 | 1.445 | 0.5933 | slow_cold | extracted |
 
-The rule script (tools/layout_rules.py) gives lu_b_margin 6.50 um, wide_space_margin 0.02 um and
+The rule script (tools/layout_rules.py) gives lu_b_margin 4.30 um, wide_space_margin 0.02 um and
 pass_path_capacity 32.0 mA on the drawn layout in the same run (limits: at least 0 um, 0 um and 30 mA).
 
 ![function bench at typical](doc/function_typical.png)
