@@ -203,7 +203,7 @@ pass_path_capacity 32.0 mA on the drawn layout in the same run (limits: at least
 The plot comes from `make function` (the function bench at typical, extracted core). VIN ramps to 3.0 V with EN
 high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. While VIN ramps, the hold keeps
 the gate at VIN and the output stays within 40 mV of 0 V until READY comes up (at 2.3 V of VIN in the bias block bench), and the
-loop brings the output up once. The function bench prints the highest output as vout_max_mv, 1242 mV here, which
+loop brings the output up once. The function bench prints the highest output as vout_max_mv, 1232 mV here, which
 the row power_up_peak holds at 1320 mV or less.
 
 The range crossings (doc/crossings.rst) were run outside CI with `make crossings` on the same design. Rows not
