@@ -436,7 +436,10 @@ At 2.5 times the tail, the 5/4 um mirror would run out of saturation at light lo
 1.57 V at fast_hot. A mirror drawn three times wider (15/4 um) kept it saturated but tripled the mirror node's
 capacitance and cost 6 degrees at fast_hot and 0.1 mA with FAST low (stability bench, schematic). The mirror is
 10/2 um a side, the first mirror's gate area at four times its W/L, which keeps both the saturation and the mirror
-pole. It also removes most of the light-load offset that the open points below described for the first mirror.
+pole. It also removes most of the first mirror's light-load offset. With the 5/4 um mirror the output sat 13 to 14 mV
+high at 0.1 mA and fast_hot, because the mirror's output device was close to the edge of saturation, and
+output_error read 19.5 mV there (extracted). With the 10/2 um mirror it reads 6.1 mV, and output_error_high 7.0 mV
+(sign-off run of 20:01 UTC, extracted).
 
 Fast range: the zero follows the crossover
 ------------------------------------------
@@ -449,6 +452,17 @@ FASTI and a 20/0.5 um PMOS on FASTB) lowers Rz to about 3.8 kOhm with FAST high,
 crossover. The margin over 1, 3 and 10 mA is then at least 66 degrees, and at 0.1 and 0.3 mA with FAST high at
 least 40 degrees. The switch's terminals are both Rz nodes near the Cc plate, away from GATE, and with FAST low its
 junctions add little there: the margin at fast_hot and 0.1 mA is 54.9 degrees (schematic).
+
+Fast range on the extracted core
+--------------------------------
+
+The drawn core grew from 81.6 x 214.2 um to 94.7 x 251.4 um with the fast range's devices, and its wiring
+capacitance from 1195 to 1399 fF. The extraction adds about 0.08 us to the fast wake-up at slow_cold: 0.878 us
+at 5 mA and 0.938 us into 10 mA, against 0.80 and 0.86 us on the schematic. fast_heavy_wake is the fast range's
+tightest row, 6% inside its 1.0 us. With FAST high the current limit's peak at a short rises from 24.0 to 27.9 mA
+at fast_cold (25.9 mA on the schematic), because the limit's mirror, four times the normal tail, is only 1.6
+times the fast one and the comparator must switch further to hold the gate. Both figures come from the sign-off
+run of 20:01 UTC.
 
 The OTA block bench's operating point at slow_cold
 --------------------------------------------------
@@ -470,17 +484,14 @@ These were seen in the runs above and are not failures of a row yet.
   those two nets and of ENIB must stay small in any layout change (power_up_internal_current moved by tens of uA
   with a few fF on these nets).
 - The current limit's mirror gives four times the OTA's normal tail and 1.6 times its fast tail. With FAST high a
-  short draws up to 25.9 mA at fast_cold against 22.4 mA with FAST low (overload bench, schematic), because the
-  comparator must switch further to hold the gate against the fully switched OTA.
-- The stability bench's operating points at slow_cold fall back to ngspice's transient operating point at some
-  loads. Each still passes the checks on NBIAS and VOUT, and signoff prints a note for it.
-- Light-load offset at fast_hot. The output sits 13 to 14 mV high at 0.1 mA (function and regulation benches), against
-  the budget's 10 mV line for systematic offset. At fast_hot the PMOS mirror's diode has a source-gate voltage of
-  1.57 V while the gate node, and so the mirror's output device, sits only 0.53 V below VIN at light load. The
-  output device is close to the edge of saturation and the OTA gain falls. A wider mirror with a smaller
-  overdrive would keep it saturated. The row output_error is met with 19.5 mV (extracted).
+  short draws up to 27.9 mA at fast_cold against 24.0 mA with FAST low (extracted), 2.1 mA inside short_circuit's
+  30 mA. A wider limit mirror would take that back, at the cost of a faster limit loop that would need its own
+  stability check.
+- The stability bench's and the supply-rejection bench's operating points at slow_cold fall back to ngspice's
+  transient operating point, in both FAST states (the sign-off run of 20:01 UTC notes both benches). Each still
+  passes the checks on NBIAS and VOUT.
 - The output bleed carries about 28 uA at typical rather than 25 uA, because its drains sit at 1.2 V and the
-  unit diode at 0.69 V. The quiescent current is 57.8 uA (extracted) against the 70 uA limit. Rb in seven 7 um
+  unit diode at 0.69 V. The quiescent current is 66.9 uA (extracted) against the 70 uA limit. Rb in seven 7 um
   segments is 3% above the single 49 um resistor of the first cut, which lowered it from 60.2 uA.
 - The pass device's simulated leakage at fast_hot is 14 nA, and the shutdown current 0.012 uA (extracted). Neither
   the device model nor the capacitance-only extraction has the n-well to substrate diode, so the well leakage of
