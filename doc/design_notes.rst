@@ -469,9 +469,10 @@ The OTA block bench's operating point at slow_cold
 
 With the 32/2 um pair, the OTA block bench's operating point at slow_cold failed gmin and source stepping even with
 the servo hints, and the transient operating point left the 1 F servo filters at 0 V, so every servo read about
-1.7 V off its target and the bench stopped. A shunt of 1 TOhm from every node to ground (option rshunt) lets it
-converge directly at every corner in both FAST states. It draws 1 pA per volt, far below any current the bench
-measures.
+1.7 V off its target and the bench stopped. A shunt of 10 GOhm from every node to ground (option rshunt) lets it
+converge directly at every sign-off corner and every range crossing in both FAST states. 1 TOhm was enough at the
+sign-off corners but not at the slow_cold_bcs crossing. The shunt draws 0.1 nA per volt, far below any current
+the bench measures, and moved the headroom at slow_hot by 0.3 mV.
 
 Open points
 -----------

@@ -113,9 +113,10 @@ xbalanced vin 0 fb_balanced vref_balanced nbias gate_balanced fasti ota
 .csparam fast_range={fast}
 
 .control
-* Give every node 1 TOhm to ground, because with the 32/2 um pair the operating point at slow_cold fails every
-* stepping method without it and falls back to a transient one with the servos discharged.
-option rshunt=1e12
+* Give every node 10 GOhm to ground, because with the 32/2 um pair the operating point at slow_cold fails every
+* stepping method without it and falls back to a transient one with the servos discharged. 1 TOhm was not
+* enough at the slow_cold_bcs crossing.
+option rshunt=1e10
 echo "running operating point"
 op
 
