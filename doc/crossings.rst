@@ -67,9 +67,9 @@ configuration there. You run every crossing with::
 
    make crossings
 
-The target runs the benches below at each crossing, one ``signoff sim`` for one bench at one crossing, at most two
-at once. On the extracted core the 55 runs took about 20 minutes, most of it in the 30 mismatch samples of each
-regulation run.
+The target runs the benches below at each crossing, one ``signoff sim`` for one bench at one crossing, two at
+once unless you set CROSSINGS_JOBS (``make crossings CROSSINGS_JOBS=7``). Each run covers every row of its bench,
+with FAST high for the rows that set it, so the fast range is run at each crossing too.
 
 .. list-table::
    :header-rows: 1

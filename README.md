@@ -223,7 +223,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
 | `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo, then rapldo_core) |
 | `make datasheet_plots` | draws the datasheet's curves (doc/datasheet_*.png) from the traces of the last `signoff run signoff/rapldo.toml` |
-| `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI and writes doc/crossings_table.rst (doc/crossings.rst) |
+| `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI, in both FAST states, and writes doc/crossings_table.rst (doc/crossings.rst); CROSSINGS_JOBS=N runs N at once |
 | `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
