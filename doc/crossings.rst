@@ -84,11 +84,16 @@ with FAST high for the rows that set it, so the fast range is run at each crossi
      - output_error, output_error_high, output_error_low and output_error_fast_cold, each with 30 mismatch samples
    * - powerup, enable_levels, overload
      - power_up_peak_ramps, power_up_dip, power_up_internal_current, en_high_level, en_low_level, heavy_load,
-       short_circuit, short_recovery
+       short_circuit, short_recovery (the last three in both FAST states)
+   * - loadstep, mode_change
+     - undershoot, undershoot_stretch, fast_undershoot, fast_release, mode_change, fast_high_level
+
+The fast range's rows run with FAST high in the benches above (wake, stability, psrr, regulation, loadstep), and
+the OTA block rows run in both FAST states.
 
 Note that ``--corner`` replaces the corner list of each row, so rows held only at typical (function_typical) or at
-one corner (output_error_fast_cold) are judged at the crossings too. The loadstep, quiescent, shutdown and model
-benches are not run at the crossings, and the table lists their rows as not run.
+one corner (output_error_fast_cold) are judged at the crossings too. The quiescent, shutdown and model benches are
+not run at the crossings, and the table lists their rows as not run.
 
 Each run leaves its log in build/crossings/BENCH.CROSSING.log with its exit code beside it, and its decks, ngspice
 logs and spec/values.csv and spec/table.md in build/crossings/BENCH.CROSSING/. tools/crossings_table.py then
@@ -105,11 +110,14 @@ Results
 -------
 
 The whole-regulator benches simulate the extracted core (capacitance only), and the block benches simulate each
-block's schematic. The run recorded below was made on 2026-12-25 on the design with the power-up hold, the EN
-buffer and the current limit. In its first pass the overload bench at fast_hot_low gave no heavy_load figure,
-because signoff took its 1.17 mV for a figure without its unit's prefix. The bench now lists error_14ma_mv as
-printed in mV, and that one run was repeated; the table holds the repeated run. All 55 runs then simulated and
-every row was met at every crossing. The figures with the least margin were these.
+block's schematic. The run recorded below was started on 2026-12-25 at 20:06 UTC with ``make crossings
+CROSSINGS_JOBS=7`` on the design with the fast range. In its first pass two of the 65 runs failed. The function
+bench at fast_cold gave no function figure, because signoff took its settled error of 1.12 mV for a figure without
+its unit's prefix, and the OTA block bench at slow_cold_bcs with FAST low failed its operating point. The function
+bench now lists error_mv as printed in mV, the OTA block bench's node shunts went from 1 TOhm to 10 GOhm, and those
+two runs were repeated; the table holds the repeated runs. The other four OTA block runs were made with the 1 TOhm
+shunts. All 65 runs then simulated and every row was met at every crossing. The figures with the least margin
+were these.
 
 .. list-table::
    :header-rows: 1
@@ -121,53 +129,71 @@ every row was met at every crossing. The figures with the least margin were thes
    * - wake_up
      - at most 3 us
      - slow_cold_bcs
-     - 1.07 us
+     - 1.05 us
+   * - fast_wake_up and fast_heavy_wake (FAST high)
+     - at most 1 us
+     - slow_hot
+     - 0.71 and 0.75 us
    * - phase_margin, least over 0.1 to 2 mA
      - at least 45 deg
      - slow_hot
-     - 56.3 deg
-   * - psrr_100k
-     - at least 25 dB
+     - 54.5 deg
+   * - fast_light_load_margin (FAST high, 0.1 and 0.3 mA)
+     - at least 30 deg
+     - slow_hot
+     - 38.6 deg
+   * - psrr_100k and fast_psrr_100k
+     - at least 25 and 30 dB
      - fast_hot_wcs
-     - 27.5 dB
-   * - output_error, mean plus 3 sigma
+     - 29.8 and 34.6 dB
+   * - output_error and fast_output_error, mean plus 3 sigma
      - at most 40 mV
      - fast_hot_low
-     - 19.2 mV
+     - 6.2 and 11.8 mV
    * - power_up_peak and power_up_peak_ramps
      - at most 1320 mV
      - fast_hot_wcs
-     - 1261 and 1246 mV
+     - 1240 and 1234 mV
+   * - fast_release (FAST high)
+     - at most 1320 mV
+     - fast_hot_wcs
+     - 1277 mV
    * - power_up_internal_current
      - at most 200 uA
      - fast_cold
-     - 143 uA
+     - 144 uA
    * - heavy_load
      - at most 40 mV
      - fast_hot_wcs
-     - 8.0 mV
-   * - short_circuit
+     - 8.3 mV
+   * - short_circuit (FAST high)
      - at most 30 mA
-     - slow_cold_bcs
-     - 25.3 mA
-   * - ota_block_headroom
+     - fast_cold
+     - 27.9 mA
+   * - mode_change
+     - at most 40 mV
+     - fast_cold
+     - 15.7 mV
+   * - ota_block_headroom (FAST high)
      - at least 0 mV
      - slow_hot
-     - 59.5 mV
+     - 29.9 mV
    * - bias_block_ready_supply
      - at most 2.6 V
      - slow_hot
      - 2.54 V
    * - psrr_dc_stretch
      - at least 50 dB (stretch)
-     - slow_hot
-     - 55.2 dB
+     - fast_hot_low
+     - 76.6 dB
 
-The OTA block bench now takes its bias from a bias block, so its headroom at slow_hot (59.5 mV) follows the real
-bias current there. The earlier runs fed it from a fixed 5 uA source and gave 100 mV.
+The pair's headroom binds at slow_hot, where the beta multiplier gives the largest current: with FAST high the
+switched units keep 29.9 mV above saturation with the pair fully switched at a 1.16 V common mode. The fast
+wake-up is slowest at the sign-off corner slow_cold (0.94 us into 10 mA), not at any crossing.
 
-heavy_load is largest at fast_hot_wcs, where the high rppd lowers the current limit's threshold to its lowest,
-and short_circuit at slow_cold_bcs, where the low rppd raises it. Both stay inside their limits by a wide margin.
+heavy_load is largest at fast_hot_wcs, where the high rppd lowers the current limit's threshold to its lowest.
+short_circuit is largest with FAST high at fast_cold, a corner of signoff/rapldo.toml, where the comparator must
+switch furthest to hold the gate against the fast tail.
 
 READY comes up at 2.54 V of VIN at slow_hot in the bias block bench, 0.16 V below the lowest input. The ready
 detector gave 2.43 V there before it gained its two capacitors and the longer pull-down of its buffer. At
