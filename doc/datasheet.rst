@@ -29,8 +29,8 @@ Every figure below names its source:
   corner.
 
 Unless stated otherwise, the figures come from `signoff run signoff/rapldo.toml`, run on 2026-12-25 (finished
-at 20:01 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
-`signoff run signoff/rapldo_core.toml`, run right after it (20:02 UTC), which also ended in SIGNOFF PASS. The row
+at 20:41 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
+`signoff run signoff/rapldo_core.toml`, run right after it (20:42 UTC), which also ended in SIGNOFF PASS. The row
 tables were written by tools/results_table.py from the spec/values.csv of those runs, and the curves were drawn by
 `make datasheet_plots` (tools/plot_datasheet.py) from the traces of the first of them. In the tables each corner's
 cell holds the worst of its values, in the row's unit.
@@ -712,16 +712,16 @@ above. The block rows load one block alone and are judged on the schematic.
      - at least 40 dB
      - 46.43
      - 46.23
-     - 45.73
-     - 47.16
+     - 45.74
+     - 47.17
      - fast_hot
      - schematic
    * - ota_block_headroom
      - at least 0 mV
-     - 115.8
-     - 113
-     - 105.5
-     - 187
+     - 116.1
+     - 113.3
+     - 105.8
+     - 187.2
      - fast_hot
      - schematic
    * - output_stage_block_leakage

@@ -439,7 +439,7 @@ capacitance and cost 6 degrees at fast_hot and 0.1 mA with FAST low (stability b
 pole. It also removes most of the first mirror's light-load offset. With the 5/4 um mirror the output sat 13 to 14 mV
 high at 0.1 mA and fast_hot, because the mirror's output device was close to the edge of saturation, and
 output_error read 19.5 mV there (extracted). With the 10/2 um mirror it reads 6.1 mV, and output_error_high 7.0 mV
-(sign-off run of 20:01 UTC, extracted).
+(sign-off run of 20:41 UTC, extracted).
 
 Fast range: the zero follows the crossover
 ------------------------------------------
@@ -462,7 +462,7 @@ at 5 mA and 0.938 us into 10 mA, against 0.80 and 0.86 us on the schematic. fast
 tightest row, 6% inside its 1.0 us. With FAST high the current limit's peak at a short rises from 24.0 to 27.9 mA
 at fast_cold (25.9 mA on the schematic), because the limit's mirror, four times the normal tail, is only 1.6
 times the fast one and the comparator must switch further to hold the gate. Both figures come from the sign-off
-run of 20:01 UTC.
+run of 20:41 UTC.
 
 The OTA block bench's operating point at slow_cold
 --------------------------------------------------
@@ -489,7 +489,7 @@ These were seen in the runs above and are not failures of a row yet.
   30 mA. A wider limit mirror would take that back, at the cost of a faster limit loop that would need its own
   stability check.
 - The stability bench's and the supply-rejection bench's operating points at slow_cold fall back to ngspice's
-  transient operating point, in both FAST states (the sign-off run of 20:01 UTC notes both benches). Each still
+  transient operating point, in both FAST states (the sign-off run of 20:41 UTC notes both benches). Each still
   passes the checks on NBIAS and VOUT.
 - The output bleed carries about 28 uA at typical rather than 25 uA, because its drains sit at 1.2 V and the
   unit diode at 0.69 V. The quiescent current is 66.9 uA (extracted) against the 70 uA limit. Rb in seven 7 um

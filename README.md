@@ -107,7 +107,7 @@ FAST, VSS, VREF and FB are labelled on Metal3 at the top edge.
 ## Results
 
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
-by `signoff run signoff/rapldo.toml` on 2026-12-25 (run finished at 20:01 UTC) at the specification's corners
+by `signoff run signoff/rapldo.toml` on 2026-12-25 (run finished at 20:41 UTC) at the specification's corners
 typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives
 bcs), and at the project's own corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in
 CI (design notes). The run ended in SIGNOFF PASS. The model's figures come from the model bench of the same run,
@@ -183,8 +183,8 @@ FAST states.
 | bias_block_ready | at most 0.4 us | 0.1348 | 0.2263 | 0.1046 | 0.0757 | slow_cold | schematic |
 | bias_block_ready_supply | at most 2.6 V | 2.299 | 2.288 | 2.279 | 2.079 | typical | schematic |
 | bias_block_off | at most 0.1 uA | 7.45e-05 | 6.018e-05 | 0.00063 | 6.599e-05 | fast_hot | schematic |
-| ota_block_gain | at least 40 dB | 46.43 | 46.23 | 45.73 | 47.16 | fast_hot | schematic |
-| ota_block_headroom | at least 0 mV | 115.8 | 113 | 105.5 | 187 | fast_hot | schematic |
+| ota_block_gain | at least 40 dB | 46.43 | 46.23 | 45.74 | 47.17 | fast_hot | schematic |
+| ota_block_headroom | at least 0 mV | 116.1 | 113.3 | 105.8 | 187.2 | fast_hot | schematic |
 | output_stage_block_leakage | at most 1 uA | 4.69e-05 | 1.208e-08 | 0.01489 | 0.0003825 | fast_hot | schematic |
 
 The drawn core has its own configuration, signoff/rapldo_core.toml, which runs the PDK's DRC deck, LVS, the
