@@ -227,11 +227,11 @@ Two commands do all the set-up and work on a fresh machine:
 | `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
 
 `make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
-667 s and 710 s in two runs on 8 cores (2026-12-25, with the power-up, EN-level and overload benches and four
-planted faults). Both gave the same values file as the run that the tables above come from. The rapldo
-sign-off spent most of it on its rows, with the 30-sample mismatch runs at four corners the largest part, and
-about three minutes on its three planted faults. The rapldo_core sign-off took under a minute. Earlier clean-clone
-runs, before the hardening, took 175 to 291 s. `make crossings` is not part of CI.
+988 s on 8 cores (2026-12-25, with the fast range's rows and five planted faults), and gave the same values files
+as the runs that the tables above come from. The rapldo sign-off spent most of it on its rows, with the 30-sample
+mismatch runs of the regulation bench in both FAST states the largest part, and about four minutes on its four
+planted faults. The rapldo_core sign-off took under a minute. Before the fast range, clean-clone runs took 653 to
+710 s. `make crossings` is not part of CI.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
 
 ## Layout of the repository
