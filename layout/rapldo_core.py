@@ -20,6 +20,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+    "tm2_nofill": (134, 23), "boundary": (189, 4),
 }
 STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 METAL = {"Metal2": "m2", "Metal3": "m3", "Metal4": "m4", "Metal5": "m5"}
@@ -250,7 +251,14 @@ class Wiring:
                       if name == net and min(xs + [self.spines[net]]) < x < max(xs + [self.spines[net]])]
             for y in levels:
                 drawing.via("Metal2", "Metal3", x, y)
-            drawing.rect("m3", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+            high = max(levels) + 0.15
+
+            # Run a port net's shield on to the top edge as a pin of its own, so that the VSS shield lies between
+            # the FB and VREF spines up to their pins.
+            if net in PORT_SPINES:
+                high = top
+                drawing.label("m3", net, x - 0.15, top - 1.0, x + 0.15, top)
+            drawing.rect("m3", x - 0.15, min(levels) - 0.15, x + 0.15, high)
 
         for net, (low, high) in reach.items():
             x = self.spines[net]
@@ -288,7 +296,7 @@ SEGMENTS = 26
 
 def miller_capacitor(drawing):
     # Place Cc with its bottom plate (Metal5) on VOUT and its top plate on the Rz side
-    drawing.place("cmim", {"w": f"{CC_SIDE}u", "l": f"{CC_SIDE}u"}, 0, 0)
+    return drawing.place("cmim", {"w": f"{CC_SIDE}u", "l": f"{CC_SIDE}u"}, 0, 0)
 
 
 def resistor_array(drawing, wiring, y):
@@ -449,7 +457,7 @@ def pass_rows(drawing, wiring, x, y, right):
     drawing.rect("m5", right - 3.0, CC_SIDE - 2.0, right, y - 0.27)
     drawing.rect("m5", CC_SIDE - 6.0, CC_SIDE - 2.0, right, CC_SIDE)
 
-    # pins where the straps end
+    # pins where the straps meet the right edge, each 3 um of TopMetal1 (45 mA at 15 mA/um)
     drawing.label("tm1", "VIN", right - 3.0, straps["VIN"][0][0], right, straps["VIN"][0][1])
     drawing.label("tm1", "VOUT", right - 3.0, straps["VOUT"][1][0], right, straps["VOUT"][1][1])
     wiring.collect(tracks)
@@ -590,7 +598,7 @@ def mirror_row():
 def build(path):
     drawing = Drawing("rapldo_core")
     wiring = Wiring(drawing)
-    miller_capacitor(drawing)
+    cc = miller_capacitor(drawing).dbbox()
     y = resistor_array(drawing, wiring, CC_SIDE + 5.0)
 
     # Rz switch and FAST buffer between the resistor array and the units, the PMOS in a well of their own
@@ -658,9 +666,18 @@ def build(path):
     drawing.rect("m3", vout - 0.15, CC_SIDE + 1.2, vout + 0.15, wiring.reach["VOUT"][0])
     drawing.rect("m5", vout - 0.5, CC_SIDE, vout + 0.5, CC_SIDE + 2.0)
     drawing.via("Metal3", "Metal5", vout, CC_SIDE + 1.5, 1, 2)
+
+    # Keep TopMetal2 off Cc and the Rz end's landing above it, because Cc's top plate is on the gate's side of Rz.
+    # Magic writes TopMetal2.nofill as a TopMetal2 obstruction in the LEF, and the layer keeps fill off the plate too.
+    drawing.rect("tm2_nofill", cc.left, cc.bottom, cc.right, CC_SIDE + 3.0)
+
+    # move the lower left corner to the origin and draw the boundary
+    box = drawing.top.bbox()
+    drawing.top.transform(db.Trans(-box.left, -box.bottom))
+    width, height = box.width() / 1000, box.height() / 1000
+    drawing.rect("boundary", 0, 0, width, height)
     drawing.layout.write(path)
-    bbox = drawing.top.dbbox()
-    print(f"rapldo_core: {bbox.width():.2f} x {bbox.height():.2f} um, written to {path}")
+    print(f"rapldo_core: {width:.2f} x {height:.2f} um, written to {path}")
 
 
 if __name__ == "__main__":
