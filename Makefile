@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
+LEF = build/lef/rapldo_core.lef
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup test unit gds signoff function layout_picture datasheet_plots crossings crossing-runs clean
+.PHONY: setup test unit gds lef lef_table signoff function layout_picture datasheet_plots crossings crossing-runs clean
 .DELETE_ON_ERROR:
 
 # Python packages
@@ -23,8 +25,22 @@ $(GDS): layout/rapldo_core.py
 	mkdir -p build/gds
 	$(PYTHON) layout/rapldo_core.py $@
 
+# LEF abstract of the drawn core
+lef: $(LEF)
+
+# Any drawn cell's GDS gives its LEF the same way, and layout/lef.tcl holds the pins' class and use.
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+		< /dev/null > build/lef/$*.log 2>&1 || { tail -n 20 build/lef/$*.log; exit 1; }
+	grep -E '^(ports of|wrote)' build/lef/$*.log
+
+# pin table of the datasheet, from the core's LEF
+lef_table: $(LEF)
+	$(PYTHON) tools/lef_pins.py $(LEF) --output doc/rapldo_core_pins.rst
+
 # every configuration in signoff/, each to its verdict
-signoff: gds
+signoff: gds lef
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
