@@ -110,6 +110,8 @@ Pins
      - 1.2 V
      - regulated output, 0.1 to 2 mA (1 to 10 mA with FAST high), current-limited below 30 mA
 
+The layers and places of the pins are given under Layout.
+
 Operating conditions
 --------------------
 
@@ -913,6 +915,27 @@ Layout
 The drawn core measures 94.7 x 251.4 um, 23,808 um2 (figure rapldo_core.area_um2 of the rapldo_core run). It
 passes the PDK's DRC deck and LVS. The 200 pF output capacitor is not part of this area. The layout is described
 in the README.
+
+For place and route, `make lef` writes the abstract build/lef/rapldo_core.lef with Magic from the GDS. The macro is
+a block of 94.700 x 251.400 um with its origin at the lower left corner, where a prBoundary box (189/4) also marks
+the outline in the GDS. The n-well and several metals reach that outline, so a neighbouring block must keep the
+PDK's spacing rules from it. VIN and VOUT are 3 um wide TopMetal1 pins at the right edge. By the PDK's current
+densities for 105 C (15 mA/um) each carries 45 mA, above the 30 mA that the current limit allows. EN, FAST, VREF,
+FB and VSS are 0.3 x 1.0 um Metal3 pins at the top edge, under the VIN plate on Metal4, so you reach them on
+Metal3 from outside the outline. VSS has two of them, one between FAST and the bias nets and one between FB and
+VREF. VREF and FB have USE ANALOG in the LEF. Route them as analog nets, without buffers, and keep VREF away from
+switching wires.
+
+Every layer up to TopMetal1 is obstruction outside the pins. TopMetal2 is obstructed only over the Miller capacitor
+(the lower left 62.8 x 65.2 um), whose top plate is on the gate's side of the nulling resistor. Route no
+TopMetal2 and place no fill there. A TopMetal2.nofill shape (134/23) over the capacitor keeps the PDK's fill out
+and is what Magic writes as that obstruction. TopMetal2 may run over the rest of the core.
+
+The pin table below is written by `make lef_table` (tools/lef_pins.py) from the LEF. Rectangles are given from the
+macro's lower left corner. The LEF was judged by the lef check of `signoff run signoff/rapldo_core.toml`, run on
+2026-12-25 (finished at 22:25 UTC), which ended in SIGNOFF PASS.
+
+.. include:: rapldo_core_pins.rst
 
 Planted faults
 --------------

@@ -400,6 +400,53 @@ gate width, which counted one of the two rows. It now takes every PMOS diffusion
 and a known-answer test with two rows guards it. The two rows' diffusions are also joined at one source strip.
 The core grew from 78.9 x 171.6 um to 81.6 x 214.2 um.
 
+Pins and the LEF abstract
+-------------------------
+
+The first LEF that Magic wrote from the core had no DIRECTION on any pin and a USE only on VSS, each Metal3 pin
+was its whole spine (up to 143 um long), and its ORIGIN was 0.6 0.6, because Cc's bottom plate reaches 0.6 um
+left of and below the drawing's origin. layout/lef.tcl now sets each port's class and use with Magic's port command
+before `lef write -hide -pinonly`, so a pin is only its drawn pin shape at the edge and the rest of its net is
+obstruction. The script stops on a port that its table lacks and on a table entry that the cell lacks, because
+`port NAME` on an unknown name only prints a message. The layout script moves the cell to the origin and draws
+prBoundary around it.
+
+The VSS shield between the FB and VREF spines ended 70 um below the top edge, so the two spines ran side by side
+at 1.7 um up to their pins. The shield now runs to the top edge, where it is a second VSS pin. The table gives the
+extracted wiring (capacitance only) of the nets concerned, from `signoff extract signoff/rapldo_core.toml` before
+and after the change.
+
+.. list-table:: Extracted wiring capacitance (capacitance only)
+   :header-rows: 1
+
+   * - Net or pair
+     - Before
+     - After
+   * - FB to VREF
+     - 2.04 fF
+     - 0.45 fF
+   * - VREF, all wiring
+     - 35.9 fF
+     - 37.9 fF
+   * - FB, all wiring
+     - 26.3 fF
+     - 28.3 fF
+   * - NBIAS, all wiring
+     - 166.0 fF
+     - 166.1 fF
+   * - whole core (rapldo_core.wiring_fF)
+     - 1399 fF
+     - 1406 fF
+
+The capacitance that VREF and FB gained is to VSS. After the change the wake-up at slow_cold is 1.445 us and the
+phase margin at fast_hot 55.2 deg (`signoff sim` of the wake and stability benches of signoff/rapldo.toml,
+extracted), as in the datasheet's sign-off run. With FAST high the margins at fast_hot are 66.41 and 40.19 deg,
+against 66.38 and 40.17 deg in that run.
+
+A TopMetal2 route over Cc would couple into the gate through Cc's top plate, which sits on the gate's side of Rz.
+Magic's IHP technology reads TopMetal2.nofill (134/23) as its TopMetal2 obstruction type, so the layout draws that
+layer over Cc and the Rz end's landing, and the LEF carries a TopMetal2 OBS there and nowhere else.
+
 OTA block bench with the real bias
 ----------------------------------
 
