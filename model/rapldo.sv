@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module rapldo #(
-    parameter int STEP_PS = 10
+    parameter int STEP_PS = 200
 ) (
     input  real  vin,
     input  real  vref,
@@ -17,11 +17,15 @@ module rapldo #(
   // FAST high takes i_tail_fast, gm_ota_fast and r_zero_fast in their place.
 
   localparam int PASS_POINTS = 5;
-  localparam int FIXED_COUNT = 13;
+  localparam int FIXED_COUNT = 19;
   localparam int PARAM_COUNT = FIXED_COUNT + 4 * PASS_POINTS;
   localparam real DT = STEP_PS * 1e-12;
+  localparam longint STEP_TIME = longint'(STEP_PS);
   localparam real PI = 3.14159265358979;
   localparam real W100 = 2.0 * PI * 100e3;
+  localparam real SETTLED = 1e-9;
+  localparam real DIODE_LIMIT = 40.0;
+  localparam int IDLE_STRIDE = 25;
 
   // parameter file contents
   real    values [PARAM_COUNT];
@@ -29,6 +33,7 @@ module rapldo #(
 
   real    t_bias, i_tail, gm_ota, c_miller, r_zero, c_gate, c_out, i_bleed, pass_vsd, psr_100k;
   real    i_tail_fast, gm_ota_fast, r_zero_fast;
+  real    r_pull, vin_ready_rise, vin_ready_fall, r_dropout, diode_is, diode_nvt;
   real    pass_load   [1:PASS_POINTS];
   real    pass_vsg    [1:PASS_POINTS];
   real    pass_gm     [1:PASS_POINTS];
@@ -43,13 +48,23 @@ module rapldo #(
   // states
   real    v_sg, v_out, v_miller, v_in_slow;
   longint steps_enabled;
-  bit     started;
+  bit     started, supply_ready;
+
+  // rest while settled, and the time of the last step
+  bit     resting;
+  longint last_step_ps;
+  real    dt;
+
+  // load conductance from its last change
+  real    g_load, i_load_last, driven, driven_last;
 
   // step variables
-  bit     biased;
+  bit     biased, pulled_down;
   real    i_tail_now, gm_ota_now, r_zero_now, w_u_now;
-  real    v_gate, v_sd, i_sink, i_miller, i_pass, i_bleed_now, f_pass;
+  real    v_gate, v_sd, i_sink, i_miller, i_pass, i_bleed_now, f_pass, i_saturated, knee, i_pull, i_reverse;
+  real    g_out, x_reverse;
   real    dv_sg, dv_out, dv_miller, dv_in_slow;
+  real    last_sg, last_out, last_miller, last_in_slow;
 
   // Name the fixed parameters, then load, vsg, gm and gds of each pass point in turn
   function automatic string param_name(int index);
@@ -67,6 +82,12 @@ module rapldo #(
       10: return "i_tail_fast";
       11: return "gm_ota_fast";
       12: return "r_zero_fast";
+      13: return "r_pull";
+      14: return "vin_ready_rise";
+      15: return "vin_ready_fall";
+      16: return "r_dropout";
+      17: return "diode_is";
+      18: return "diode_nvt";
       default: begin
         if (index < FIXED_COUNT || index >= PARAM_COUNT) return "";
         case ((index - FIXED_COUNT) % 4)
@@ -180,6 +201,13 @@ module rapldo #(
     if (!(value > 0.0)) $fatal(1, "rapldo: %s must be positive, not %g", name, value);
   endtask
 
+  // Refuse a value outside its physical range, which also catches a value in the wrong unit.
+  task automatic require_range(string name, real value, real low, real high);
+    if (value - value != 0.0) $fatal(1, "rapldo: %s is not finite", name);
+    if (!(value >= low && value <= high))
+      $fatal(1, "rapldo: %s = %g is outside its range %g to %g", name, value, low, high);
+  endtask
+
   task automatic keep_faster(inout real fastest, inout string fastest_name, input string name, input real value);
     if (value < fastest) begin
       fastest = value;
@@ -245,6 +273,18 @@ module rapldo #(
            (pass_point[k + 1] - pass_point[k]);
   endfunction
 
+  function automatic bit settled(real change);
+    return change < SETTLED && change > -SETTLED;
+  endfunction
+
+  // Reverse current from VOUT to VIN through the pass device's drain diode, straight beyond DIODE_LIMIT
+  function automatic real reverse_current(real v);
+    real x = v / diode_nvt;
+
+    if (x <= DIODE_LIMIT) return diode_is * ($exp(x) - 1.0);
+    return diode_is * $exp(DIODE_LIMIT) * (1.0 + x - DIODE_LIMIT);
+  endfunction
+
   initial begin
     string path;
 
@@ -265,6 +305,12 @@ module rapldo #(
     i_tail_fast = value_of("i_tail_fast");
     gm_ota_fast = value_of("gm_ota_fast");
     r_zero_fast = value_of("r_zero_fast");
+    r_pull = value_of("r_pull");
+    vin_ready_rise = value_of("vin_ready_rise");
+    vin_ready_fall = value_of("vin_ready_fall");
+    r_dropout = value_of("r_dropout");
+    diode_is = value_of("diode_is");
+    diode_nvt = value_of("diode_nvt");
     for (int k = 1; k <= PASS_POINTS; k++) begin
       pass_load[k] = value_of($sformatf("pass_load_%0d", k));
       pass_vsg[k] = value_of($sformatf("pass_vsg_%0d", k));
@@ -272,7 +318,7 @@ module rapldo #(
       pass_gds[k] = value_of($sformatf("pass_gds_%0d", k));
     end
 
-    // check the ranges
+    // check the signs
     require_positive("i_tail", i_tail);
     require_positive("gm_ota", gm_ota);
     require_positive("c_miller", c_miller);
@@ -285,6 +331,33 @@ module rapldo #(
     if (t_bias < 0.0) $fatal(1, "rapldo: t_bias must not be negative, not %g", t_bias);
     if (i_bleed < 0.0) $fatal(1, "rapldo: i_bleed must not be negative, not %g", i_bleed);
     if (psr_100k < 0.0) $fatal(1, "rapldo: psr_100k must not be negative, not %g", psr_100k);
+
+    // check the ranges, in SI units
+    require_range("t_bias", t_bias, 0.0, 10e-6);
+    require_range("i_tail", i_tail, 0.1e-6, 1e-3);
+    require_range("gm_ota", gm_ota, 1e-6, 10e-3);
+    require_range("c_miller", c_miller, 0.1e-12, 100e-12);
+    require_range("r_zero", r_zero, 1.0, 1e6);
+    require_range("c_gate", c_gate, 10e-15, 100e-12);
+    require_range("c_out", c_out, 1e-12, 10e-9);
+    require_range("i_bleed", i_bleed, 0.0, 1e-3);
+    require_range("pass_vsd", pass_vsd, 0.1, 5.0);
+    require_range("psr_100k", psr_100k, 0.0, 1.0);
+    require_range("i_tail_fast", i_tail_fast, 0.1e-6, 1e-3);
+    require_range("gm_ota_fast", gm_ota_fast, 1e-6, 10e-3);
+    require_range("r_zero_fast", r_zero_fast, 1.0, 1e6);
+    require_range("r_pull", r_pull, 100.0, 100e6);
+    require_range("vin_ready_rise", vin_ready_rise, 0.5, 5.0);
+    require_range("vin_ready_fall", vin_ready_fall, 0.5, vin_ready_rise);
+    require_range("r_dropout", r_dropout, 0.1, 10e3);
+    require_range("diode_is", diode_is, 1e-30, 1e-3);
+    require_range("diode_nvt", diode_nvt, 10e-3, 0.5);
+    for (int k = 1; k <= PASS_POINTS; k++) begin
+      require_range($sformatf("pass_load_%0d", k), pass_load[k], 1e-6, 0.1);
+      require_range($sformatf("pass_vsg_%0d", k), pass_vsg[k], 0.0, 5.0);
+      require_range($sformatf("pass_gm_%0d", k), pass_gm[k], 1e-6, 1.0);
+      require_range($sformatf("pass_gds_%0d", k), pass_gds[k], 0.0, 0.1);
+    end
     for (int k = 1; k <= PASS_POINTS; k++) begin
       require_positive($sformatf("pass_gm_%0d", k), pass_gm[k]);
       if (pass_gds[k] < 0.0) $fatal(1, "rapldo: pass_gds_%0d must not be negative, not %g", k, pass_gds[k]);
@@ -313,10 +386,48 @@ module rapldo #(
     v_in_slow = 0.0;
     steps_enabled = 0;
     started = 0;
+    supply_ready = 0;
+    resting = 0;
+    last_step_ps = 0;
+    g_load = 0.0;
+    i_load_last = 0.0;
+    driven = 0.0;
+    driven_last = 0.0;
     vout = 0.0;
   end
 
-  always #STEP_PS begin
+  // The loop's fastest time constant is a few ns, so STEP_PS stays near a tenth of it and forward Euler keeps
+  // the wake-up of a 10 ps step within 0.1%. With EN low only the output's slow discharge is left, so the model
+  // then takes IDLE_STRIDE ticks in one step unless an input moves. Once every state moves less than SETTLED in a
+  // step, the model rests until an input moves. Every step stays on the STEP_PS grid. The output node takes its
+  // own conductance and the load's implicitly, because the drain diode, the pass device in dropout and a heavy
+  // load are stiffer than the step.
+  always begin
+    // Wait for the next step. The load is left out of the idle wait, because it follows the model's own output.
+    if (resting) begin
+      @(en or fast or vin or vref or i_load);
+    end else if (started && en === 1'b0) begin
+      fork
+        #(IDLE_STRIDE * STEP_PS);
+        @(en or fast or vin or vref);
+      join_any
+      disable fork;
+    end else begin
+      #(STEP_PS);
+    end
+    // return to the grid, a delay that is never zero
+    /* verilator lint_off ZERODLY */
+    if ($time % STEP_TIME != 0) #(STEP_TIME - $time % STEP_TIME);
+    /* verilator lint_on ZERODLY */
+    if ($time == last_step_ps) #(STEP_PS);
+    dt = resting ? DT : ($time - last_step_ps) * 1e-12;
+    last_step_ps = $time;
+    resting = 0;
+
+    // Stop on X or Z, which Icarus keeps. Verilator is two-state and reads them as 0 (see its build options).
+    if (en !== 1'b0 && en !== 1'b1) $fatal(1, "rapldo: EN is %b at %0t ps, drive it 0 or 1", en, $time);
+    if (fast !== 1'b0 && fast !== 1'b1) $fatal(1, "rapldo: FAST is %b at %0t ps, drive it 0 or 1", fast, $time);
+
     // take the supply at the first step
     if (!started) begin
       v_in_slow = vin;
@@ -324,9 +435,13 @@ module rapldo #(
       started = 1;
     end
 
-    // count the bias start-up
-    steps_enabled = en === 1'b1 ? steps_enabled + 1 : 0;
-    biased = steps_enabled > bias_steps;
+    // count the bias start-up, and release the gate once READY is up
+    if (vin >= vin_ready_rise) supply_ready = 1;
+    else if (vin < vin_ready_fall) supply_ready = 0;
+    if (en !== 1'b1) steps_enabled = 0;
+    else if (steps_enabled <= bias_steps) steps_enabled++;
+    biased = steps_enabled > bias_steps && supply_ready;
+    pulled_down = en !== 1'b1;
 
     // take the load range
     i_tail_now = fast === 1'b1 ? i_tail_fast : i_tail;
@@ -340,21 +455,49 @@ module rapldo #(
     i_sink = biased ? i_tail_now * $tanh(gm_ota_now * (vref - v_out) / i_tail_now) : 0.0;
     i_miller = (v_gate - v_out - v_miller) / r_zero_now;
     f_pass = pass_curve(v_sg);
-    i_pass = f_pass * (1.0 + pass_lambda_at(f_pass) * (v_sd - pass_vsd));
+    i_saturated = f_pass * (1.0 + pass_lambda_at(f_pass) * (v_sd - pass_vsd));
+    if (i_saturated < 0.0) i_saturated = 0.0;
     i_bleed_now = biased ? i_bleed : 0.0;
+    i_pull = pulled_down ? v_out / r_pull : 0.0;
+
+    // Let the pass device leave saturation near VIN, where r_dropout is its resistance at full drive.
+    knee = i_saturated * r_dropout + 1e-9;
+    i_pass = i_saturated * $tanh(v_sd / knee);
+    g_out = (i_saturated / knee) * (1.0 - $tanh(v_sd / knee) ** 2) + (pulled_down ? 1.0 / r_pull : 0.0);
+
+    // drain diode for current pushed into VOUT
+    i_reverse = 0.0;
+    if (v_out > vin) begin
+      x_reverse = v_out - vin;
+      i_reverse = reverse_current(x_reverse);
+      g_out += (i_reverse + diode_is) / diode_nvt;
+    end
+
+    // Estimate the load's conductance from its last change, because the testbench may hang a resistor on vout.
+    if (driven - driven_last > 1e-6 || driven - driven_last < -1e-6) begin
+      g_load = (i_load - i_load_last) / (driven - driven_last);
+      if (!(g_load > 0.0 && g_load < 1e3)) g_load = 0.0;
+      i_load_last = i_load;
+      driven_last = driven;
+    end
+    g_out += g_load;
 
     // derivatives
     dv_in_slow = w_u_now * (vin - v_in_slow);
     dv_sg = (i_sink + i_miller) / c_gate;
     // Let c_miller follow the slow supply with the gate, so that the supply reaches vout by the feed-through alone.
     dv_miller = i_miller / c_miller + dv_in_slow;
-    dv_out = (i_pass - i_bleed_now + i_miller - i_load) / c_out;
+    dv_out = (i_pass - i_bleed_now - i_pull - i_reverse + i_miller - i_load) / c_out;
 
-    // forward Euler step
-    v_in_slow = v_in_slow + DT * dv_in_slow;
-    v_sg = v_sg + DT * dv_sg;
-    v_miller = v_miller + DT * dv_miller;
-    v_out = v_out + DT * dv_out;
+    // forward Euler step, implicit in the output's own conductance
+    last_in_slow = v_in_slow;
+    last_sg = v_sg;
+    last_miller = v_miller;
+    last_out = v_out;
+    v_in_slow = v_in_slow + dt * dv_in_slow;
+    v_sg = v_sg + dt * dv_sg;
+    v_miller = v_miller + dt * dv_miller;
+    v_out = v_out + dt * dv_out / (1.0 + dt * g_out / c_out);
 
     // Keep the output at or above ground, because the bleed and pull-down are NMOS to VSS and stop there.
     if (v_out < 0.0) v_out = 0.0;
@@ -369,9 +512,17 @@ module rapldo #(
       v_sg = v_in_slow;
     end
 
+    // rest once settled, but never while the bias start-up is being counted
+    if ((en !== 1'b1 || steps_enabled > bias_steps) && settled(v_out - last_out) && settled(v_sg - last_sg)
+        && settled(v_miller - last_miller) && settled(v_in_slow - last_in_slow)) begin
+      resting = 1;
+    end
+
     // Pass the supply ripple above the crossover. Drive vout nonblocking, so that a testbench sampling at this
-    // instant reads the previous step in either simulator.
-    vout <= v_out + feedthrough * (vin - v_in_slow);
+    // instant reads the previous step in either simulator. Leave it alone on entering a rest, so that a load that
+    // follows vout does not wake the model again for a change below SETTLED.
+    driven = v_out + feedthrough * (vin - v_in_slow);
+    if (!resting && driven != vout) vout <= driven;
   end
 
 endmodule
