@@ -16,8 +16,14 @@ MIDDLE = 1
 OPEN_PORTS = ["gate", "nbias", "ready"]
 SIMULATORS = ("icarus", "verilator")
 
-# wake-up runs: FAST level and load in Ohm, 1 mA and 5 mA at 1.2 V
-WAKE_RUNS = {"wake": (0, 1200), "wake_fast": (1, 240)}
+# wake-up runs: FAST level and load in Ohm, 1 mA, 5 mA, 0.1 mA and 2 mA at 1.2 V
+WAKE_RUNS = {"wake": (0, 1200), "wake_fast": (1, 240), "wake_100ua": (0, 12000), "wake_2ma": (0, 600)}
+CORNERS = ["typical", "slow_cold", "fast_hot", "fast_cold"]
+
+# reverse current through the pass device: VOUT held this far above VIN
+DIODE_VOLTS = (0.5, 0.6)
+# dropout check: VIN and VREF together, 1 mA
+DROPOUT_SUPPLY = 2.3
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -251,9 +257,15 @@ ac lin 1 100k 100k
 let path = abs(v(vout) / v(vin))
 let path_real = real(path)
 echo "psr_100k = $&path_real"
+
+* dropout with VREF at VIN, 1 mA
+alter vreference dc = {self.vdd}
+op
+let r_dropout = (v(vin) - v(vout)) / {LOADS[MIDDLE].replace("m", "e-3")}
+echo "r_dropout = $&r_dropout"
 .endc"""
         names = [f"vgate_{index}" for index in range(len(LOADS))]
-        names += [f"vout_{index}" for index in range(len(LOADS))] + ["psr_100k"]
+        names += [f"vout_{index}" for index in range(len(LOADS))] + ["psr_100k", "r_dropout"]
         return self.spice("block_loop", self.deck("model block run: closed loop", body), names)
 
     # Gate and output held: pass device, OTA and the node admittances, in one range
@@ -293,6 +305,7 @@ alter vgate dc = {self.vdd}
 op
 let bleed = -i(voutput)
 echo "i_bleed = $&bleed"
+set bleed_amps = $&bleed
 
 * Miller branch seen from the held gate, output driven
 alter vgate dc = {middle}
@@ -330,14 +343,130 @@ alter vfeedback dc = 0
 op
 let tail = -i(vgate)
 echo "i_tail = $&tail"
+
+* Reverse current with the gate at VIN and VOUT above VIN, past the bleed
+alter vfeedback dc = 1.2
+alter vgate dc = {self.vdd}
+alter voutput dc = {self.vdd + DIODE_VOLTS[0]:.4f}
+op
+let reverse = -i(voutput) - $bleed_amps
+echo "reverse_1 = $&reverse"
+alter voutput dc = {self.vdd + DIODE_VOLTS[1]:.4f}
+op
+let reverse = -i(voutput) - $bleed_amps
+echo "reverse_2 = $&reverse"
 .endc"""
         names = []
         for index in range(len(gates)):
             names += [f"pass_gm_{index}", f"pass_gds_{index}", f"pass_current_{index}"]
         names += ["i_bleed", "branch_real_100k", "branch_imag_100k", "branch_real_1meg", "branch_imag_1meg",
-                  "output_imag_100k", "gate_imag_100k", "gm_ota", "i_tail"]
+                  "output_imag_100k", "gate_imag_100k", "gm_ota", "i_tail", "reverse_1", "reverse_2"]
         name, title = ("block_held_fast", "FAST high") if fast else ("block_held", "FAST low")
         return self.spice(name, self.deck(f"model block run: gate and output held, {title}", body), names)
+
+    # Output pull-down with EN low, from 1.2 V with no load
+    def pull_down(self):
+        body = """
+vsupply vin 0 {vdd}
+venable en 0 0
+rfast fast 0 1k
+vreference vref 0 1.2
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
+.ic v(vout)=1.2
+
+.control
+save v(vout)
+tran 20n 20u
+meas tran t_pull when v(vout)=0.12 fall=1
+echo "t_pull_s = $&t_pull"
+.endc"""
+        return self.spice("block_pull_down", self.deck("model block run: pull-down with EN low", body),
+                          ["t_pull_s"])["t_pull_s"]
+
+    # READY levels on a supply ramp up and down, EN tied to VIN, 1 mA at 1.2 V
+    # The output's own levels on the same ramp are kept as a transistor figure for the model's tests.
+    def supply_ramp(self):
+        body = """
+vsupply vin 0 pwl(0 0 10u {vdd} 20u {vdd} 30u 0)
+renable vin en 1k
+rfast fast 0 1k
+vreference vref 0 1.2
+rload vout 0 1.2k
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
+bready ready_margin 0 v=v(ready)-v(vin)/2
+bout out_margin 0 v=v(vout)-0.6
+
+.control
+save v(vin) v(ready_margin) v(out_margin)
+tran 10n 30u
+meas tran vin_ready_rise find v(vin) when v(ready_margin)=0 rise=1
+meas tran vin_ready_fall find v(vin) when v(ready_margin)=0 fall=1 td=20u
+meas tran vin_output_rise find v(vin) when v(out_margin)=0 rise=1
+meas tran vin_output_fall find v(vin) when v(out_margin)=0 fall=1 td=20u
+echo "vin_ready_rise = $&vin_ready_rise"
+echo "vin_ready_fall = $&vin_ready_fall"
+echo "vin_output_rise = $&vin_output_rise"
+echo "vin_output_fall = $&vin_output_fall"
+.endc"""
+        return self.spice("block_supply_ramp", self.deck("model block run: READY on a supply ramp", body),
+                          ["vin_ready_rise", "vin_ready_fall", "vin_output_rise", "vin_output_fall"])
+
+    # Transistor figures that the model's tests compare with: disable, current pushed in, dropout
+    def checks(self):
+        disable = """
+vsupply vin 0 {vdd}
+venable en 0 pulse(0 {vdd} 1u 10n 10n 4u 40u)
+rfast fast 0 1k
+vreference vref 0 1.2
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
+
+.control
+save v(en) v(vout)
+tran 20n 20u
+let enable_half = vecmax(v(en)) / 2
+meas tran t_fall when v(en)=$&enable_half fall=1
+meas tran t_tenth when v(vout)=0.12 fall=1
+let t_pull_down_us = (t_tenth - t_fall) * 1e6
+echo "t_pull_down_us = $&t_pull_down_us"
+.endc"""
+        figures = self.spice("transistor_disable", self.deck("model transistor run: EN falls with no load", disable),
+                             ["t_pull_down_us"])
+        pushed = """
+vsupply vin 0 {vdd}
+venable en 0 {vdd}
+rfast fast 0 1k
+vreference vref 0 1.2
+ipushed 0 vout 1m
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
+
+.control
+save v(vout) v(vin)
+tran 10n 5u
+meas tran v_out_end find v(vout) at=4.9u
+meas tran v_in_end find v(vin) at=4.9u
+let v_pushed_above_vin = v_out_end - v_in_end
+echo "v_pushed_above_vin = $&v_pushed_above_vin"
+.endc"""
+        figures.update(self.spice("transistor_pushed", self.deck("model transistor run: 1 mA pushed into VOUT", pushed),
+                                  ["v_pushed_above_vin"]))
+        dropout = f"""
+vsupply vin 0 {DROPOUT_SUPPLY}
+venable en 0 {DROPOUT_SUPPLY}
+rfast fast 0 1k
+vreference vref 0 {DROPOUT_SUPPLY}
+iload vout 0 1m
+xdut vin 0 en fast vref vout vout gate nbias ready rapldo_open
+.nodeset v(vout)=1.2 v(nbias)=0.7 v(gate)=1.2
+
+.control
+op
+let v_dropout = v(vin) - v(vout)
+echo "v_dropout = $&v_dropout"
+.endc"""
+        figures.update(self.spice("transistor_dropout",
+                                  self.deck(f"model transistor run: VIN and VREF at {DROPOUT_SUPPLY} V, 1 mA", dropout),
+                                  ["v_dropout"]))
+        return figures
 
     # Turn the block runs into the model's parameters
     def parameters(self):
@@ -348,10 +477,14 @@ echo "i_tail = $&tail"
         held = self.held(gates, fast=False)
         held_fast = self.held(gates, fast=True)
 
+        t_pull = self.pull_down()
+        ramp = self.supply_ramp()
         c_miller, r_zero = miller_branch(held)
         c_miller_fast, r_zero_fast = miller_branch(held_fast)
+        diode_is, diode_nvt = diode_pair(held["reverse_1"], held["reverse_2"])
         branch_100k = complex(held["branch_real_100k"], held["branch_imag_100k"])
         omega_100k = 2 * math.pi * 1e5
+        c_out = (held["output_imag_100k"] - branch_100k.imag) / omega_100k
         values = {
             "t_bias": t_bias,
             "i_tail": held["i_tail"],
@@ -359,13 +492,19 @@ echo "i_tail = $&tail"
             "c_miller": c_miller,
             "r_zero": r_zero,
             "c_gate": (held["gate_imag_100k"] - branch_100k.imag) / omega_100k,
-            "c_out": (held["output_imag_100k"] - branch_100k.imag) / omega_100k,
+            "c_out": c_out,
             "i_bleed": held["i_bleed"],
             "pass_vsd": self.vdd - 1.2,
             "psr_100k": loop["psr_100k"],
             "i_tail_fast": held_fast["i_tail"],
             "gm_ota_fast": held_fast["gm_ota"],
             "r_zero_fast": r_zero_fast,
+            "r_pull": t_pull / (c_out * math.log(10)),
+            "vin_ready_rise": ramp["vin_ready_rise"],
+            "vin_ready_fall": ramp["vin_ready_fall"],
+            "r_dropout": loop["r_dropout"],
+            "diode_is": diode_is,
+            "diode_nvt": diode_nvt,
         }
         for index, load in enumerate(LOADS):
             amps = float(load.replace("m", "e-3"))
@@ -380,7 +519,8 @@ echo "i_tail = $&tail"
 
         # Check signs and sizes before the model sees them
         for name in ["t_bias", "i_tail", "gm_ota", "c_miller", "r_zero", "c_gate", "c_out", "i_bleed", "psr_100k",
-                     "i_tail_fast", "gm_ota_fast", "r_zero_fast"]:
+                     "i_tail_fast", "gm_ota_fast", "r_zero_fast", "r_pull", "vin_ready_rise", "vin_ready_fall",
+                     "r_dropout"]:
             if not values[name] > 0:
                 raise BenchError(f"parameter {name} = {values[name]:.4g} is not positive")
         for index in range(1, len(LOADS) + 1):
@@ -390,17 +530,36 @@ echo "i_tail = $&tail"
         # Check that FAST leaves the Miller capacitor alone, since the model has one for both ranges
         if abs(c_miller_fast - c_miller) > 0.05 * c_miller:
             raise BenchError(f"c_miller is {c_miller_fast:.4g} F with FAST high against {c_miller:.4g} F")
-        return values, bias
+        if not values["vin_ready_fall"] < values["vin_ready_rise"]:
+            raise BenchError(f"READY falls at {values['vin_ready_fall']:.4g} V, not below its rise")
+        return values, ramp
 
     def write_parameters(self, values):
-        path = os.path.join(self.folder, "model_params.txt")
+        # The file is compared byte for byte with model/params, so it holds no date and no absolute path
+        corner = self.env["SIGNOFF_CORNER"]
+        folder = os.path.join(self.folder, "params")
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"{corner}.txt")
         with open(path, "w") as handle:
-            handle.write(f"# rapldo model parameters at {self.env['SIGNOFF_CORNER']}, "
-                         "written by tools/model_bench.py from the extracted core\n")
-            for name, value in values.items():
-                handle.write(f"{name} {value:.9e}\n")
+            handle.write(parameter_text(corner, values))
         print(f"model bench: wrote {path}", flush=True)
         return path
+
+
+def diode_pair(current_1, current_2):
+    """Saturation current and n*Vt of the reverse path from its currents at the two DIODE_VOLTS."""
+    if not 0 < current_1 < current_2:
+        raise BenchError(f"reverse currents {current_1:.4g} and {current_2:.4g} A do not rise from zero")
+    nvt = (DIODE_VOLTS[1] - DIODE_VOLTS[0]) / math.log(current_2 / current_1)
+    return current_1 * math.exp(-DIODE_VOLTS[0] / nvt), nvt
+
+
+def parameter_text(corner, values):
+    """Parameter file text, the same bytes for the same values."""
+    lines = [f"# Generated by tools/model_bench.py: rapldo model parameters at {corner}, "
+             "from block runs of the extracted core"]
+    lines += [f"{name} {value:.9e}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
 
 
 def flatten(path, seen=()):
@@ -447,7 +606,8 @@ def build_command(simulator, folder):
     sources = [os.path.join(ROOT, "model", "rapldo.sv"), os.path.join(ROOT, "model", "rapldo_tb.sv")]
     if simulator == "icarus":
         return ["iverilog", "-g2012", "-Wall", "-o", os.path.join(folder, "rapldo_tb.vvp")] + sources
-    return ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "rapldo_tb",
+    return ["verilator", "--binary", "--timing", "-Wall", "--x-assign", "0", "--x-initial", "0", "-j", "1",
+            "--top-module", "rapldo_tb",
             "--Mdir", os.path.join(folder, "verilator"), "-o", "rapldo_tb"] + sources
 
 
@@ -499,8 +659,9 @@ def print_wake(label, times):
 def main():
     try:
         bench = Bench(environment())
-        values, bias = bench.parameters()
+        values, ramp = bench.parameters()
         parameters = bench.write_parameters(values)
+        checks = bench.checks()
 
         for simulator in SIMULATORS:
             model_build(bench, simulator)
@@ -527,12 +688,28 @@ def main():
     print(f"i_tail_fast_ua = {values['i_tail_fast'] * 1e6:.3f}")
     print(f"gm_ota_fast_us = {values['gm_ota_fast'] * 1e6:.2f}")
     print(f"r_zero_fast_kohm = {values['r_zero_fast'] * 1e-3:.3f}")
+    print(f"r_pull_kohm = {values['r_pull'] * 1e-3:.3f}")
+    print(f"vin_ready_rise_v = {values['vin_ready_rise']:.4f}")
+    print(f"vin_ready_fall_v = {values['vin_ready_fall']:.4f}")
+    print(f"r_dropout_ohm = {values['r_dropout']:.2f}")
+    print(f"diode_nvt_mv = {values['diode_nvt'] * 1e3:.2f}")
+
+    # Transistor figures for the model's tests
+    print(f"vin_output_rise_v = {ramp['vin_output_rise']:.4f}")
+    print(f"vin_output_fall_v = {ramp['vin_output_fall']:.4f}")
+    print(f"t_pull_down_transistor_us = {checks['t_pull_down_us']:.3f}")
+    print(f"v_pushed_above_vin_mv = {checks['v_pushed_above_vin'] * 1e3:.1f}")
+    print(f"v_dropout_mv = {checks['v_dropout'] * 1e3:.2f}")
 
     # Wake-up at 1 mA in the normal range and at 5 mA in the fast range
     print_wake("wake", times["wake"])
     wake = times["wake"]
     print(f"simulator_difference_ns = {abs(wake['icarus'] - wake['verilator']) * 1e9:.3f}")
     print_wake("wake_fast", times["wake_fast"])
+
+    # Wake-up at 0.1 mA and 2 mA in the normal range
+    print_wake("wake_100ua", times["wake_100ua"])
+    print_wake("wake_2ma", times["wake_2ma"])
     return 0
 
 
