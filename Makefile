@@ -4,6 +4,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
 
 .PHONY: setup test unit gds signoff function layout_picture datasheet_plots crossings crossing-runs clean
+.PHONY: model model-build model_benchmark model_params
 .DELETE_ON_ERROR:
 
 # Python packages
@@ -74,6 +75,53 @@ build/crossings/%.rc:
 		> build/crossings/$*.log 2>&1; \
 	echo $$? > $@; \
 	echo "finished $$bench at $$corner, exit $$(cat $@)"
+
+# real-number model in Icarus and Verilator, with no PDK, ngspice or Python
+# Keep VERILATOR_FLAGS equal to the model bench's build.
+CORNER ?= typical
+MODEL_CORNERS = typical slow_cold fast_hot fast_cold
+MODEL_SOURCES = model/rapldo.sv model/rapldo_tb.sv
+VERILATOR_FLAGS = --binary --timing -Wall --x-assign 0 --x-initial 0 -j 1 --top-module rapldo_tb
+BENCHMARK_RUN = +t_enable=10e-6 +t_toggle=10e-6 +t_stop=1e-3 +t_sample=10e-9 +rload=1.2e3
+SIGNOFF_RUN ?= build/signoff/rapldo
+
+model-build:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/rapldo_tb.vvp $(MODEL_SOURCES)
+	verilator $(VERILATOR_FLAGS) --Mdir build/model/verilator -o rapldo_tb $(MODEL_SOURCES) > build/model/verilator.log
+
+# wake-up at 1 mA from model/params/$(CORNER).txt, traces in build/model
+model: model-build
+	vvp -n build/model/rapldo_tb.vvp +params=model/params/$(CORNER).txt +trace=build/model/icarus_$(CORNER).txt
+	build/model/verilator/rapldo_tb +params=model/params/$(CORNER).txt +trace=build/model/verilator_$(CORNER).txt
+	@echo "traces in build/model/icarus_$(CORNER).txt and build/model/verilator_$(CORNER).txt"
+
+# simulated time per second of wall time, 1 ms with EN toggled every 10 us at 1 mA
+model_benchmark: model-build
+	@iverilog -V 2>&1 | head -n 1
+	@verilator --version
+	@date -u '+%Y-%m-%d %H:%M UTC'
+	@for simulator in icarus verilator; do \
+	    if [ $$simulator = icarus ]; then run="vvp -n build/model/rapldo_tb.vvp"; \
+	    else run="build/model/verilator/rapldo_tb"; fi; \
+	    start=$$(date +%s.%N); \
+	    $$run +params=model/params/typical.txt +trace=build/model/benchmark_$$simulator.txt $(BENCHMARK_RUN) \
+	        > build/model/benchmark_$$simulator.log || exit 1; \
+	    end=$$(date +%s.%N); \
+	    awk -v start=$$start -v end=$$end -v name=$$simulator \
+	        'BEGIN { printf "%s: 1000 us in %.2f s, %.1f us per second\n", name, end - start, 1000 / (end - start) }'; \
+	done
+
+# parameter files from the last sign-off run, after a circuit change
+model_params:
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f $(SIGNOFF_RUN)/spec/model/$$corner/params/$$corner.txt \
+	        || { echo "no parameter file at $$corner in $(SIGNOFF_RUN)"; exit 1; }; \
+	done
+	mkdir -p model/params
+	for corner in $(MODEL_CORNERS); do \
+	    cp $(SIGNOFF_RUN)/spec/model/$$corner/params/$$corner.txt model/params/$$corner.txt; \
+	done
 
 clean:
 	rm -rf build
