@@ -763,34 +763,65 @@ Real-number model
 
 model/rapldo.sv models the top cell for chip-level simulation. VIN, VREF and VOUT are real voltages, EN and FAST
 are logic inputs and the load current is a real input. The model integrates its node equations by forward Euler
-on a fixed 10 ps step in one always block, so Icarus Verilog and Verilator step through the same trace. It covers
+on a 200 ps grid in one always block, so Icarus Verilog and Verilator step through the same trace. With EN low it
+takes 5 ns steps, and once the states have settled it waits for an input to change. It covers
 the enable and the bias start-up delay, the gate's slew at I_tail/(Cc + C_gate) while the input pair is fully
 switched, the loop's crossover (gm1/Cc), output pole and Miller zero at the present load, and supply rejection
 from VIN to VOUT. FAST selects the fast range's tail current, gm1 and Rz. The pass device's current follows five
 points measured at 0.1, 1, 2, 5 and 10 mA with their gm and output conductance.
 
-You pass the parameter file with `+params=FILE`. The model stops with a message if the file is missing, or if a
-value is missing, unknown, repeated, not a number or outside its range. The testbench model/rapldo_tb.sv takes
-`+trace`, `+vin`, `+vref`, `+rload`, `+fast`, `+t_enable` and `+t_stop` and writes a trace that tools/wakeup.py
-reads.
+A parameter file for each corner is kept in model/params (typical, slow_cold, fast_hot and fast_cold). You
+build and run the model in both simulators with `make model`, which needs neither the PDK nor ngspice nor Python,
+and writes its traces under build/model. `CORNER=slow_cold` selects another file.
 
 .. code-block:: sh
 
-   iverilog -g2012 -Wall -o build/model/rapldo_tb.vvp model/rapldo.sv model/rapldo_tb.sv
-   vvp -n build/model/rapldo_tb.vvp +params=model_params.txt +trace=wake.txt +vin=3.0
-   verilator --binary --timing -Wall --top-module rapldo_tb --Mdir build/model/verilator -o rapldo_tb \
-       model/rapldo.sv model/rapldo_tb.sv
-   build/model/verilator/rapldo_tb +params=model_params.txt +trace=wake.txt +vin=3.0 +fast=1 +rload=240
+   make model CORNER=typical
+   vvp -n build/model/rapldo_tb.vvp +params=model/params/typical.txt +trace=wake.txt +vin=3.0
+   build/model/verilator/rapldo_tb +params=model/params/typical.txt +trace=wake.txt +fast=1 +rload=240
+
+The model stops with a message if the file is missing, or if a value is missing, unknown, repeated, not a number,
+not finite or outside its physical range (a capacitance given in pF, for example). The testbench model/rapldo_tb.sv
+takes the settings below and writes a trace that tools/wakeup.py reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Default
+     - Meaning
+   * - `+vin`, `+vref`
+     - 3.0 V, 1.2 V
+     - input and reference voltage
+   * - `+rload`, `+iload`
+     - 1.2 kOhm, 0 A
+     - load resistor (0 for none) and load current (negative when pushed into VOUT)
+   * - `+fast`
+     - 0
+     - FAST level (x or z to test the check below)
+   * - `+t_enable`, `+t_disable`, `+t_toggle`, `+en_high`
+     - 2 us, none, none, 1
+     - EN rises, falls, toggles at this period, and the level it takes when high (x or z)
+   * - `+vin_step`, `+t_vin_step`, `+t_vin_ramp`
+     - none
+     - VIN step, and a ramp from 0 V up, hold and down, each over `+t_vin_ramp`
+   * - `+t_stop`, `+t_sample`
+     - 10 us, 1 ns
+     - run length and trace interval
 
 The model bench (tools/model_bench.py) writes the parameter file at each corner from block runs of the extracted
 core. It brings the core's gate node out, holds it and the output with sources, and reads the tail current, gm1
 and the Miller branch with FAST low and with FAST high, the gate and output capacitances, the pass device at five
-loads, the bias delay and the closed loop's supply path at 100 kHz. The bias delay, counted from EN, is the
+loads, the bias delay and the closed loop's supply path at 100 kHz. It also reads the pull-down's resistance
+from the discharge time with EN low, the READY levels of VIN on a 10 us ramp, the resistance from VIN to VOUT with
+VREF at VIN (dropout) and the drain diode's current pair 0.5 and 0.6 V above VIN. The bias delay, counted from EN, is the
 moment from which a step of the final tail current would deliver the charge that the real tail delivers after
 READY, so the bias current's overshoot after READY is counted too. The bench then
 runs the model's wake-up in both simulators and the transistors' wake-up on the same corner, at 1 mA with FAST
-low and at 5 mA with FAST high. The parameters below are those of the run named above (its model_params.txt at
-each corner).
+low, at 5 mA with FAST high, and at 0.1 and 2 mA with FAST low. It writes the parameter file to
+params/CORNER.txt in its run folder. The sign-off compares that file with model/params byte for byte, so a
+circuit change that moves a parameter fails until `make model_params` has copied the fresh files of the last
+sign-off run into model/params. The parameters below are those of the run named above.
 
 .. list-table::
    :header-rows: 1
@@ -899,10 +930,65 @@ model_agreement and fast_model_agreement hold it to 15% at typical (2.27% and 1.
 .. image:: datasheet_model_wake.png
    :alt: model wake-up beside the transistors', typical corner
 
+The model bench at typical (`signoff sim signoff/rapldo.toml model --corner typical`, extracted core, finished 22:24 UTC on
+2026-12-25) compared the model's wake-up with the transistors' at the two further loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake-up, FAST low, typical
+     - Transistors
+     - Model
+     - Error
+   * - 0.1 mA
+     - 0.796 us
+     - 0.824 us
+     - 3.48%
+   * - 1 mA
+     - 0.898 us
+     - 0.919 us
+     - 2.27%
+   * - 2 mA
+     - 0.947 us
+     - 0.967 us
+     - 2.17%
+
+The rows model_agreement_100ua and model_agreement_2ma hold the 0.1 and 2 mA figures to 15%.
+
 The model is checked by its own tests (tests/test_model.py) against closed forms in both ranges: the wake-up of a
 slew followed by single-pole settling within 2%, half the slew time for twice the tail current, and the peak and
-decay of a supply step. It does not model the output error (its loop has no finite DC gain), the power-up with EN
-tied to VIN, the output pull-down with EN low, EN or FAST at levels between the rails, the current limit or noise.
+decay of a supply step. The 1 mA wake-up on the typical test parameters stays within 1% of the earlier fixed 10 ps
+step. The tests also compare the behaviour outside the wake-up with transistor runs of the same model bench run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Behaviour, typical
+     - Transistors (extracted)
+     - Model
+   * - VOUT to 10% of 1.2 V after EN falls, no load
+     - 9.85 us
+     - 9.71 us
+   * - VIN at which VOUT crosses 0.6 V on a 10 us ramp, up and down
+     - 2.156 V, 1.702 V
+     - 2.150 V, 1.694 V
+   * - Dropout with VIN and VREF at 2.3 V, 1 mA
+     - 72.7 mV
+     - 59.9 mV
+   * - VOUT above VIN with 1 mA pushed in, EN high
+     - 567 mV
+     - 572 mV
+
+The model gives no output while VIN is below the READY level, holds VOUT at or below VIN less the dropout, and
+holds VOUT a diode above VIN when current is pushed in. Icarus stops the run when EN or FAST is X or Z. Verilator
+is two-state, and the model is built with `--x-assign 0 --x-initial 0`, so X or Z on EN or FAST reads as 0 (EN
+low, normal range). The dropout is matched at 1 mA only, and the pull-down is a resistor fitted to the discharge
+time at the corner's VIN. The model does not cover the output error (its loop has no finite DC gain), EN or FAST
+at levels between the rails, the current limit or noise.
+
+`make model_benchmark` runs 1 ms with EN toggled every 10 us at 1 mA on the typical file. Its run at 22:33 UTC on
+2026-12-25 (Icarus Verilog 13.0, Verilator 5.046) gave 95 us of simulated time per second in Icarus and 2,700 us
+per second in Verilator. The earlier fixed 10 ps step took 10.5 s in Icarus for the 10 us wake-up run alone.
 
 Layout
 ------
