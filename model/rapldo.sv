@@ -52,6 +52,7 @@ module rapldo #(
 
   // rest while settled, and the time of the last step
   bit     resting;
+  bit     stride;
   longint last_step_ps;
   real    dt;
 
@@ -169,27 +170,31 @@ module rapldo #(
     int    line_number = 0;
     int    index;
     string line, name, text;
+    // Read through a vector, because Icarus 12 can't $fgets into a string
+    reg [8*1024-1:0] buffer;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "rapldo: cannot open parameter file %s", path);
 
-    while ($fgets(line, file) > 0) begin
+    while ($fgets(buffer, file) > 0) begin
+      line = buffer;
       line_number++;
       name = word_at(line, 0);
-      if (name == "" || name[0] == "#") continue;
+      // Skip blank lines and comments
+      if (name != "" && name[0] != "#") begin
+        text = word_at(line, 1);
+        if (text == "") $fatal(1, "rapldo: %s line %0d: %s has no value", path, line_number, name);
+        if (word_at(line, 2) != "")
+          $fatal(1, "rapldo: %s line %0d: more than a name and a value", path, line_number);
 
-      text = word_at(line, 1);
-      if (text == "") $fatal(1, "rapldo: %s line %0d: %s has no value", path, line_number, name);
-      if (word_at(line, 2) != "")
-        $fatal(1, "rapldo: %s line %0d: more than a name and a value", path, line_number);
-
-      index = param_index(name);
-      if (index < 0) $fatal(1, "rapldo: %s line %0d: unknown parameter %s", path, line_number, name);
-      if (seen[index]) $fatal(1, "rapldo: %s line %0d: %s given twice", path, line_number, name);
-      if (!is_number(text))
-        $fatal(1, "rapldo: %s line %0d: value of %s is not a number: %s", path, line_number, name, text);
-      values[index] = text.atoreal();
-      seen[index] = 1;
+        index = param_index(name);
+        if (index < 0) $fatal(1, "rapldo: %s line %0d: unknown parameter %s", path, line_number, name);
+        if (seen[index]) $fatal(1, "rapldo: %s line %0d: %s given twice", path, line_number, name);
+        if (!is_number(text))
+          $fatal(1, "rapldo: %s line %0d: value of %s is not a number: %s", path, line_number, name, text);
+        values[index] = text.atoreal();
+        seen[index] = 1;
+      end
     end
     $fclose(file);
 
@@ -396,22 +401,23 @@ module rapldo #(
     vout = 0.0;
   end
 
+  // Tick the idle stride. A fork with a timeout would serve, but disable fork crashes Verilator 5.032.
+  always #(IDLE_STRIDE * STEP_PS) stride <= !stride;
+
   // The loop's fastest time constant is a few ns, so STEP_PS stays near a tenth of it and forward Euler keeps
   // the wake-up of a 10 ps step within 0.1%. With EN low only the output's slow discharge is left, so the model
   // then takes IDLE_STRIDE ticks in one step unless an input moves. Once every state moves less than SETTLED in a
   // step, the model rests until an input moves. Every step stays on the STEP_PS grid. The output node takes its
   // own conductance and the load's implicitly, because the drain diode, the pass device in dropout and a heavy
   // load are stiffer than the step.
+  // Turn off BLKSEQ, because version 5.032 of Verilator takes a loop with timing controls for clocked logic.
+  /* verilator lint_off BLKSEQ */
   always begin
     // Wait for the next step. The load is left out of the idle wait, because it follows the model's own output.
     if (resting) begin
       @(en or fast or vin or vref or i_load);
     end else if (started && en === 1'b0) begin
-      fork
-        #(IDLE_STRIDE * STEP_PS);
-        @(en or fast or vin or vref);
-      join_any
-      disable fork;
+      @(en or fast or vin or vref or stride);
     end else begin
       #(STEP_PS);
     end
@@ -524,5 +530,6 @@ module rapldo #(
     driven = v_out + feedthrough * (vin - v_in_slow);
     if (!resting && driven != vout) vout <= driven;
   end
+  /* verilator lint_on BLKSEQ */
 
 endmodule
