@@ -2,6 +2,8 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
+COUT_GDS = build/gds/rapldo_cout.gds
+MACRO_GDS = build/gds/rapldo.gds
 
 .PHONY: setup test unit gds signoff function layout_picture datasheet_plots crossings crossing-runs clean
 .DELETE_ON_ERROR:
@@ -10,18 +12,25 @@ GDS = build/gds/rapldo_core.gds
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# unit tests, the drawn core and the whole sign-off
+# unit tests, the drawn layouts and the whole sign-off
 test: setup unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# drawn core
-gds: $(GDS)
+# drawn core, output capacitor and macro
+gds: $(GDS) $(MACRO_GDS)
 
 $(GDS): layout/rapldo_core.py
 	mkdir -p build/gds
 	$(PYTHON) layout/rapldo_core.py $@
+
+$(COUT_GDS): layout/rapldo_cout.py
+	mkdir -p build/gds
+	$(PYTHON) layout/rapldo_cout.py $@
+
+$(MACRO_GDS): layout/rapldo.py $(GDS) $(COUT_GDS)
+	$(PYTHON) layout/rapldo.py --core $(GDS) --cout $(COUT_GDS) $@
 
 # every configuration in signoff/, each to its verdict
 signoff: gds
