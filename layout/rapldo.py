@@ -13,6 +13,7 @@ SIGNALS = ["EN", "FAST", "VREF", "FB"]
 # straps: TopMetal1 width for 30 mA with margin, the space beside them, and the gap between the two cells
 STRAP = 3.0
 STRAP_SPACE = 1.7
+TM1_SPACE = 1.64
 CLEARANCE = 0.2
 CELL_GAP = 2.0
 TM1_MA_PER_UM = 15.0
@@ -103,7 +104,6 @@ def build(core_path, cout_path, path):
         return db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
 
     pins = {net: (layer, moved(box, core_x, core_y)) for net, (layer, box) in core_pins.items()}
-    core_top = core_box.top + core_y
     right = core_box.right + core_x
     vin, vout = pins["VIN"][1], pins["VOUT"][1]
     for net, box in (("VIN", vin), ("VOUT", vout)):
@@ -111,8 +111,8 @@ def build(core_path, cout_path, path):
             raise SystemExit(f"rapldo: the core's {net} pin is not on TopMetal1 at its right edge")
 
     # The VOUT riser runs up past the VIN pin's end, so VOUT must be the upper pin.
-    if vout.bottom - vin.top < STRAP_SPACE - 0.06:
-        raise SystemExit(f"rapldo: the core's VOUT pin must lie above its VIN pin by {STRAP_SPACE - 0.06} um")
+    if vout.bottom - vin.top < TM1_SPACE:
+        raise SystemExit(f"rapldo: the core's VOUT pin must lie at least {TM1_SPACE} um above its VIN pin")
     top_edge = strap_low + STRAP
     edge = right + STRAP
 
@@ -138,10 +138,9 @@ def build(core_path, cout_path, path):
         macro.rect("m3", box.left, box.bottom, box.right, top_edge)
         macro.label("m3", net, box.left, top_edge - 1.0, box.right, top_edge)
 
-    # boundary
-    bottom = min(0.0, core_y + core_box.bottom)
-    macro.rect("boundary", 0, bottom, edge, top_edge)
-    width, height = edge, top_edge - bottom
+    # boundary, from the lower of the two cells, which lies at 0
+    macro.rect("boundary", 0, 0, edge, top_edge)
+    width, height = edge, top_edge
     macro.layout.write(path)
     print(f"rapldo: VOUT and VSS straps {STRAP} um of TopMetal1 ({STRAP * TM1_MA_PER_UM:.0f} mA)")
     print(f"rapldo: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, written to {path}")
