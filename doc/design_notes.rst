@@ -474,6 +474,79 @@ converge directly at every sign-off corner and every range crossing in both FAST
 sign-off corners but not at the slow_cold_bcs crossing. The shunt draws 0.1 nA per volt, far below any current
 the bench measures, and moved the headroom at slow_hot by 0.3 mV.
 
+Macro and the largest MIM
+-------------------------
+
+The top cell rapldo was planned with its 200 pF output capacitor in four cap_cmim plates of 182.6 um. The kit's DRC
+deck allows at most 5625 um2 for one MIM (MIM.g), and a single 182.6 um plate from the kit's PCell is flagged
+there. The capacitor cell rapldo_cout (layout/rapldo_cout.py) now holds 24 plates of 88.13 x 63 um in four rows of
+six, 0.6 um apart (MIM.b), so their Metal5 bottom plates (VSS) merge into one sheet. One TopMetal1 sheet over all
+of them joins the top plates (VOUT). With the model's area and edge terms the 24 plates give 200.17 pF, the value
+of the four planned plates within 0.01%. The whole-regulator benches see the same capacitance. The wake bench gives
+0.8982 us at typical and the stability bench a phase margin of 60.52 degrees, the datasheet's figures to their last
+digit (extracted core, schematic capacitor).
+
+.. image:: rapldo_layout.png
+   :alt: macro with the output capacitor at the left and the core at the right
+
+The capacitor is placed at the core's left (layout/rapldo.py), so the core's right edge with VIN and VOUT and its
+top edge with the control pins both stay on the macro's boundary. A channel 7.9 um high runs above the core. It
+holds the VOUT strap from a riser at the right edge into the capacitor's sheet and, along the top edge, the VSS
+strap that continues the capacitor's own strap to the core's VSS spine. The control spines are carried up under
+both straps to the top edge. The script reads the core's pins from its GDS and sizes the channel from the core's
+height, so a core with other pin positions needs no edit here as long as VIN and VOUT stay at its right edge with
+VOUT the upper one.
+
+.. list-table:: Straps of the 30 mA paths, rated at 105 C by the kit's current-density table
+   :header-rows: 1
+
+   * - Path
+     - Drawn as
+     - Rating
+   * - VOUT, riser and strap to the capacitor
+     - TopMetal1, 3.0 um
+     - 45 mA
+   * - VIN, from the core's pin to the edge
+     - TopMetal1, 3.0 um
+     - 45 mA
+   * - VSS, strap above the capacitor and to the core
+     - TopMetal1, 3.0 um
+     - 45 mA
+   * - VSS, strap to the bottom plates
+     - 632 TopVia1
+     - 885 mA
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Length along the edge
+   * - VIN
+     - TopMetal1
+     - right
+     - 3.0 um
+   * - VOUT
+     - TopMetal1
+     - right, above VIN
+     - 8.9 um
+   * - VSS
+     - TopMetal1
+     - top, over the capacitor
+     - 533 um
+   * - EN, FAST, VREF, FB
+     - Metal3
+     - top, as on the core
+     - 0.3 um
+
+The macro measures 632.7 x 259.3 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run of
+22:24 UTC), of which 133,253 um2 is MIM and 23,808 um2 the core. Its wiring capacitance is 1607 fF against the
+core's 1399 fF. Most of the difference is TopMetal1 over Metal5 beside the plates, on VOUT and VSS. On the extracted
+macro the wake-up at 1 mA is 0.898, 1.445 and 0.594 us at typical, slow_cold and fast_hot (row macro_wake_up),
+within 1 ns of the core's configuration with the schematic capacitor. To redraw the picture, run
+`python3 doc/layout_picture.py build/gds/rapldo.gds --output doc/rapldo_layout.png --width 800`.
+
 Open points
 -----------
 
