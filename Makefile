@@ -4,8 +4,11 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
 COUT_GDS = build/gds/rapldo_cout.gds
 MACRO_GDS = build/gds/rapldo.gds
+LEF = build/lef/rapldo_core.lef
+MACRO_LEF = build/lef/rapldo.lef
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup test unit gds signoff function layout_picture datasheet_plots crossings crossing-runs clean
+.PHONY: setup test unit gds lef lef_table signoff function layout_picture datasheet_plots crossings crossing-runs clean
 .DELETE_ON_ERROR:
 
 # Python packages
@@ -32,8 +35,22 @@ $(COUT_GDS): layout/rapldo_cout.py
 $(MACRO_GDS): layout/rapldo.py $(GDS) $(COUT_GDS)
 	$(PYTHON) layout/rapldo.py --core $(GDS) --cout $(COUT_GDS) $@
 
+# LEF abstracts of the drawn core and the macro
+lef: $(LEF) $(MACRO_LEF)
+
+# Any drawn cell's GDS gives its LEF the same way, and layout/lef.tcl holds the pins' class and use.
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+		< /dev/null > build/lef/$*.log 2>&1 || { tail -n 20 build/lef/$*.log; exit 1; }
+	grep -E '^(ports of|wrote)' build/lef/$*.log
+
+# pin table of the datasheet, from the core's LEF
+lef_table: $(LEF)
+	$(PYTHON) tools/lef_pins.py $(LEF) --output doc/rapldo_core_pins.rst
+
 # every configuration in signoff/, each to its verdict
-signoff: gds
+signoff: gds lef
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
