@@ -45,8 +45,9 @@ class Macro:
         cell.copy_tree(found)
         return cell
 
-    def pins(self, cell):
-        # Pin shapes of a placed cell by net, from its own pin and label layers
+    def pins(self, cell, x=0.0, y=0.0):
+        # Pin shapes of a cell by net, moved by (x, y), from its own pin and label layers. A net can have more
+        # than one (the core's VSS).
         found = {}
         for layer in ("m3", "tm1"):
             number = LAYERS[layer][0]
@@ -55,7 +56,8 @@ class Macro:
                 box = shape.dbbox()
                 for text in texts:
                     if box.contains(db.DPoint(text.dtext.x, text.dtext.y)):
-                        found[text.dtext.string] = (layer, box)
+                        moved = db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
+                        found.setdefault(text.dtext.string, []).append((layer, moved))
         return found
 
     def place(self, cell, x, y):
@@ -85,13 +87,9 @@ class Macro:
 def build(core_path, cout_path, path):
     macro = Macro(core_path, cout_path)
     core_box, cout_box = macro.core.dbbox(), macro.cout.dbbox()
-    core_pins, cout_pins = macro.pins(macro.core), macro.pins(macro.cout)
-    for net in ["VIN", "VOUT", "VSS"] + SIGNALS:
-        if net not in core_pins:
-            raise SystemExit(f"rapldo: the core has no {net} pin")
 
     # Put the VSS strap of rapldo_cout level with a channel above the core that holds the VOUT strap
-    cout_strap = cout_pins["VSS"][1]
+    cout_strap = macro.pins(macro.cout)["VSS"][0][1]
     strap_low = max(cout_strap.bottom - cout_box.bottom,
                     core_box.height() + CLEARANCE + STRAP + STRAP_SPACE)
     cout_x, cout_y = -cout_box.left, strap_low - cout_strap.bottom
@@ -99,16 +97,17 @@ def build(core_path, cout_path, path):
     core_y = strap_low - STRAP_SPACE - STRAP - CLEARANCE - core_box.top
     macro.place(macro.cout, cout_x, cout_y)
     macro.place(macro.core, core_x, core_y)
+    pins = macro.pins(macro.core, core_x, core_y)
+    for net in ["VIN", "VOUT", "VSS"] + SIGNALS:
+        if net not in pins:
+            raise SystemExit(f"rapldo: the core has no {net} pin")
 
-    def moved(box, x, y):
-        return db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
-
-    pins = {net: (layer, moved(box, core_x, core_y)) for net, (layer, box) in core_pins.items()}
+    # check the supply pins, one each on TopMetal1 at the right edge
     right = core_box.right + core_x
-    vin, vout = pins["VIN"][1], pins["VOUT"][1]
-    for net, box in (("VIN", vin), ("VOUT", vout)):
-        if pins[net][0] != "tm1" or abs(box.right - right) > 0.001:
-            raise SystemExit(f"rapldo: the core's {net} pin is not on TopMetal1 at its right edge")
+    for net in ("VIN", "VOUT"):
+        if len(pins[net]) != 1 or pins[net][0][0] != "tm1" or abs(pins[net][0][1].right - right) > 0.001:
+            raise SystemExit(f"rapldo: the core's {net} is not one pin on TopMetal1 at its right edge")
+    vin, vout = pins["VIN"][0][1], pins["VOUT"][0][1]
 
     # The VOUT riser runs up past the VIN pin's end, so VOUT must be the upper pin.
     if vout.bottom - vin.top < TM1_SPACE:
@@ -117,7 +116,7 @@ def build(core_path, cout_path, path):
     edge = right + STRAP
 
     # VOUT riser at the right edge, strap across the top of the core into the capacitor's sheet
-    sheet = moved(cout_pins["VOUT"][1], cout_x, cout_y)
+    sheet = macro.pins(macro.cout, cout_x, cout_y)["VOUT"][0][1]
     strap_high = strap_low - STRAP_SPACE
     macro.label("tm1", "VOUT", right, vout.bottom, edge, strap_high)
     macro.rect("tm1", sheet.left, strap_high - STRAP, edge, strap_high)
@@ -125,18 +124,19 @@ def build(core_path, cout_path, path):
     # VIN carried out to the edge at the core's own pin
     macro.label("tm1", "VIN", right, vin.bottom, edge, vin.top)
 
-    # VSS strap continued from the capacitor to the core's VSS spine
-    spine = pins["VSS"][1].center().x
-    macro.rect("tm1", cout_box.right + cout_x - 1.0, strap_low, spine + 0.84, top_edge)
+    # VSS strap continued from the capacitor over every VSS spine of the core, each joined by a stack
+    spines = [box.center().x for _, box in pins["VSS"]]
+    macro.rect("tm1", cout_box.right + cout_x - 1.0, strap_low, max(spines) + 0.84, top_edge)
     macro.label("tm1", "VSS", cout_box.left + cout_x, strap_low, cout_box.right + cout_x, top_edge)
-    macro.rect("m3", spine - 0.15, pins["VSS"][1].bottom, spine + 0.15, strap_low + STRAP / 2)
-    macro.stack(spine, strap_low + STRAP / 2)
+    for (_, box), spine in zip(pins["VSS"], spines):
+        macro.rect("m3", spine - 0.15, box.bottom, spine + 0.15, strap_low + STRAP / 2)
+        macro.stack(spine, strap_low + STRAP / 2)
 
     # signal spines up to the top edge, each with its pin
     for net in SIGNALS:
-        box = pins[net][1]
-        macro.rect("m3", box.left, box.bottom, box.right, top_edge)
-        macro.label("m3", net, box.left, top_edge - 1.0, box.right, top_edge)
+        for _, box in pins[net]:
+            macro.rect("m3", box.left, box.bottom, box.right, top_edge)
+            macro.label("m3", net, box.left, top_edge - 1.0, box.right, top_edge)
 
     # boundary, from the lower of the two cells, which lies at 0
     macro.rect("boundary", 0, 0, edge, top_edge)
