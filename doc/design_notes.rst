@@ -529,9 +529,9 @@ deck allows at most 5625 um2 for one MIM (MIM.g), and a single 182.6 um plate fr
 there. The capacitor cell rapldo_cout (layout/rapldo_cout.py) now holds 24 plates of 88.13 x 63 um in four rows of
 six, 0.6 um apart (MIM.b), so their Metal5 bottom plates (VSS) merge into one sheet. One TopMetal1 sheet over all
 of them joins the top plates (VOUT). With the model's area and edge terms the 24 plates give 200.17 pF, the value
-of the four planned plates within 0.01%. The whole-regulator benches see the same capacitance. The wake bench gives
-0.8982 us at typical and the stability bench a phase margin of 60.52 degrees, the datasheet's figures to their last
-digit (extracted core, schematic capacitor).
+of the four planned plates within 0.01%. The whole-regulator benches see the same capacitance. With the 24 plates
+and the core of the datasheet's run, the wake bench gave 0.8982 us at typical and the stability bench a phase
+margin of 60.52 degrees, the datasheet's figures to their last digit (extracted core, schematic capacitor).
 
 .. image:: rapldo_layout.png
    :alt: macro with the output capacitor at the left and the core at the right
@@ -539,10 +539,10 @@ digit (extracted core, schematic capacitor).
 The capacitor is placed at the core's left (layout/rapldo.py), so the core's right edge with VIN and VOUT and its
 top edge with the control pins both stay on the macro's boundary. A channel 7.9 um high runs above the core. It
 holds the VOUT strap from a riser at the right edge into the capacitor's sheet and, along the top edge, the VSS
-strap that continues the capacitor's own strap to the core's VSS spine. The control spines are carried up under
-both straps to the top edge. The script reads the core's pins from its GDS and sizes the channel from the core's
-height, so a core with other pin positions needs no edit here as long as VIN and VOUT stay at its right edge with
-VOUT the upper one.
+strap that continues the capacitor's own strap over the core's two VSS spines, each joined to it by a via stack.
+The control spines are carried up under both straps to the top edge. The script reads the core's pins from its GDS
+and sizes the channel from the core's height, so a core with other pin positions needs no edit here as long as VIN
+and VOUT stay at its right edge with VOUT the upper one.
 
 .. list-table:: Straps of the 30 mA paths, rated at 105 C by the kit's current-density table
    :header-rows: 1
@@ -587,12 +587,16 @@ VOUT the upper one.
      - top, as on the core
      - 0.3 um
 
-The macro measures 632.7 x 259.3 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run of
-22:24 UTC), of which 133,253 um2 is MIM and 23,808 um2 the core. Its wiring capacitance is 1607 fF against the
-core's 1399 fF. Most of the difference is TopMetal1 over Metal5 beside the plates, on VOUT and VSS. On the extracted
-macro the wake-up at 1 mA is 0.898, 1.445 and 0.594 us at typical, slow_cold and fast_hot (row macro_wake_up),
-within 1 ns of the core's configuration with the schematic capacitor. To redraw the picture, run
-`python3 doc/layout_picture.py build/gds/rapldo.gds --output doc/rapldo_layout.png --width 800`.
+The macro measures 632.7 x 259.3 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run of 22:38 UTC), of
+which 133,253 um2 is MIM and 23,808 um2 the core. Its wiring capacitance is 1615 fF against the core's 1406 fF.
+Most of the difference is TopMetal1 over Metal5 beside the plates, on VOUT and VSS. On the extracted macro the
+wake-up at 1 mA is 0.898, 1.445 and 0.593 us at typical, slow_cold and fast_hot (row macro_wake_up), within 1 ns of
+the core's configuration with the schematic capacitor. The macro's LEF is written by layout/lef.tcl as the core's
+is, and the same run checks it. To redraw the picture, run this:
+
+.. code-block:: sh
+
+   python3 doc/layout_picture.py build/gds/rapldo.gds --output doc/rapldo_layout.png --width 800
 
 Open points
 -----------
