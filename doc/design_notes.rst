@@ -587,7 +587,7 @@ and VOUT stay at its right edge with VOUT the upper one.
      - top, as on the core
      - 0.3 um
 
-The macro measures 632.7 x 259.3 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run of 22:38 UTC), of
+The macro measures 632.7 x 259.3 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run of 22:41 UTC), of
 which 133,253 um2 is MIM and 23,808 um2 the core. Its wiring capacitance is 1615 fF against the core's 1406 fF.
 Most of the difference is TopMetal1 over Metal5 beside the plates, on VOUT and VSS. On the extracted macro the
 wake-up at 1 mA is 0.898, 1.445 and 0.593 us at typical, slow_cold and fast_hot (row macro_wake_up), within 1 ns of
