@@ -2,7 +2,10 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = build/gds/rapldo_core.gds
+COUT_GDS = build/gds/rapldo_cout.gds
+MACRO_GDS = build/gds/rapldo.gds
 LEF = build/lef/rapldo_core.lef
+MACRO_LEF = build/lef/rapldo.lef
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: setup test unit gds lef lef_table signoff function layout_picture datasheet_plots crossings crossing-runs clean
@@ -13,21 +16,28 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# unit tests, the drawn core and the whole sign-off
+# unit tests, the drawn layouts and the whole sign-off
 test: setup unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# drawn core
-gds: $(GDS)
+# drawn core, output capacitor and macro
+gds: $(GDS) $(MACRO_GDS)
 
 $(GDS): layout/rapldo_core.py
 	mkdir -p build/gds
 	$(PYTHON) layout/rapldo_core.py $@
 
-# LEF abstract of the drawn core
-lef: $(LEF)
+$(COUT_GDS): layout/rapldo_cout.py
+	mkdir -p build/gds
+	$(PYTHON) layout/rapldo_cout.py $@
+
+$(MACRO_GDS): layout/rapldo.py $(GDS) $(COUT_GDS)
+	$(PYTHON) layout/rapldo.py --core $(GDS) --cout $(COUT_GDS) $@
+
+# LEF abstracts of the drawn core and the macro
+lef: $(LEF) $(MACRO_LEF)
 
 # Any drawn cell's GDS gives its LEF the same way, and layout/lef.tcl holds the pins' class and use.
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
