@@ -188,3 +188,25 @@ def test_miller_branch_refuses_an_inductive_branch():
     current = 1 / complex(1e3, 2 * math.pi * 1e6 * 1e-6)
     with pytest.raises(model_bench.BenchError, match="not capacitive"):
         model_bench.miller_branch({"branch_real_1meg": current.real, "branch_imag_1meg": current.imag})
+
+
+# committed parameter file against a fresh one
+def test_changed_lines_counts_nothing_for_the_same_text(tmp_path):
+    text = model_bench.parameter_text("typical", {"t_bias": 1.8e-7, "i_tail": 1.9e-5})
+    committed = tmp_path / "typical.txt"
+    committed.write_text(text)
+    assert model_bench.changed_lines(committed, text) == 0
+
+
+def test_changed_lines_counts_a_changed_value_and_a_missing_line(tmp_path):
+    committed = tmp_path / "typical.txt"
+    committed.write_text(model_bench.parameter_text("typical", {"t_bias": 1.8e-7, "i_tail": 1.9e-5}))
+    changed = model_bench.parameter_text("typical", {"t_bias": 1.8e-7, "i_tail": 2.0e-5})
+    assert model_bench.changed_lines(committed, changed) == 1
+    longer = model_bench.parameter_text("typical", {"t_bias": 1.8e-7, "i_tail": 1.9e-5, "gm_ota": 1.3e-4})
+    assert model_bench.changed_lines(committed, longer) == 1
+
+
+def test_changed_lines_refuses_a_missing_committed_file(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.changed_lines(tmp_path / "absent.txt", "t_bias 1\n")

@@ -562,6 +562,18 @@ def parameter_text(corner, values):
     return "\n".join(lines) + "\n"
 
 
+def changed_lines(committed_path, text):
+    """Lines of text that differ from the committed parameter file, counting lines that either lacks."""
+    try:
+        with open(committed_path) as handle:
+            committed = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the committed parameter file {committed_path}: {error.strerror}")
+    fresh = text.splitlines()
+    changed = sum(1 for old, new in zip(committed, fresh) if old != new)
+    return changed + abs(len(committed) - len(fresh))
+
+
 def flatten(path, seen=()):
     """Text of a deck with its project-relative includes written in place."""
     if path in seen:
@@ -661,6 +673,8 @@ def main():
         bench = Bench(environment())
         values, ramp = bench.parameters()
         parameters = bench.write_parameters(values)
+        corner = bench.env["SIGNOFF_CORNER"]
+        changed = changed_lines(os.path.join(ROOT, "model", "params", f"{corner}.txt"), parameter_text(corner, values))
         checks = bench.checks()
 
         for simulator in SIMULATORS:
@@ -693,6 +707,9 @@ def main():
     print(f"vin_ready_fall_v = {values['vin_ready_fall']:.4f}")
     print(f"r_dropout_ohm = {values['r_dropout']:.2f}")
     print(f"diode_nvt_mv = {values['diode_nvt'] * 1e3:.2f}")
+
+    # Committed parameter file against this run's
+    print(f"params_changed_lines = {changed}")
 
     # Transistor figures for the model's tests
     print(f"vin_output_rise_v = {ramp['vin_output_rise']:.4f}")
