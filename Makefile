@@ -46,9 +46,10 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 		< /dev/null > build/lef/$*.log 2>&1 || { tail -n 20 build/lef/$*.log; exit 1; }
 	grep -E '^(ports of|wrote)' build/lef/$*.log
 
-# pin table of the datasheet, from the core's LEF
-lef_table: $(LEF)
+# pin tables of the datasheet, from the LEFs
+lef_table: $(LEF) $(MACRO_LEF)
 	$(PYTHON) tools/lef_pins.py $(LEF) --output doc/rapldo_core_pins.rst
+	$(PYTHON) tools/lef_pins.py $(MACRO_LEF) --output doc/rapldo_pins.rst
 
 # every configuration in signoff/, each to its verdict
 signoff: gds lef
@@ -66,9 +67,10 @@ function: setup gds
 	signoff sim signoff/rapldo.toml function --corner typical
 	$(PYTHON) tools/plot_function.py
 
-# picture of the drawn core
+# pictures of the drawn core and macro
 layout_picture: gds
 	$(PYTHON) doc/layout_picture.py $(GDS)
+	$(PYTHON) doc/layout_picture.py $(MACRO_GDS) --output doc/rapldo_layout.png --width 800
 
 # datasheet curves from the last whole sign-off run of signoff/rapldo.toml
 datasheet_plots: setup

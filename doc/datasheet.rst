@@ -22,16 +22,18 @@ Sources of the figures
 Every figure below names its source:
 
 - extracted: the drawn core (layout/rapldo_core.py), extracted with capacitance only, with the schematic's
-  200 pF output capacitor.
+  200 pF output capacitor. The row macro_wake_up runs on the extracted macro (layout/rapldo.py), the core and the
+  drawn output capacitor together.
 - schematic: a block bench that loads one block's netlist alone. The layout is drawn only for the whole core, so
   these rows stay on the schematic.
 - model: the real-number SystemVerilog model, with parameters from block runs of the extracted core at the same
   corner.
 
-Unless stated otherwise, the figures come from `signoff run signoff/rapldo.toml`, run on 2026-12-25 (finished
-at 20:41 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
-`signoff run signoff/rapldo_core.toml`, run right after it (20:42 UTC), which also ended in SIGNOFF PASS. The row
-tables were written by tools/results_table.py from the spec/values.csv of those runs, and the curves were drawn by
+Unless stated otherwise, the figures come from `signoff run signoff/rapldo.toml`, run on 2026-12-25 (started
+at 23:11 UTC), which ended in SIGNOFF PASS. The figures of the drawn core alone come from
+`signoff run signoff/rapldo_core.toml`, and those of the macro from `signoff run signoff/rapldo_macro.toml`, both
+run just before it (finished at 23:10 UTC), which also ended in SIGNOFF PASS. The row tables were written by
+tools/results_table.py from the spec/values.csv of those runs, and the curves were drawn by
 `make datasheet_plots` (tools/plot_datasheet.py) from the traces of the first of them. In the tables each corner's
 cell holds the worst of its values, in the row's unit.
 
@@ -129,7 +131,8 @@ Operating conditions
    * - Reference VREF
      - 1.200 V (every bench feeds it through 10 kOhm)
    * - Output capacitor
-     - 200 pF cap_cmim in four plates, part of the top cell rapldo and placed outside the drawn core
+     - 200 pF in 24 cap_cmim plates of 88.13 x 63 um, drawn as the cell rapldo_cout beside the core in the macro
+       rapldo
 
 Normal operation
 ----------------
@@ -166,9 +169,9 @@ not held).
      - extracted
    * - output_error
      - at most 40 mV
-     - 4.921
-     - 4.586
-     - 6.075
+     - 5.299
+     - 4.798
+     - 6.3
      - not specified
      - fast_hot
      - extracted
@@ -182,9 +185,9 @@ not held).
      - extracted
    * - bias_startup
      - at most 1 us
-     - 0.09098
+     - 0.091
      - 0.1447
-     - 0.07432
+     - 0.07433
      - 0.05426
      - slow_cold
      - extracted
@@ -193,7 +196,7 @@ not held).
      - 16.98
      - 17.91
      - 16.71
-     - 15.22
+     - 15.21
      - slow_cold
      - extracted
    * - undershoot_stretch
@@ -201,15 +204,15 @@ not held).
      - 16.98
      - 17.91
      - 16.71
-     - 15.22
+     - 15.21
      - slow_cold
      - extracted
    * - phase_margin
      - at least 45 deg
-     - 60.52
-     - 65.67
-     - 55.22
-     - 66.41
+     - 60.53
+     - 65.68
+     - 55.23
+     - 66.42
      - fast_hot
      - extracted
    * - psrr_100k
@@ -246,7 +249,7 @@ not held).
      - extracted
    * - model_agreement
      - at most 15 %
-     - 2.27
+     - 2.26
      - not specified
      - not specified
      - not specified
@@ -276,6 +279,34 @@ least phase margin, because the output pole moves down with the pass device's gm
 
 .. image:: datasheet_loadstep.png
    :alt: 0.1 to 1 mA load step with a 1 us edge
+
+Output noise
+~~~~~~~~~~~~
+
+The noise bench runs a .noise analysis at 1 mA and typical in both FAST states, and its post script
+(tools/noise.py) integrates each device's spectrum from 10 Hz to 100 kHz. The rows below count the core's
+devices alone. The reference's own noise, including the bench's 10 kOhm VREF resistor, reaches the output with a
+gain of one below the loop's crossover and adds to these figures. About 60 to 65% of the core's noise comes from
+the input pair and most of the rest from the OTA mirror, mostly as flicker noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output noise, 1 mA, typical (extracted)
+     - FAST low
+     - FAST high
+   * - Integrated, 10 Hz to 100 kHz
+     - 14.9 uV
+     - 15.4 uV
+   * - Density at 1 kHz
+     - 144 nV/rtHz
+     - 153 nV/rtHz
+   * - Density at 100 kHz
+     - 21.5 nV/rtHz
+     - 18.8 nV/rtHz
+
+The rows output_noise, output_noise_density_1k and output_noise_density_100k hold these figures to 25 uV,
+250 nV/rtHz and 50 nV/rtHz (Own rows).
 
 Power-up
 --------
@@ -325,10 +356,10 @@ The powerup bench ramps VIN from 0 V in 0.5, 5 and 200 us with EN tied to VIN an
      - extracted
    * - power_up_internal_current
      - at most 200 uA
-     - 71.01
+     - 70.83
      - 67.54
-     - 117.5
-     - 143.8
+     - 117.4
+     - 143.4
      - fast_cold
      - extracted
 
@@ -425,16 +456,16 @@ the limit's onset, even into 10 mA with FAST high (row fast_heavy_inrush below).
      - at most 30 mA
      - 25.12
      - 25.52
-     - 24.75
-     - 27.91
+     - 24.74
+     - 27.9
      - fast_cold
      - extracted
    * - short_recovery
      - at most 3 us
      - 0.0899
      - 0.1646
-     - 0.0936
-     - 0.1928
+     - 0.0937
+     - 0.193
      - fast_cold
      - extracted
 
@@ -470,25 +501,25 @@ it at 0.7 VIN at 5 mA.
      - Netlist
    * - fast_output_error
      - at most 40 mV
-     - 6.302
-     - 5.853
-     - 12.08
-     - 5.532
+     - 6.512
+     - 5.592
+     - 11.06
+     - 5.546
      - fast_hot
      - extracted
    * - fast_wake_up
      - at most 1 us
-     - 0.5505
+     - 0.5506
      - 0.8783
-     - 0.3859
+     - 0.386
      - 0.5317
      - slow_cold
      - extracted
    * - fast_heavy_wake
      - at most 1 us
-     - 0.5949
+     - 0.595
      - 0.9383
-     - 0.4197
+     - 0.4198
      - 0.5819
      - slow_cold
      - extracted
@@ -502,18 +533,18 @@ it at 0.7 VIN at 5 mA.
      - extracted
    * - fast_phase_margin
      - at least 45 deg
-     - 73.09
-     - 80.06
-     - 66.38
-     - 78.02
+     - 73.12
+     - 80.08
+     - 66.41
+     - 78.05
      - fast_hot
      - extracted
    * - fast_light_load_margin
      - at least 30 deg
-     - 41.63
-     - 46.51
-     - 40.17
-     - 45.85
+     - 41.65
+     - 46.52
+     - 40.18
+     - 45.87
      - fast_hot
      - extracted
    * - fast_psrr_100k
@@ -526,7 +557,7 @@ it at 0.7 VIN at 5 mA.
      - extracted
    * - fast_undershoot
      - at most 150 mV
-     - 28.85
+     - 28.84
      - 31.11
      - 28.32
      - 26.75
@@ -550,10 +581,10 @@ it at 0.7 VIN at 5 mA.
      - extracted
    * - mode_change
      - at most 40 mV
-     - 13.35
-     - 9.78
-     - 15.7
-     - 15.68
+     - 13.37
+     - 9.81
+     - 15.71
+     - 15.71
      - fast_hot
      - extracted
    * - fast_high_level
@@ -566,7 +597,7 @@ it at 0.7 VIN at 5 mA.
      - extracted
    * - fast_model_agreement
      - at most 15 %
-     - 1.61
+     - 1.59
      - not specified
      - not specified
      - not specified
@@ -632,7 +663,7 @@ above. The block rows load one block alone and are judged on the schematic.
      - Netlist
    * - model_wake_up
      - at most 3 us
-     - 0.9186
+     - 0.9185
      - 1.475
      - 0.6044
      - 1.032
@@ -648,17 +679,17 @@ above. The block rows load one block alone and are judged on the schematic.
      - extracted
    * - output_error_high
      - at most 40 mV
-     - 6.126
-     - 5.755
-     - 6.972
+     - 5.998
+     - 5.678
+     - 6.773
      - not specified
      - fast_hot
      - extracted
    * - output_error_low
      - at most 40 mV
-     - 3.94
-     - 4.24
-     - 3.575
+     - 4
+     - 4.353
+     - 3.583
      - not specified
      - slow_cold
      - extracted
@@ -667,8 +698,56 @@ above. The block rows load one block alone and are judged on the schematic.
      - not specified
      - not specified
      - not specified
-     - 4.579
+     - 4.869
      - fast_cold
+     - extracted
+   * - output_noise
+     - at most 25 uV
+     - 15.44
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - output_noise_density_1k
+     - at most 250 nV/rtHz
+     - 153.4
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - output_noise_density_100k
+     - at most 50 nV/rtHz
+     - 21.47
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - model_agreement_100ua
+     - at most 15 %
+     - 3.48
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - model_agreement_2ma
+     - at most 15 %
+     - 2.17
+     - not specified
+     - not specified
+     - not specified
+     - typical
+     - extracted
+   * - model_params_committed
+     - at most 0 lines
+     - 0
+     - 0
+     - 0
+     - 0
+     - typical
      - extracted
    * - bias_block_startup
      - at most 0.4 us
@@ -756,9 +835,30 @@ The drawn core's own configuration (rapldo_core run) holds its wake-up on the ex
      - extracted
 
 It also holds three rows that the project's rule script (tools/layout_rules.py) measures on the drawn GDS, the
-same at every corner: lu_b_margin 6.50 um (at least 0), wide_space_margin 0.02 um (at least 0) and
+same at every corner: lu_b_margin 4.30 um (at least 0), wide_space_margin 0.02 um (at least 0) and
 pass_path_capacity 32.0 mA (at least 30), the least current that the pass device's VIN and VOUT paths carry at
 105 C by the kit's current-density table.
+
+The macro's configuration (rapldo_macro run) holds the wake-up at 1 mA on the extracted macro, core and drawn output
+capacitor together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Worst corner
+     - Netlist
+   * - macro_wake_up
+     - at most 3 us
+     - 0.8984
+     - 1.445
+     - 0.5934
+     - slow_cold
+     - extracted
 
 Real-number model
 -----------------
@@ -897,8 +997,96 @@ sign-off run into model/params. The parameters below are those of the run named 
 The wake-up times below were taken by tools/wakeup.py from the traces that the model bench left in the run's
 folder at each corner. The two simulators give the same trace, so their wake-up times are equal at every corner.
 
-.. list-table::
-   :header-rows: 1
+   * - Parameter (block runs, extracted)
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - Bias delay t_bias
+     - 179 ns
+     - 315 ns
+     - 134 ns
+     - 60 ns
+   * - Tail current i_tail, FAST low
+     - 19.0 uA
+     - 13.4 uA
+     - 27.1 uA
+     - 15.1 uA
+   * - Tail current i_tail_fast, FAST high
+     - 46.7 uA
+     - 32.9 uA
+     - 66.6 uA
+     - 37.0 uA
+   * - Input pair gm1, FAST low
+     - 130.1 uS
+     - 113.4 uS
+     - 145.1 uS
+     - 128.5 uS
+   * - Input pair gm1, FAST high
+     - 229.5 uS
+     - 199.9 uS
+     - 253.4 uS
+     - 226.4 uS
+   * - Miller capacitor Cc
+     - 5.74 pF
+     - 6.31 pF
+     - 5.18 pF
+     - 6.31 pF
+   * - Nulling resistor Rz, FAST low
+     - 9.26 kOhm
+     - 10.09 kOhm
+     - 8.46 kOhm
+     - 10.08 kOhm
+   * - Nulling resistor Rz, FAST high
+     - 4.25 kOhm
+     - 4.87 kOhm
+     - 3.82 kOhm
+     - 4.40 kOhm
+   * - Gate capacitance C_gate
+     - 0.673 pF
+     - 0.667 pF
+     - 0.680 pF
+     - 0.692 pF
+   * - Output capacitance
+     - 200.8 pF
+     - 220.8 pF
+     - 180.9 pF
+     - 220.8 pF
+   * - Output bleed
+     - 26.7 uA
+     - 19.6 uA
+     - 37.0 uA
+     - 21.6 uA
+   * - Supply rejection at 100 kHz
+     - 31.0 dB
+     - 29.0 dB
+     - 32.8 dB
+     - 30.1 dB
+   * - Pull-down with EN low r_pull
+     - 21.0 kOhm
+     - 18.8 kOhm
+     - 24.1 kOhm
+     - 12.4 kOhm
+   * - READY level of VIN, rising
+     - 2.020 V
+     - 2.441 V
+     - 2.297 V
+     - 2.141 V
+   * - READY level of VIN, falling
+     - 1.744 V
+     - 1.753 V
+     - 1.762 V
+     - 1.469 V
+   * - Pass device in dropout r_dropout
+     - 58.3 Ohm
+     - 64.6 Ohm
+     - 55.6 Ohm
+     - 44.4 Ohm
+   * - Drain diode n Vt
+     - 81.2 mV
+     - 47.2 mV
+     - 124.7 mV
+     - 72.3 mV
 
    * - Wake-up
      - typical
@@ -926,41 +1114,18 @@ folder at each corner. The two simulators give the same trace, so their wake-up 
      - 0.388 us
      - 0.543 us
 
-The model is late at every corner, by 1.9 to 2.5% with FAST low and 0.6 to 2.1% with FAST high. The rows
-model_agreement and fast_model_agreement hold it to 15% at typical (2.27% and 1.61%).
+The model is late at every corner and load, by 1.9 to 3.7% with FAST low (most at 0.1 mA) and by 0.5 to 2.1%
+with FAST high. The rows model_agreement, model_agreement_100ua, model_agreement_2ma and fast_model_agreement hold
+it to 15% at typical (2.26%, 3.48%, 2.17% and 1.59%).
 
 .. image:: datasheet_model_wake.png
    :alt: model wake-up beside the transistors', typical corner
 
-The model bench at typical (`signoff sim signoff/rapldo.toml model --corner typical`, extracted core, finished 22:24 UTC on
-2026-12-25) compared the model's wake-up with the transistors' at the two further loads.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Wake-up, FAST low, typical
-     - Transistors
-     - Model
-     - Error
-   * - 0.1 mA
-     - 0.796 us
-     - 0.824 us
-     - 3.48%
-   * - 1 mA
-     - 0.898 us
-     - 0.919 us
-     - 2.27%
-   * - 2 mA
-     - 0.947 us
-     - 0.967 us
-     - 2.17%
-
-The rows model_agreement_100ua and model_agreement_2ma hold the 0.1 and 2 mA figures to 15%.
-
 The model is checked by its own tests (tests/test_model.py) against closed forms in both ranges: the wake-up of a
 slew followed by single-pole settling within 2%, half the slew time for twice the tail current, and the peak and
 decay of a supply step. The 1 mA wake-up on the typical test parameters stays within 1% of the earlier fixed 10 ps
-step. The tests also compare the behaviour outside the wake-up with transistor runs of the same model bench run.
+step. The tests also compare the behaviour outside the wake-up with the transistor figures that the model bench
+prints at typical, which are the same in the run named above.
 
 .. list-table::
    :header-rows: 1
@@ -988,9 +1153,25 @@ low, normal range). The dropout is matched at 1 mA only, and the pull-down is a 
 time at the corner's VIN. The model does not cover the output error (its loop has no finite DC gain), EN or FAST
 at levels between the rails, the current limit or noise.
 
-`make model_benchmark` runs 1 ms with EN toggled every 10 us at 1 mA on the typical file. Its run at 22:33 UTC on
-2026-12-25 (Icarus Verilog 13.0, Verilator 5.046) gave 95 us of simulated time per second in Icarus and 2,700 us
-per second in Verilator. The earlier fixed 10 ps step took 10.5 s in Icarus for the 10 us wake-up run alone.
+`make model_benchmark` runs 1 ms with EN toggled every 10 us at 1 mA on the typical file and traces it every
+10 ns. Its runs on 2026-12-25 gave the following speeds, in simulated time per second of wall-clock time on one
+core of the build machine. The two simulators wrote identical traces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (UTC)
+     - Icarus Verilog
+     - Verilator
+   * - 22:44, Icarus Verilog 13.0 and Verilator 5.046
+     - 95.6 us/s
+     - 3,822 us/s
+   * - 22:43, Icarus Verilog 12.0 and Verilator 5.032 (the distribution's)
+     - 88.4 us/s
+     - 3,337 us/s
+
+The earlier model, with a fixed 10 ps step, ran 1.4 us/s in Icarus and 64 us/s in Verilator on the same kind of
+run (Design review of the plan, section Runs outside the rows, and a review of the drawn core).
 
 Layout
 ------
@@ -1022,6 +1203,25 @@ macro's lower left corner. The LEF was judged by the lef check of `signoff run s
 2026-12-25 (finished at 22:25 UTC), which ended in SIGNOFF PASS.
 
 .. include:: rapldo_core_pins.rst
+
+Macro
+~~~~~
+
+.. image:: rapldo_layout.png
+   :alt: drawn macro, output capacitor at the left and core at the right
+
+The macro rapldo is the block that you place. It holds the core at its right and the output capacitor's cell
+rapldo_cout at its left, 24 cap_cmim plates of 88.13 x 63 um in four rows of six, each under the PDK's largest MIM
+(MIM.g). One TopMetal1 sheet joins the top plates on VOUT and the Metal5 bottom plates share VSS. 3 um TopMetal1
+straps on VOUT and VSS join the capacitor to the core, each rated for 45 mA at 105 C. The macro measures
+632.68 x 259.30 um, 164,054 um2 (figure rapldo.area_um2 of the rapldo_macro run named above), and `make lef` writes its abstract
+build/lef/rapldo.lef the same way as the core's. VIN and VOUT are TopMetal1 pins at the right edge, VSS is a 3 um
+TopMetal1 pin along the top edge, and EN, FAST, VREF and FB are the core's Metal3 pins carried up to the top edge.
+TopMetal2 is obstructed over Cc as in the core, and may run over the capacitor. The same run judged DRC, LVS
+against netlist/rapldo.spice, the extraction and the LEF of the whole macro, and the wake-up at 1 mA on the
+extracted macro (row macro_wake_up).
+
+.. include:: rapldo_pins.rst
 
 Planted faults
 --------------

@@ -598,6 +598,42 @@ is, and the same run checks it. To redraw the picture, run this:
 
    python3 doc/layout_picture.py build/gds/rapldo.gds --output doc/rapldo_layout.png --width 800
 
+Model parameter files against a fresh run
+-----------------------------------------
+
+The committed parameter files (model/params) were first compared with the model bench's fresh files by signoff's
+rebuilt check. In the first whole run (`signoff run signoff/rapldo.toml`, started 22:47 UTC) that check ran before
+the benches and found no fresh file, because every run empties its folder first. The model bench now compares its
+file with the committed one itself and prints the number of lines that differ, which the row
+model_params_committed holds to 0 at every corner. A missing committed file stops the bench. The same run showed
+that the files had moved with the core's new pins and the 24 capacitor plates (t_bias 179.44 to 179.45 ns, the
+output capacitance by 0.002%), so they were copied again with `make model_params`.
+
+Model on the distribution's simulators
+--------------------------------------
+
+The model built and ran in Icarus Verilog 13.0 and Verilator 5.046, but a chip team's distribution may ship older
+releases. Icarus Verilog 12.0 stopped at the parameter reader, because it can neither read a line into a string
+with $fgets nor take a continue statement. The line is now read into a vector and copied into a string, and the
+comment and blank lines are skipped by an if. Verilator 5.032 flagged every blocking assignment of the model's
+step loop (BLKSEQ, fatal under -Wall), because it takes a loop with timing controls for clocked logic, and its
+build crashed at the first disable fork, which ended the idle stride's wait. The loop now waits on a stride tick
+from a free-running always block, and BLKSEQ is turned off around the loop. `make model` and `make
+model_benchmark` ran with both pairs of releases (table in the datasheet, Real-number model).
+
+Output noise
+------------
+
+The noise bench runs .noise at 1 mA in both FAST states with the sparse solver, because KLU gives wrong .noise
+results. ngspice writes each element's total spectrum and its sources, and its own integrated summary of one
+element was seen to exceed the whole output's, so tools/noise.py integrates each element's total spectrum over
+10 Hz to 100 kHz (a power law between points) and stops unless the elements add up to the output's own spectrum
+within 1%. The rows hold the core's devices alone, without the bench's 10 kOhm VREF resistor and the load. The
+input pair gives about 60 to 65% of the core's noise and the OTA mirror most of the rest, so the noise is the
+OTA's, mostly flicker noise below a few kHz. A run outside the rows before the fast range, with the 16/2 um pair
+and the bench's VREF resistor, gave 19.3 uV. The rppd segments do make noise in .noise, but well under 0.1% of
+the total.
+
 Open points
 -----------
 

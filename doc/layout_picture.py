@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Layout picture of the drawn core
+# Layout picture of a drawn cell
 import argparse
 import os
 

@@ -69,7 +69,7 @@ that the output can take back from the load (datasheet, Limits of use).
 | output stage | netlist/output_stage.spice | 400/0.5 um PMOS pass device (100 fingers of 4 um), 5.7 pF cap_cmim with Rz (five 7 um rppd segments, 9.4 kOhm, three of them shorted by a transmission gate with FAST high), gate pull-up on EN, 36/0.5 um gate hold on READY, output bleed, VOUT pull-down |
 | current limit | netlist/current_limit.spice | a 1/400 copy of the pass device into a 22.6 kOhm rppd resistor, an NMOS comparator against VREF, and a PMOS mirror that pulls the gate toward VIN |
 | core | netlist/rapldo_core.spice | enable buffer, bias, OTA, output stage and current limit, the drawn block (layout/rapldo_core.py) |
-| top | netlist/rapldo.spice | core and the 200 pF cap_cmim output capacitor, which is not drawn |
+| top | netlist/rapldo.spice | core and the 200 pF output capacitor in 24 cap_cmim plates of 88.13 x 63 um, each under the PDK's largest MIM (MIM.g) |
 | model | model/rapldo.sv | real-number SystemVerilog model of the top cell, with its testbench model/rapldo_tb.sv |
 
 ## Layout
@@ -102,12 +102,34 @@ READYB, ENIB, ENI, LTAIL, LIMIT, FASTI, FASTB, RZ2 and the Rz switch's other ter
 devices instead, because their wire load slows the bias start-up, the power-up hold and the current limit, or
 loads the loop (design notes). The extraction gives no capacitance at all between FASTI or FASTB and VREF, FB or
 NBIAS. Every signal joint on the loop has two cuts at each level. FB has its own wire to its pin. The pins EN,
-FAST, VSS, VREF and FB are labelled on Metal3 at the top edge.
+FAST, VREF and FB and two VSS pins are on Metal3 at the top edge, and VIN and VOUT are 3 um TopMetal1 pins at the
+right edge. TopMetal2 is obstructed over Cc in the LEF (datasheet, Layout).
+
+The macro rapldo (layout/rapldo.py) places the output capacitor's leaf cell rapldo_cout (layout/rapldo_cout.py)
+at the core's left and joins them with 3 um TopMetal1 straps on VOUT and VSS, each rated for 45 mA at 105 C. It
+measures 632.7 x 259.3 um (164,054 um2, the figure rapldo.area_um2 of the rapldo_macro run), of which 133,253 um2
+is MIM. VIN and VOUT are TopMetal1 pins at its right edge, VSS is a TopMetal1 pin along its top edge, and EN, FAST,
+VREF and FB are Metal3 pins at the top edge above the core.
+
+![rapldo macro layout](doc/rapldo_layout.png)
+
+## Views for a chip team
+
+| View | Where | Made by |
+|---|---|---|
+| schematic | netlist/*.spice, top cell rapldo in netlist/rapldo.spice | hand-written SPICE, one block a file |
+| layout | build/gds/rapldo.gds (macro), rapldo_core.gds, rapldo_cout.gds | `make gds` |
+| abstract | build/lef/rapldo.lef and build/lef/rapldo_core.lef | `make lef` (Magic from the GDS) |
+| model | model/rapldo.sv with its testbench model/rapldo_tb.sv, parameter files model/params/CORNER.txt | hand-written; the parameter files are written by the model bench from the extracted core and checked against a fresh run on every sign-off |
+| datasheet | doc/datasheet.rst, with the pin tables doc/rapldo_pins.rst and doc/rapldo_core_pins.rst | the tables from the sign-off runs (tools/results_table.py) and the LEF (`make lef_table`) |
+
+GDS and LEF files are not kept in the repository. Build them from a clone with `make gds lef`. The model runs
+without the PDK (`make model`).
 
 ## Results
 
 The figures below come from the extracted core (capacitance only) with the schematic's output capacitor, simulated
-by `signoff run signoff/rapldo.toml` on 2026-12-25 (run finished at 20:41 UTC) at the specification's corners
+by `signoff run signoff/rapldo.toml` on 2026-12-25 (started at 23:11 UTC) at the specification's corners
 typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.7 V, -40 C, passives wcs) and fast_hot (ff, 3.3 V, 105 C, passives
 bcs), and at the project's own corner fast_cold (ff, 3.3 V, -40 C, passives wcs), a range crossing that is kept in
 CI (design notes). The run ended in SIGNOFF PASS. The model's figures come from the model bench of the same run,
@@ -120,22 +142,22 @@ does not hold. Every row of the specification runs with FAST low.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 40 mV | 1.46 | not specified | not specified | not specified | typical | extracted |
 | function | at most 40 mV | 1.46 | 1.09 | 2.25 | 1.12 | fast_hot | extracted |
-| output_error | at most 40 mV | 4.921 | 4.586 | 6.075 | not specified | fast_hot | extracted |
+| output_error | at most 40 mV | 5.299 | 4.798 | 6.3 | not specified | fast_hot | extracted |
 | wake_up | at most 3 us | 0.8982 | 1.445 | 0.5933 | 1.006 | slow_cold | extracted |
-| bias_startup | at most 1 us | 0.09098 | 0.1447 | 0.07432 | 0.05426 | slow_cold | extracted |
-| undershoot | at most 300 mV | 16.98 | 17.91 | 16.71 | 15.22 | slow_cold | extracted |
-| undershoot_stretch | at most 150 mV, stretch | 16.98 | 17.91 | 16.71 | 15.22 | slow_cold | extracted |
-| phase_margin | at least 45 deg | 60.52 | 65.67 | 55.22 | 66.41 | fast_hot | extracted |
+| bias_startup | at most 1 us | 0.091 | 0.1447 | 0.07433 | 0.05426 | slow_cold | extracted |
+| undershoot | at most 300 mV | 16.98 | 17.91 | 16.71 | 15.21 | slow_cold | extracted |
+| undershoot_stretch | at most 150 mV, stretch | 16.98 | 17.91 | 16.71 | 15.21 | slow_cold | extracted |
+| phase_margin | at least 45 deg | 60.53 | 65.68 | 55.23 | 66.42 | fast_hot | extracted |
 | psrr_100k | at least 25 dB | 31 | 29.02 | 32.83 | 30.1 | slow_cold | extracted |
 | psrr_dc_stretch | at least 50 dB, stretch | 110.5 | 87.5 | 96.41 | 85.96 | fast_cold | extracted |
 | quiescent | at most 70 uA | 66.91 | not specified | not specified | not specified | typical | extracted |
 | shutdown | at most 2 uA | not specified | not specified | 0.0134 | not specified | fast_hot | extracted |
-| model_agreement | at most 15 % | 2.27 | not specified | not specified | not specified | typical | extracted |
-| model_wake_up | at most 3 us | 0.9186 | 1.475 | 0.6044 | 1.032 | slow_cold | extracted |
+| model_agreement | at most 15 % | 2.26 | not specified | not specified | not specified | typical | extracted |
+| model_wake_up | at most 3 us | 0.9185 | 1.475 | 0.6044 | 1.032 | slow_cold | extracted |
 | model_simulators | at most 0.01 ns | 0 | 0 | 0 | 0 | typical | extracted |
-| output_error_high | at most 40 mV | 6.126 | 5.755 | 6.972 | not specified | fast_hot | extracted |
-| output_error_low | at most 40 mV | 3.94 | 4.24 | 3.575 | not specified | slow_cold | extracted |
-| output_error_fast_cold | at most 40 mV | not specified | not specified | not specified | 4.579 | fast_cold | extracted |
+| output_error_high | at most 40 mV | 5.998 | 5.678 | 6.773 | not specified | fast_hot | extracted |
+| output_error_low | at most 40 mV | 4 | 4.353 | 3.583 | not specified | slow_cold | extracted |
+| output_error_fast_cold | at most 40 mV | not specified | not specified | not specified | 4.869 | fast_cold | extracted |
 | power_up_peak | at most 1320 mV | 1232 | 1234 | 1235 | 1234 | fast_hot | extracted |
 
 The rows of the hardening (power-up at any ramp, EN at CMOS levels, the current limit) are the project's own.
@@ -145,12 +167,12 @@ heavy_load, short_circuit and short_recovery run in both FAST states, and each c
 |---|---|---|---|---|---|---|---|
 | power_up_peak_ramps | at most 1320 mV | 1226 | 1201 | 1224 | 1231 | fast_cold | extracted |
 | power_up_dip | at most 50 mV | 0 | 0 | 0 | 0 | typical | extracted |
-| power_up_internal_current | at most 200 uA | 71.01 | 67.54 | 117.5 | 143.8 | fast_cold | extracted |
+| power_up_internal_current | at most 200 uA | 70.83 | 67.54 | 117.4 | 143.4 | fast_cold | extracted |
 | en_high_level | at most 5 mV | 0 | 0 | 0.002 | 0 | fast_hot | extracted |
 | en_low_level | at most 2 uA | 0.1033 | 0.02338 | 0.2491 | 0.2012 | fast_hot | extracted |
 | heavy_load | at most 40 mV | 2.993 | 3.53 | 2.901 | 2.422 | slow_cold | extracted |
-| short_circuit | at most 30 mA | 25.12 | 25.52 | 24.75 | 27.91 | fast_cold | extracted |
-| short_recovery | at most 3 us | 0.0899 | 0.1646 | 0.0936 | 0.1928 | fast_cold | extracted |
+| short_circuit | at most 30 mA | 25.12 | 25.52 | 24.74 | 27.9 | fast_cold | extracted |
+| short_recovery | at most 3 us | 0.0899 | 0.1646 | 0.0937 | 0.193 | fast_cold | extracted |
 
 The fast range's rows are the project's own, and each runs with FAST high. With FAST high alone, the current limit
 holds a short to 24.7 to 27.9 mA (fast_cold), the error at 14 mA is at most 3.06 mV and the recovery at most
@@ -158,19 +180,19 @@ holds a short to 24.7 to 27.9 mA (fast_cold), the error at 14 mA is at most 3.06
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
 |---|---|---|---|---|---|---|---|
-| fast_output_error | at most 40 mV | 6.302 | 5.853 | 12.08 | 5.532 | fast_hot | extracted |
-| fast_wake_up | at most 1 us | 0.5505 | 0.8783 | 0.3859 | 0.5317 | slow_cold | extracted |
-| fast_heavy_wake | at most 1 us | 0.5949 | 0.9383 | 0.4197 | 0.5819 | slow_cold | extracted |
+| fast_output_error | at most 40 mV | 6.512 | 5.592 | 11.06 | 5.546 | fast_hot | extracted |
+| fast_wake_up | at most 1 us | 0.5506 | 0.8783 | 0.386 | 0.5317 | slow_cold | extracted |
+| fast_heavy_wake | at most 1 us | 0.595 | 0.9383 | 0.4198 | 0.5819 | slow_cold | extracted |
 | fast_heavy_inrush | at most 14 mA | 10.11 | 10.07 | 10.15 | 10.09 | fast_hot | extracted |
-| fast_phase_margin | at least 45 deg | 73.09 | 80.06 | 66.38 | 78.02 | fast_hot | extracted |
-| fast_light_load_margin | at least 30 deg | 41.63 | 46.51 | 40.17 | 45.85 | fast_hot | extracted |
+| fast_phase_margin | at least 45 deg | 73.12 | 80.08 | 66.41 | 78.05 | fast_hot | extracted |
+| fast_light_load_margin | at least 30 deg | 41.65 | 46.52 | 40.18 | 45.87 | fast_hot | extracted |
 | fast_psrr_100k | at least 30 dB | 35.8 | 33.8 | 37.56 | 34.9 | slow_cold | extracted |
-| fast_undershoot | at most 150 mV | 28.85 | 31.11 | 28.32 | 26.75 | slow_cold | extracted |
+| fast_undershoot | at most 150 mV | 28.84 | 31.11 | 28.32 | 26.75 | slow_cold | extracted |
 | fast_release | at most 1320 mV | 1264 | 1268 | 1265 | 1260 | slow_cold | extracted |
 | fast_quiescent | at most 150 uA | 95.12 | not specified | not specified | not specified | typical | extracted |
-| mode_change | at most 40 mV | 13.35 | 9.78 | 15.7 | 15.68 | fast_hot | extracted |
+| mode_change | at most 40 mV | 13.37 | 9.81 | 15.71 | 15.71 | fast_hot | extracted |
 | fast_high_level | at most 5 mV | 0 | 0 | 0 | 0 | typical | extracted |
-| fast_model_agreement | at most 15 % | 1.61 | not specified | not specified | not specified | typical | extracted |
+| fast_model_agreement | at most 15 % | 1.59 | not specified | not specified | not specified | typical | extracted |
 
 The block rows of signoff/rapldo.toml stay on the schematic, because each block bench loads one block's netlist
 alone and the layout is drawn only for the whole core. They come from the same run, and the OTA rows run in both
@@ -187,9 +209,24 @@ FAST states.
 | ota_block_headroom | at least 0 mV | 116.1 | 113.3 | 105.8 | 187.2 | fast_hot | schematic |
 | output_stage_block_leakage | at most 1 uA | 4.69e-05 | 1.208e-08 | 0.01489 | 0.0003825 | fast_hot | schematic |
 
+The rows of the views a chip team receives are the project's own too. The noise rows hold the output noise of the
+core's devices alone at 1 mA and typical, in both FAST states, without the bench's 10 kOhm VREF resistor. The model is
+compared with the transistors at 0.1 and 2 mA as well as at 1 and 5 mA, and the committed parameter files must
+equal the ones that the model bench writes in the run.
+
+| Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
+|---|---|---|---|---|---|---|---|
+| output_noise | at most 25 uV | 15.44 | not specified | not specified | not specified | typical | extracted |
+| output_noise_density_1k | at most 250 nV/rtHz | 153.4 | not specified | not specified | not specified | typical | extracted |
+| output_noise_density_100k | at most 50 nV/rtHz | 21.47 | not specified | not specified | not specified | typical | extracted |
+| model_agreement_100ua | at most 15 % | 3.48 | not specified | not specified | not specified | typical | extracted |
+| model_agreement_2ma | at most 15 % | 2.17 | not specified | not specified | not specified | typical | extracted |
+| model_params_committed | at most 0 lines | 0 | 0 | 0 | 0 | typical | extracted |
+
 The drawn core has its own configuration, signoff/rapldo_core.toml, which runs the PDK's DRC deck, LVS, the
-extraction and four rows on the core alone. Its run on 2026-12-25 (`signoff run signoff/rapldo_core.toml`, right
-after the run above) ended in SIGNOFF PASS, with 1399 fF of extracted wiring capacitance.
+extraction, the LEF check of build/lef/rapldo_core.lef and four rows on the core alone. Its run on 2026-12-25
+(`signoff run signoff/rapldo_core.toml`, finished at 23:10 UTC) ended in SIGNOFF PASS, with 1406 fF of extracted
+wiring capacitance.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst corner | Netlist |
 |---|---|---|---|---|---|---|
@@ -197,6 +234,15 @@ after the run above) ended in SIGNOFF PASS, with 1399 fF of extracted wiring cap
 
 The rule script (tools/layout_rules.py) gives lu_b_margin 4.30 um, wide_space_margin 0.02 um and
 pass_path_capacity 32.0 mA on the drawn layout in the same run (limits: at least 0 um, 0 um and 30 mA).
+
+The macro has the configuration signoff/rapldo_macro.toml, which judges the whole macro (core and drawn output
+capacitor) by DRC, LVS against netlist/rapldo.spice, the extraction and the LEF check of build/lef/rapldo.lef, with
+one row on the extracted macro. Its run (`signoff run signoff/rapldo_macro.toml`, finished at 23:10 UTC) ended in
+SIGNOFF PASS, with 1615 fF of extracted wiring capacitance and an area of 164,054 um2.
+
+| Row | Limit | typical | slow_cold | fast_hot | Worst corner | Netlist |
+|---|---|---|---|---|---|---|
+| macro_wake_up | at most 3 us | 0.8984 | 1.445 | 0.5934 | slow_cold | extracted |
 
 ![function bench at typical](doc/function_typical.png)
 
@@ -215,13 +261,24 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45, Icarus Verilog and Veri
 with pip, and `signoff`, the project's sign-off command. signoff judges every row of the specification against fresh simulations. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Two commands do all the set-up and work on a fresh machine:
+Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make gds` | draws the core into build/gds/rapldo_core.gds |
-| `make function` | installs the Python packages, runs the whole regulator at typical and writes doc/function_typical.png |
-| `make test` | installs the Python packages, runs the unit tests, draws the core, then runs `signoff run` whole on each configuration in signoff/ (rapldo, then rapldo_core) |
+| `make function` | installs the Python packages, draws the layout, runs the whole regulator at typical and writes doc/function_typical.png |
+| `make test` | installs the Python packages, runs the unit tests, draws the layout and writes the LEF abstracts, then runs `signoff run` whole on each configuration in signoff/ (rapldo, rapldo_core and rapldo_macro) |
+
+The other targets build one view or record at a time:
+
+| Command | What it does |
+|---|---|
+| `make gds` | draws the core, the output capacitor and the macro into build/gds/ (rapldo_core.gds, rapldo_cout.gds, rapldo.gds) |
+| `make lef` | writes the LEF abstracts build/lef/rapldo_core.lef and build/lef/rapldo.lef with Magic from the GDS |
+| `make lef_table` | writes the datasheet's pin tables (doc/rapldo_core_pins.rst, doc/rapldo_pins.rst) from the LEF abstracts |
+| `make layout_picture` | redraws doc/rapldo_core_layout.png and doc/rapldo_layout.png |
+| `make model` | builds the real-number model in Icarus Verilog and Verilator and runs a wake-up at 1 mA from model/params/$(CORNER).txt (typical unless you set CORNER), with traces in build/model/; it needs neither the PDK nor ngspice |
+| `make model_benchmark` | runs the model for 1 ms with EN toggled every 10 us in both simulators and prints their versions and the simulated time per second |
+| `make model_params` | copies the model bench's parameter files of the last `signoff run signoff/rapldo.toml` into model/params/, after a change to the circuit |
 | `make datasheet_plots` | draws the datasheet's curves (doc/datasheet_*.png) from the traces of the last `signoff run signoff/rapldo.toml` |
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI, in both FAST states, and writes doc/crossings_table.rst (doc/crossings.rst); CROSSINGS_JOBS=N runs N at once |
 | `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
@@ -240,10 +297,10 @@ While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typ
 |---|---|
 | netlist/ | hand-written SPICE subcircuits, one block a file |
 | bench/ | ngspice decks on the whole regulator; bench/block/ holds one deck for each block alone |
-| signoff/ | the sign-off configurations (rapldo, rapldo_core), the locked limits (copies, never edited here) and the pending list |
+| signoff/ | the sign-off configurations (rapldo, rapldo_core, rapldo_macro), the locked limits (copies, never edited here) and the pending list |
 | crossings/ | the range crossings configuration, which includes the sign-off configuration and is not run by CI |
-| layout/ | the klayout.db script that draws the core |
-| model/ | the real-number model and its testbench |
-| tools/ | the wake-up extractor, the model bench, the rule script (LU.b and wide-line spacing margins), the plot scripts and the crossings table |
-| tests/ | unit tests of the extractor, the rule script, the model and the model bench, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| layout/ | the klayout.db scripts that draw the core, the output capacitor and the macro, and the Magic script of the LEF abstracts |
+| model/ | the real-number model, its testbench and its parameter files for each corner |
+| tools/ | the wake-up extractor, the noise integrator, the model bench, the rule script (LU.b and wide-line spacing margins), the LEF pin table, the plot scripts and the crossings table |
+| tests/ | unit tests of the extractor, the noise integrator, the rule script, the pin table, the model and the model bench, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design notes, range crossings, plots and the script of the layout picture |
