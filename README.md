@@ -283,12 +283,13 @@ The other targets build one view or record at a time:
 | `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI, in both FAST states, and writes doc/crossings_table.rst (doc/crossings.rst); CROSSINGS_JOBS=N runs N at once |
 | `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
 
-`make test` is the command that CI (.ci/run) calls. On a clean clone with an empty HOME, the whole of .ci/run took
-988 s on 8 cores (2026-12-25, with the fast range's rows and five planted faults), and gave the same values files
-as the runs that the tables above come from. The rapldo sign-off spent most of it on its rows, with the 30-sample
-mismatch runs of the regulation bench in both FAST states the largest part, and about four minutes on its four
-planted faults. The rapldo_core sign-off took under a minute. Before the fast range, clean-clone runs took 653 to
-710 s. `make crossings` is not part of CI.
+`make test` is the command that CI (.ci/run) calls, after `make model` with an empty PDK_ROOT. On a clean clone
+with an empty HOME, the whole of .ci/run took 1178 s on 8 cores (2026-12-25, commit "Views for a chip team in the
+README and datasheet"), and gave the same values files as the runs that the tables above come from. The rapldo
+sign-off spent most of it on its rows, with the 30-sample mismatch runs of the regulation bench in both FAST states
+the largest part (540 s for all rows), and 346 s on its four planted faults, because single_tail_unit reruns the
+model bench, which now has more block runs, at every corner. The rapldo_core and rapldo_macro sign-offs took under
+a minute each. Before the views, clean-clone runs took 988 to 992 s. `make crossings` is not part of CI.
 While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typical` runs it alone.
 
 ## Layout of the repository
