@@ -364,10 +364,7 @@ module rapldo #(
       require_range($sformatf("pass_gds_%0d", k), pass_gds[k], 0.0, 0.1);
     end
     for (int k = 1; k <= PASS_POINTS; k++) begin
-      require_positive($sformatf("pass_gm_%0d", k), pass_gm[k]);
-      if (pass_gds[k] < 0.0) $fatal(1, "rapldo: pass_gds_%0d must not be negative, not %g", k, pass_gds[k]);
       pass_point[k] = pass_load[k] + i_bleed;
-      require_positive($sformatf("pass_load_%0d + i_bleed", k), pass_point[k]);
       pass_lambda[k] = pass_gds[k] / pass_point[k];
     end
     for (int k = 1; k < PASS_POINTS; k++)

@@ -162,8 +162,9 @@ def main(argv=None):
             raise NoiseError(f"{args.raw} is not a noise spectrum plot")
         frequency = columns[0]
         total = columns[names.index("onoise_spectrum")]
+        columns_of = elements(names)
         parts = {name: integrate(frequency, columns[index], args.low, args.high)
-                 for name, index in elements(names).items()}
+                 for name, index in columns_of.items()}
         if not parts:
             raise NoiseError(f"{args.raw} holds no element's spectrum")
 
@@ -178,7 +179,6 @@ def main(argv=None):
         core = {name: power for name, power in parts.items() if inside in "." + name}
         if not core:
             raise NoiseError(f"{args.raw} holds no element of {args.instance}")
-        columns_of = elements(names)
         core_density = [math.sqrt(sum(columns[columns_of[name]][point] ** 2 for name in core))
                         for point in range(len(frequency))]
         pair = pair_devices(args.netlist, args.cell, ["VREF", "FB"], args.pair_source)
