@@ -90,9 +90,9 @@ crossings: gds
 	mkdir -p build/crossings
 	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/date
 	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossing-runs
-	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) --crossings "$(CROSSINGS)" \
+	$(PYTHON) tools/results_table.py --config $(CROSSINGS_CONFIG) --crossings "$(CROSSINGS)" \
 		--benches "$(CROSSING_BENCHES)" --schematic-benches "bias_block ota_block output_stage_block" \
-		build/crossings doc/crossings_table.rst
+		--output doc/crossings_table.rst build/crossings
 
 crossing-runs: $(CROSSING_RUNS)
 

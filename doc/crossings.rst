@@ -96,11 +96,11 @@ one corner (output_error_fast_cold) are judged at the crossings too. The quiesce
 not run at the crossings, and the table lists their rows as not run.
 
 Each run leaves its log in build/crossings/BENCH.CROSSING.log with its exit code beside it, and its decks, ngspice
-logs and spec/values.csv and spec/table.md in build/crossings/BENCH.CROSSING/. tools/crossings_table.py then
-writes the table below (doc/crossings_table.rst) from those two files of each run, with the verdict on each row and
-its worst value. A missed row is recorded in the table and does not stop the target. A run that fails to simulate
-(an ngspice error, a row that was not measured, a missing or garbled file) is marked FAILED with its reason. The
-other runs still finish, and ``make crossings`` then exits non-zero.
+logs and spec/values.csv and spec/table.md in build/crossings/BENCH.CROSSING/. The table writer
+(``tools/results_table.py --crossings``) then writes the table below (doc/crossings_table.rst) from those two files
+of each run, with the verdict on each row and its worst value. A missed row is recorded in the table and does not
+stop the target. A run that fails to simulate (an ngspice error, a row that was not measured, a missing or garbled
+file) is marked FAILED with its reason. The other runs still finish, and ``make crossings`` then exits non-zero.
 
 To run one bench at one crossing while you work on it, use for example::
 

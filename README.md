@@ -280,8 +280,8 @@ The other targets build one view or record at a time:
 | `make model_benchmark` | runs the model for 1 ms with EN toggled every 10 us in both simulators and prints their versions and the simulated time per second |
 | `make model_params` | copies the model bench's parameter files of the last `signoff run signoff/rapldo.toml` into model/params/, after a change to the circuit |
 | `make datasheet_plots` | draws the datasheet's curves (doc/datasheet_*.png) from the traces of the last `signoff run signoff/rapldo.toml` |
-| `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI, in both FAST states, and writes doc/crossings_table.rst (doc/crossings.rst); CROSSINGS_JOBS=N runs N at once |
-| `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv |
+| `make crossings` | runs the block and whole-regulator benches at five range crossings outside CI, in both FAST states, and writes doc/crossings_table.rst with `tools/results_table.py --crossings` (doc/crossings.rst); CROSSINGS_JOBS=N runs N at once |
+| `python3 tools/results_table.py build/signoff/rapldo --config signoff/rapldo.toml` | prints each row's worst value at each corner from the last sign-off run's spec/values.csv; add `--format md` for Markdown, `--rows` or `--benches` for some rows and `--output FILE` for a file |
 
 `make test` is the command that CI (.ci/run) calls, after `make model` with an empty PDK_ROOT. On a clean clone
 with an empty HOME, the whole of .ci/run took 1178 s on 8 cores (2026-12-25, commit "Views for a chip team in the
@@ -302,6 +302,6 @@ While you work on one bench, `signoff sim signoff/rapldo.toml BENCH --corner typ
 | crossings/ | the range crossings configuration, which includes the sign-off configuration and is not run by CI |
 | layout/ | the klayout.db scripts that draw the core, the output capacitor and the macro, and the Magic script of the LEF abstracts |
 | model/ | the real-number model, its testbench and its parameter files for each corner |
-| tools/ | the wake-up extractor, the noise integrator, the model bench, the rule script (LU.b and wide-line spacing margins), the LEF pin table, the plot scripts and the crossings table |
-| tests/ | unit tests of the extractor, the noise integrator, the rule script, the pin table, the model and the model bench, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tools/ | the wake-up extractor, the noise integrator, the model bench, the rule script (LU.b and wide-line spacing margins), the LEF pin table, the plot scripts and the table writer of the result and crossings tables |
+| tests/ | unit tests of the extractor, the noise integrator, the rule script, the pin table, the table writer, the model and the model bench, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design notes, range crossings, plots and the script of the layout picture |
