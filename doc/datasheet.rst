@@ -12,9 +12,9 @@ compares VREF with FB and drives the gate of a 400/0.5 um PMOS pass device. A 5.
 9.4 kOhm nulling resistor runs from the output to that gate, and a 200 pF MIM capacitor, placed beside the drawn
 core, holds the output. A hold keeps the gate at VIN from the first volt of VIN until the bias reports ready, so
 that EN can be tied to VIN and the rail rises monotonically at any supply ramp. EN passes through a buffer, so it
-switches the regulator fully at CMOS levels, and a current limit holds a short of the output below 30 mA. FAST
-switches six more bias units into the OTA's tail and shorts part of the nulling resistor, so the gate slews 2.5
-times faster and the Miller zero follows the higher crossover.
+switches the regulator fully at CMOS levels, and a current limit holds a lasting short of the output below 30 mA.
+FAST switches six more bias units into the OTA's tail and shorts part of the nulling resistor, so the gate slews
+2.5 times faster and the Miller zero follows the higher crossover.
 
 Sources of the figures
 ----------------------
@@ -110,7 +110,8 @@ Pins
    * - VOUT
      - output
      - 1.2 V
-     - regulated output, 0.1 to 2 mA (1 to 10 mA with FAST high), current-limited below 30 mA
+     - regulated output, 0.1 to 2 mA (1 to 10 mA with FAST high). The current limit holds a lasting short below
+       30 mA, not the first tens of ns of every short (Limits of use).
 
 The layers and places of the pins are given under Layout.
 
@@ -410,11 +411,14 @@ or more, or at 0.3 VIN or less. The enable_levels bench compares the output with
 VIN at 0.1 and 1 mA, and measures the input current with EN at 0.3 VIN.
 
 The current limit compares the voltage that a 1/400 copy of the pass device develops across 22.6 kOhm with VREF,
-and pulls the gate toward VIN above it. The overload bench loads the output with 14 mA and then shorts it to VSS
-through 1 Ohm for 10 us, in both FAST states. The short's input current settles at 17.7 to 21.3 mA over the
-corners with FAST low and 19.2 to 24.2 mA with FAST high (i_short_settled_ma), and its peak in the first few tens
-of ns is the figure held by short_circuit. With FAST high the comparator must switch further to hold the gate
-against the larger tail, so the peak rises from 24.0 to 27.9 mA at fast_cold. A wake-up's inrush does not reach
+and pulls the gate toward VIN above it. The overload bench runs in both FAST states. It loads the output with
+14 mA, a 1 mA resistor and a 13 mA sink that ramps on from 4 to 6 us and off from 10 to 12 us, so the load is back
+at 1 mA when a 1 Ohm short to VSS closes with a 10 ns edge at 15 us. The short lasts 10 us. Its input current
+settles at 17.7 to 21.3 mA over the corners with FAST low and 19.2 to 24.2 mA with FAST high (i_short_settled_ma).
+short_circuit holds the peak in its first few tens of ns, which is the peak of a short of a 1 mA load. With FAST
+high the comparator must switch further to hold the gate against the larger tail, so that peak rises from 24.0 to
+27.9 mA at fast_cold. A short that closes in 10 ns from 10 mA with FAST high fails 30 mA: its peak lies above 30 mA
+for a few tens of ns before the limit takes the gate, and no row holds that case. A wake-up's inrush does not reach
 the limit's onset, even into 10 mA with FAST high (row fast_heavy_inrush below).
 
 .. list-table::
@@ -641,6 +645,8 @@ Limits of use
   vout_release_max_mv) and 1.44 V at the slow_hot crossing (schematic, before the fast range). No row holds this.
 - The limit lets a short draw up to 24 mA indefinitely (extracted, FAST high at fast_hot), about 80 mW in the pass
   device at 3.3 V. The pass path is drawn for 30 mA at 105 C.
+- A short that closes in 10 ns from 10 mA with FAST high draws above 30 mA for a few tens of ns before the limit
+  takes the gate. short_circuit shorts a 1 mA load only, and no row holds this case.
 - FAST may be switched while the regulator runs (row mode_change). Take the load below 2 mA before FAST goes
   low, because the specification's range ends there.
 
@@ -1187,11 +1193,11 @@ For place and route, `make lef` writes the abstract build/lef/rapldo_core.lef wi
 a block of 94.700 x 251.400 um with its origin at the lower left corner, where a prBoundary box (189/4) also marks
 the outline in the GDS. The n-well and several metals reach that outline, so a neighbouring block must keep the
 PDK's spacing rules from it. VIN and VOUT are 3 um wide TopMetal1 pins at the right edge. By the PDK's current
-densities for 105 C (15 mA/um) each carries 45 mA, above the 30 mA that the current limit allows. EN, FAST, VREF,
-FB and VSS are 0.3 x 1.0 um Metal3 pins at the top edge, under the VIN plate on Metal4, so you reach them on
-Metal3 from outside the outline. VSS has two of them, one between FAST and the bias nets and one between FB and
-VREF. VREF and FB have USE ANALOG in the LEF. Route them as analog nets, without buffers, and keep VREF away from
-switching wires.
+densities for 105 C (15 mA/um) each carries 45 mA, above the 30 mA that the current limit allows a lasting short.
+EN, FAST, VREF, FB and VSS are 0.3 x 1.0 um Metal3 pins at the top edge, under the VIN plate on Metal4, so you
+reach them on Metal3 from outside the outline. VSS has two of them, one between FAST and the bias nets and one
+between FB and VREF. VREF and FB have USE ANALOG in the LEF. Route them as analog nets, without buffers, and keep
+VREF away from switching wires.
 
 Every layer up to TopMetal1 is obstruction outside the pins. TopMetal2 is obstructed only over the Miller capacitor
 (the lower left 62.8 x 65.2 um), whose top plate is on the gate's side of the nulling resistor. Route no

@@ -395,9 +395,10 @@ tracks each sit between VSS shields.
 The pass device is now two rows of 50 fingers of 4 um. Each source and drain strip is 0.64 um of Metal1 and its
 own column of cuts (six at each via level) up to TopMetal1, where 3 um straps carry VIN between the rows and VOUT
 around them to pins at the right edge. The rule script rates that path at 32.0 mA (Metal1 strips), against the
-30 mA that the limit allows. The rule script first took the pass device as the single diffusion with the most
-gate width, which counted one of the two rows. It now takes every PMOS diffusion whose strips reach both pins,
-and a known-answer test with two rows guards it. The two rows' diffusions are also joined at one source strip.
+30 mA that the limit allows a lasting short. The rule script first took the pass device as the single diffusion
+with the most gate width, which counted one of the two rows. It now takes every PMOS diffusion whose strips reach
+both pins, and a known-answer test with two rows guards it. The two rows' diffusions are also joined at one source
+strip.
 The core grew from 78.9 x 171.6 um to 81.6 x 214.2 um.
 
 Pins and the LEF abstract

@@ -191,3 +191,9 @@ case, its severity, the fix or the reason for none, and the run or test that cov
        acts on the gate. The input current while READY is low is held by a row.
      - power-up dip extractor's known-answer tests (an overshoot that collapses reads 1076 mV), rows power_up_dip
        and power_up_internal_current
+   * - 25
+     - Documents claimed 30 mA for every short. A short closed in 10 ns from 10 mA with FAST high peaks above it
+       (extracted macro, outside the rows).
+     - minor
+     - The documents state the limit for a lasting short.
+     - no row

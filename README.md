@@ -53,7 +53,7 @@ FAST| FAST |             |        |                |              |
 | FAST | input | CMOS, VIN domain, as EN | high selects the fast range (1 to 10 mA, 2.5 times the tail current); low is the specification's range (0.1 to 2 mA). May be switched while the regulator runs; take the load below 2 mA before taking FAST low |
 | VREF | input | 1.200 V | reference from the chip |
 | FB | input | VOUT | feedback sense, tied to VOUT at the load |
-| VOUT | output | 1.2 V | 0.1 to 2 mA; the current limit holds a short below 30 mA |
+| VOUT | output | 1.2 V | 0.1 to 2 mA; the current limit holds a lasting short below 30 mA, not the first tens of ns of every short (datasheet, Limits of use) |
 
 The minimum load is the specification's 0.1 mA, the lowest load that the benches run. The output bleed (26.7 uA
 at typical in the model bench's block runs) keeps the pass device conducting, and it is also the most current
@@ -175,8 +175,8 @@ heavy_load, short_circuit and short_recovery run in both FAST states, and each c
 | short_recovery | at most 3 us | 0.0899 | 0.1646 | 0.0937 | 0.193 | fast_cold | extracted |
 
 The fast range's rows are the project's own, and each runs with FAST high. With FAST high alone, the current limit
-holds a short to 24.7 to 27.9 mA (fast_cold), the error at 14 mA is at most 3.06 mV and the recovery at most
-0.09 us.
+holds a short of a 1 mA load to 24.7 to 27.9 mA (fast_cold), the error at 14 mA is at most 3.06 mV and the recovery
+at most 0.09 us.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Worst corner | Netlist |
 |---|---|---|---|---|---|---|---|
