@@ -56,8 +56,9 @@ FAST| FAST |             |        |                |              |
 | VOUT | output | 1.2 V | 0.1 to 2 mA; the current limit holds a lasting short below 30 mA, not the first tens of ns of every short (datasheet, Limits of use) |
 
 The minimum load is the specification's 0.1 mA, the lowest load that the benches run. The output bleed (26.7 uA
-at typical in the model bench's block runs) keeps the pass device conducting, and it is also the most current
-that the output can take back from the load (datasheet, Limits of use).
+at typical in the model bench's block runs of the extracted core, sign-off run of 2026-12-25 started at 23:11 UTC)
+keeps the pass device conducting, and it is also the most current that the output can take back from the load
+(datasheet, Limits of use).
 
 ## Blocks
 
@@ -78,7 +79,8 @@ that the output can take back from the load (datasheet, Limits of use).
 
 The core is drawn by layout/rapldo_core.py, a klayout.db script that places the PDK's PCells one at a time and
 wires them explicitly. `make gds` writes build/gds/rapldo_core.gds, and `make layout_picture` redraws the picture
-above. The core measures 94.7 x 251.4 um (23,808 um2, the figure rapldo_core.area_um2 of the sign-off run).
+above. The core measures 94.7 x 251.4 um (23,808 um2, the figure rapldo_core.area_um2 of the rapldo_core run of
+2026-12-25, finished at 23:10 UTC).
 
 From the bottom up, Cc (61.6 um a side) has its Metal5 bottom plate on VOUT and its TopMetal1 top plate taken up
 to the end of Rz. Above it, Rb, Rz and the current limit's sense resistor share one row of equal 7 um rppd
@@ -93,22 +95,23 @@ one n-well tied to VIN. The OTA mirror is drawn as an ABBA quad of 5/2 um halves
 READYB capacitor lies over the switch row, which also holds the 36/0.5 um hold and the limit's mirror. The pass
 device is two rows of 50 fingers of 4 um, with the limit's sense finger beside them. Each source and drain strip
 is 0.64 um of Metal1 and its own column of cuts up to TopMetal1, where 3 um straps carry VIN between the rows and
-VOUT around them to the VIN and VOUT pins at the right edge. The rule script rates that path for 32 mA at 105 C.
+VOUT around them to the VIN and VOUT pins at the right edge. The rule script rates that path for 32 mA at 105 C
+(pass_path_capacity in the same run).
 
 Every NMOS row has a substrate tie strip along its whole length. Drains and sources drop to Metal2 tracks below
 each row, gates rise to tracks above it, and Metal3 spines at the left edge join the rows, with VSS shields
 between the switching nets and VREF, FB, NBIAS, PGATE and SENSE, and between the FB and VREF spines. KICK, READY,
 READYB, ENIB, ENI, LTAIL, LIMIT, FASTI, FASTB, RZ2 and the Rz switch's other terminal are wired among their own
 devices instead, because their wire load slows the bias start-up, the power-up hold and the current limit, or
-loads the loop (design notes). The extraction gives no capacitance at all between FASTI or FASTB and VREF, FB or
-NBIAS. Every signal joint on the loop has two cuts at each level. FB has its own wire to its pin. The pins EN,
+loads the loop (design notes). The extraction of the rapldo_core run in CI on 2026-12-26 gives no capacitance at
+all between FASTI or FASTB and VREF, FB or NBIAS. Every signal joint on the loop has two cuts at each level. FB has its own wire to its pin. The pins EN,
 FAST, VREF and FB and two VSS pins are on Metal3 at the top edge, and VIN and VOUT are 3 um TopMetal1 pins at the
 right edge. TopMetal2 is obstructed over Cc in the LEF (datasheet, Layout).
 
 The macro rapldo (layout/rapldo.py) places the output capacitor's leaf cell rapldo_cout (layout/rapldo_cout.py)
-at the core's left and joins them with 3 um TopMetal1 straps on VOUT and VSS, each rated for 45 mA at 105 C. It
-measures 632.7 x 259.3 um (164,054 um2, the figure rapldo.area_um2 of the rapldo_macro run), of which 133,253 um2
-is MIM. VIN and VOUT are TopMetal1 pins at its right edge, VSS is a TopMetal1 pin along its top edge, and EN, FAST,
+at the core's left and joins them with 3 um TopMetal1 straps on VOUT and VSS, each rated for 45 mA at 105 C (as
+`make gds` prints it). It measures 632.7 x 259.3 um (164,054 um2, the figure rapldo.area_um2 of the rapldo_macro
+run of 2026-12-25, finished at 23:10 UTC), of which 133,253 um2 is MIM (24 plates of 88.13 x 63 um as drawn). VIN and VOUT are TopMetal1 pins at its right edge, VSS is a TopMetal1 pin along its top edge, and EN, FAST,
 VREF and FB are Metal3 pins at the top edge above the core.
 
 ![rapldo macro layout](doc/rapldo_layout.png)
@@ -246,11 +249,12 @@ SIGNOFF PASS, with 1615 fF of extracted wiring capacitance and an area of 164,05
 
 ![function bench at typical](doc/function_typical.png)
 
-The plot comes from `make function` (the function bench at typical, extracted core). VIN ramps to 3.0 V with EN
-high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high again. While VIN ramps, the hold keeps
-the gate at VIN and the output stays within 40 mV of 0 V until READY comes up (at 2.3 V of VIN in the bias block bench), and the
-loop brings the output up once. The function bench prints the highest output as vout_max_mv, 1232 mV here, which
-the row power_up_peak holds at 1320 mV or less.
+The plot comes from `make function` (the function bench at typical, extracted core), run on 2026-12-26 at
+14:28 UTC. VIN ramps to 3.0 V with EN high, the load steps from 0.1 to 2 mA and back, and EN is taken low and high
+again. While VIN ramps, the hold keeps the gate at VIN and the output stays within 40 mV of 0 V until READY comes up
+(at 2.3 V of VIN in the bias block bench, row bias_block_ready_supply of the sign-off run of 2026-12-25 started at
+23:11 UTC), and the loop brings the output up once. The function bench prints the highest output as vout_max_mv,
+1232 mV in that run of `make function`, which the row power_up_peak holds at 1320 mV or less.
 
 The range crossings (doc/crossings.rst) were run outside CI with `make crossings` on the same design. Rows not
 met, and parts not built yet, are listed in signoff/pending, which CI prints.
